@@ -1,0 +1,20 @@
+* whole-circuit harness shared by the trip, ramp and dip benches: supply impedance, clock, enable pin, loads
+.model vanbor_ctrl_sim d_cosim simulation="$ROOT/build/cosim/vanbor_ctrl.so" delay=1n
+
+rsupply noisy vdd 2
+cdecouple vdd 0 100p
+
+vclock clock_source 0 pulse(0 {vdd} 200n 5n 5n 245n 500n)
+rclock clock_source clk 1k
+ren vdd en 10k
+cen en 0 50f
+
+xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 vanbor
+
+crst rst_n 0 20f
+cdone cal_done 0 10f
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccode4 code4 0 10f

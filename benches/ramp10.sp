@@ -1,0 +1,21 @@
+vanbor ramp10: VDD from 0 V in 10 us, reset held below threshold, release and idle current
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+vsupply noisy 0 pwl(0 0 10u {vdd})
+.include harness.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done i(vsupply)
+tran 20n 80u
+meas tran idd avg i(vsupply) from=65u to=80u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+wrdata ramp10.txt v(vdd) v(rst_n)
+.endc
+.end

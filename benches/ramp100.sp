@@ -1,0 +1,18 @@
+vanbor ramp100: VDD from 0 V in 100 us, reset held below threshold and release
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+vsupply noisy 0 pwl(0 0 100u {vdd})
+.include harness.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done
+tran 20n 170u
+wrdata ramp100.txt v(vdd) v(rst_n)
+.endc
+.end

@@ -1,0 +1,57 @@
+vanbor trip: calibrate on a 10 us ramp, then down to 1.40 V and up to 1.70 V with seeded supply noise
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+* supply profile
+* 20 mV/us outside the windows, 2 mV/us from 1.56 to 1.44 V falling and from 1.48 to 1.62 V rising
+.param tdown=60u
+.param t1={tdown + (vdd - 1.56) / 20k}
+.param t2={t1 + 0.12 / 2k}
+.param t3={t2 + 0.04 / 20k}
+.param t4={t3 + 0.08 / 20k}
+.param t5={t4 + 0.14 / 2k}
+.param t6={t5 + 0.08 / 20k}
+.param tstop={t6 + 2u}
+vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.56 {t2} 1.44 {t3} 1.40 {t4} 1.48 {t5} 1.62 {t6} 1.70)
+
+* seeded supply noise, 2 mv rms in 100 ns steps
+vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
+.include harness.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done code0 code1 code2 code3 code4 xdut.cal xdut.xbandgap.a xdut.xbandgap.b xdut.vref
+tran 20n {tstop}
+
+* offset before calibration, closed loop at code 10000, just before the search starts
+meas tran tcal when v(xdut.cal)=0.9 rise=1
+let tbefore = tcal - 0.3u
+meas tran offset_v find v(xdut.xbandgap.a,xdut.xbandgap.b) at=$&tbefore
+let offset_uv = offset_v * 1e6
+
+* residual after calibration, averaged before the threshold ramp
+meas tran residual_v avg v(xdut.xbandgap.a,xdut.xbandgap.b) from=50u to=58u
+let residual_uv = abs(residual_v) * 1e6
+meas tran vref_v avg v(xdut.vref) from=50u to=58u
+
+* code after calibration
+meas tran b0 find v(code0) at=58u
+meas tran b1 find v(code1) at=58u
+meas tran b2 find v(code2) at=58u
+meas tran b3 find v(code3) at=58u
+meas tran b4 find v(code4) at=58u
+let code = 16 * (b4 > 0.9) + 8 * (b3 > 0.9) + 4 * (b2 > 0.9) + 2 * (b1 > 0.9) + (b0 > 0.9)
+meas tran tdone when v(cal_done)=0.9 rise=1
+
+echo "offset_uv = $&offset_uv"
+echo "residual_uv = $&residual_uv"
+echo "vref_v = $&vref_v"
+echo "code = $&code"
+echo "cal_done_us = $&tdone"
+wrdata trip.txt v(vdd) v(rst_n)
+.endc
+.end

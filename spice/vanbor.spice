@@ -1,0 +1,44 @@
+* vanbor top level, included by the benches. The d_cosim model vanbor_ctrl_sim is defined by each deck.
+.include vanbor_por.spice
+.include vanbor_schmitt.spice
+.include vanbor_bias.spice
+.include vanbor_startup.spice
+.include vanbor_opamp.spice
+.include vanbor_trimdac.spice
+.include vanbor_bandgap.spice
+.include vanbor_refdiv.spice
+.include vanbor_vdddiv.spice
+.include vanbor_comparator.spice
+.include vanbor_glue.spice
+.include ../cosim/vanbor_ctrl_cosim.spice
+
+.subckt vanbor vdd vss clk en rst_n cal_done code0 code1 code2 code3 code4
+
+* power-on detector
+xpor vdd vss por_raw vanbor_por
+xschmitt vdd vss por_raw por_n vanbor_schmitt
+
+* bias, start-up and reference
+xbias vdd vss en vref pb_ptat nb_ptat pb_vref nb_vref vanbor_bias
+xstartup vdd vss en pb_ptat a vref bg_ready vanbor_startup
+xbandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n preset preset_n
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4
++ vanbor_bandgap
+
+* dividers and comparator
+xrefdiv vref vss vr vanbor_refdiv
+xvdddiv vdd vss en sel_fall sel_fall_n vd vanbor_vdddiv
+xcomparator vdd vss nb_ptat vd vr vdd_good vanbor_comparator
+
+* reset gate, tap select, decision reader, buffers
+xglue vdd vss en por_n bg_ready vdd_good oa_out vref nb_ptat
++ cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
++ rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
++ code_n0 code_n1 code_n2 code_n3 code_n4
++ vanbor_glue
+
+* sequencer and search
+xctrl vdd vss clk clear_n vdd_good bg_ready decision cal preset miller_on cal_src
++ hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
++ vanbor_ctrl_cosim
+.ends

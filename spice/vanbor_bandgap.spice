@@ -1,0 +1,72 @@
+.subckt vanbor_bandgap_r2half r0 r1 vss
+xr1 r0 m1 vss sky130_fd_pr__res_high_po w=2 l=78 ; unit segment, 13.4 kohm
+xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=78
+xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=78
+xr4 m3 m4 vss sky130_fd_pr__res_high_po w=2 l=78
+xr5 m4 m5 vss sky130_fd_pr__res_high_po w=2 l=78
+xr6 m5 m6 vss sky130_fd_pr__res_high_po w=2 l=78
+xr7 m6 m7 vss sky130_fd_pr__res_high_po w=2 l=78
+xr8 m7 m8 vss sky130_fd_pr__res_high_po w=2 l=78
+xr9 m8 m9 vss sky130_fd_pr__res_high_po w=2 l=78
+xr10 m9 r1 vss sky130_fd_pr__res_high_po w=2 l=78
+.ends
+
+.subckt vanbor_bandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref top a oa_out oa_ret cal cal_n preset preset_n
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4
+
+* pnp array, q1 in the centre of the 3x3
+xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40 ; one unit, 2 ua
+xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units around q1, ratio 8 for dvbe 54 mv
+xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* core resistors, all from the one 2 um unit segment
+xr1a b r1m vss sky130_fd_pr__res_high_po w=2 l=78 ; r1 is two units, 26.9 kohm for 2 ua at 54 mv
+xr1b r1m e2 vss sky130_fd_pr__res_high_po w=2 l=78
+xr2a1 top r2am vss vanbor_bandgap_r2half ; r2a is twenty units, r2/r1 = 10 near zero tc
+xr2a2 r2am a vss vanbor_bandgap_r2half
+xr2b1 top r2bm vss vanbor_bandgap_r2half ; r2b matches r2a
+xr2b2 r2bm b vss vanbor_bandgap_r2half
+
+* op-amp and trim
+xoa vdd vss nb_ptat a inm d1 n1 oa_out cc vanbor_opamp
+xdac vdd vss pb_vref d1 n1 cal cal_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 vanbor_trimdac
+
+* loop switch, open during the search
+* oa_ret is joined to oa_out at the top level. The stability bench breaks the loop between them.
+xsln oa_ret cal_n top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum length, the pfet carries the current at 1.2 v
+xslp oa_ret cal top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; few kohm at 5 ua, drop is inside the loop
+
+* input select, b in run, a during the search
+xsbn b cal_n inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; gate load only, minimum size
+xsbp b cal inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsan a cal inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsap a cal_n inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* miller switch, capacitor from n1 to the core top
+xsmn cc miller_on top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in series with the miller cap, adds a harmless zero
+xsmp cc miller_n top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* preset switch, first-stage output to op-amp output
+xspn n1 preset oa_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode-connects the output pfet at the sink current
+xspp n1 preset_n oa_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* calibration source into the top, core plus divider current
+xcsp cs pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 as=9.3 ad=9.3 ps=64.6 pd=64.6 ; 16 ptat units, 4 ua for the two core branches
+xcsv cs pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.6 pd=8.6 ; 2 vref units, 0.5 ua for the reference divider
+xcss cs calsrc_n top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series switch
+
+* calibration sink on the op-amp output, same currents
+xckp ck nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 as=4.64 ad=4.64 ps=32.6 pd=32.6 ; 16 ptat units
+xckv ck nb_vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 2 vref units
+xcks oa_out cal_src ck vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series switch
+
+cw1 top vss 20f ; wire load estimate
+cw2 a vss 10f ; wire load estimate
+cw3 b vss 10f ; wire load estimate
+.ends

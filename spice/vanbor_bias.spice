@@ -1,0 +1,85 @@
+.subckt vanbor_bias vdd vss en vref pb_ptat nb_ptat pb_vref nb_vref
+
+* enable
+xmpenable en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; logic inverter, speed irrelevant
+xmnenable en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum logic device
+
+* ptat core
+xmpcore1 x1 pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy so the lines match every mirror
+xmpcore2 y pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy so the lines match every mirror
+xmncore1 x1 x1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt for headroom at 1.62 V, area for vgs matching
+xmncore2 y x1 rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as mncore1
+xqcore1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit emitter
+xqcore2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xqcore2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
+xrptat1 rt rp1 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
+xrptat2 rp1 rp2 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
+xrptat3 rp2 rp3 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
+xrptat4 rp3 e2 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
+
+* gate follower
+* the follower carries pb_ptat because a diode-connected pfet would sit below the emitter at 1.62 V
+xmnfollow vdd y pb_ptat vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; regular vt keeps y above the emitter of q2
+xmnsink1 pb_ptat nb_ptat sink vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 uA
+xmnsink2 sink nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit
+
+* nb_ptat
+xmpnline nb_ptat pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
+xmnnline nb_ptat nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit diode
+
+* start-up
+xmpkickpull1 kick nb_ptat pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; three in series, weak once running
+xmpkickpull2 pull1 nb_ptat pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; l=8 a piece because w=0.42 l=20 has no valid ss model
+xmpkickpull3 pull2 nb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; same as mpkickpull1
+xmnkicksense kick nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit copy outruns the pull-up
+xmnkick pb_ptat kick kickfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; pulls pb_ptat down while the core is dead
+xmnkickenable kickfoot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; no kick while disabled
+
+* vref over resistor
+xmntail1 tail nb_ptat tailmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 uA
+xmntail2 tailmid nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit
+xmninput1 gate rv tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; narrow and long for a high vgs, so the tail sits low
+xmninput2 load vref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; same as mninput1
+xmpload1 gate load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt so the load node stays above the tail at 1.62 V
+xmpload2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as mpload1
+xmnvref pb_vref gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; high vgs keeps the amplifier output above its tail
+xmpvrefdiode pb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit diode
+xmppass rv pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy feeds the resistor
+xmpvrefline nb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
+xmnvrefline nb_vref nb_vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit diode
+xrvref1 rv rv1 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref2 rv1 rv2 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref3 rv2 rv3 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref4 rv3 rv4 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref5 rv4 rv5 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref6 rv5 rv6 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref7 rv6 rv7 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref8 rv7 rv8 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref9 rv8 rv9 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref10 rv9 rv10 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref11 rv10 rv11 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref12 rv11 rv12 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref13 rv12 rv13 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref14 rv13 rv14 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref15 rv14 rv15 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref16 rv15 vss vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xccomp gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole below the resistor pole
+
+* power-down
+xmpoffptat pb_ptat en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffptat nb_ptat en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffx1 x1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffy y en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmpoffvref pb_vref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffvref nb_vref en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffgate gate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+
+cwptat pb_ptat vss 5f ; wire load estimate
+cwvref pb_vref vss 5f ; wire load estimate
+.ends vanbor_bias

@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from vanbor import extract
+from vanbor.extract import WaveformError
+
+CASES = __file__.rsplit("/", 1)[0] + "/cases/"
+
+
+def table(tmp_path, time, vdd, rst):
+    path = tmp_path / "wave.txt"
+    rows = np.column_stack([time, vdd, rst])
+    np.savetxt(path, rows, header="time v(vdd) v(rst_n)", comments="")
+    return str(path)
+
+
+def down_and_up(fall=1.50, rise=1.545):
+    # 1.70 V to 1.40 V and back at 2 mV/us, reset_n follows ideal thresholds
+    time = np.linspace(0, 300e-6, 30001)
+    vdd = np.where(time < 150e-6, 1.70 - 2e3 * time, 1.40 + 2e3 * (time - 150e-6))
+    falling = time < 150e-6
+    high = np.where(falling, vdd > fall, vdd > rise)
+    high[time >= 150e-6] &= np.cumsum(vdd[time >= 150e-6] > rise) > 0
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_trip_known_thresholds(tmp_path):
+    wave = extract.load(table(tmp_path, *down_and_up()))
+    figures = extract.trip(wave, 0.0)
+    assert figures["vfall_v"] == pytest.approx(1.500, abs=1e-3)
+    assert figures["vrise_v"] == pytest.approx(1.545, abs=1e-3)
+    assert figures["hyst_mv"] == pytest.approx(45, abs=1)
+    assert figures["toggles"] == 2
+
+
+def test_trip_takes_first_fall_and_last_rise(tmp_path):
+    time, vdd, rst = down_and_up()
+    falling = time < 150e-6
+
+    # a 1 us glitch low at 1.52 V on the way down moves the falling threshold there
+    glitch_down = rst.copy()
+    glitch_down[falling & (vdd <= 1.52) & (vdd > 1.518)] = 0.0
+    figures = extract.trip(extract.load(table(tmp_path, time, vdd, glitch_down)), 0.0)
+    assert figures["vfall_v"] == pytest.approx(1.52, abs=1e-3)
+    assert figures["vrise_v"] == pytest.approx(1.545, abs=1e-3)
+    assert figures["toggles"] == 4
+
+    # a 1 us glitch high at 1.53 V on the way up leaves the rising threshold at the last rise
+    glitch_up = rst.copy()
+    window = ~falling & (vdd >= 1.53) & (vdd < 1.532)
+    glitch_up[window] = vdd[window]
+    figures = extract.trip(extract.load(table(tmp_path, time, vdd, glitch_up)), 0.0)
+    assert figures["vfall_v"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["vrise_v"] == pytest.approx(1.545, abs=1e-3)
+    assert figures["toggles"] == 4
+
+
+def test_trip_needs_reset_high_at_start(tmp_path):
+    time, vdd, rst = down_and_up()
+    rst[:10] = 0.0
+    with pytest.raises(WaveformError):
+        extract.trip(extract.load(table(tmp_path, time, vdd, rst)), 0.0)
+
+
+def ramp(release_at, high_from=None):
+    # 0 to 1.8 V in 10 us, then flat
+    time = np.linspace(0, 60e-6, 60001)
+    vdd = np.minimum(1.8, 0.18e6 * time)
+    high = time >= release_at
+    if high_from is not None:
+        high |= vdd >= high_from
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_escape_known_window(tmp_path):
+    # reset_n high from 1.40 V: 60 mV of a 0.18 V/us ramp below 1.46 V is 333 ns
+    wave = extract.load(table(tmp_path, *ramp(40e-6, high_from=1.40)))
+    assert extract.escape(wave)["escape_ns"] == pytest.approx(333.3, abs=2)
+
+
+def test_escape_zero_when_held(tmp_path):
+    wave = extract.load(table(tmp_path, *ramp(30e-6)))
+    assert extract.escape(wave)["escape_ns"] == 0
+
+
+def test_release_known_delay(tmp_path):
+    # VDD is at 1.62 V at 9 us
+    wave = extract.load(table(tmp_path, *ramp(30e-6)))
+    assert extract.release(wave)["release_us"] == pytest.approx(21.0, abs=0.01)
+
+
+def test_release_never(tmp_path):
+    wave = extract.load(table(tmp_path, *ramp(1.0)))
+    with pytest.raises(WaveformError):
+        extract.release(wave)
+
+
+def test_dip_escape(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vdd = np.interp(time, [0, 10e-6, 15e-6, 35e-6, 40e-6, 60e-6], [1.8, 1.8, 1.4, 1.4, 1.8, 1.8])
+    late = (time > 37e-6)
+    rst = np.where((vdd > 1.50) & ((time < 12e-6) | late), vdd, 0.0)
+    # reset_n high again at 37 us, VDD back at 1.46 V at 35.75 us: no escape
+    assert extract.dip_escape(extract.load(table(tmp_path, time, vdd, rst)))["escape_ns"] == 0
+    early = np.where((vdd > 1.50) | ((time > 34e-6) & (time < 50e-6)), vdd, 0.0)
+    # released at 34 us, 1.75 us before VDD is back at 1.46 V
+    figures = extract.dip_escape(extract.load(table(tmp_path, time, vdd, early)))
+    assert figures["escape_ns"] == pytest.approx(1750, abs=15)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "missing_column.txt", "no_such_file.txt"])
+def test_bad_input_fails(name):
+    with pytest.raises(WaveformError):
+        extract.load(CASES + name)
+
+
+def test_command_line_fails_on_bad_input(capsys):
+    assert extract.main(["ramp", CASES + "garbled.txt"]) == 1
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    assert extract.main(["trip", table(tmp_path, *down_and_up())]) == 0
+    out = capsys.readouterr().out
+    assert "vfall_v = 1.5" in out and "toggles = 2" in out
+
+
+def settling(tmp_path, name, ramp_time, settle_after):
+    # VDD to 1.8 V over ramp_time, VREF off by 5% until settle_after past 1.62 V, then 1.234 V
+    time = np.linspace(0, ramp_time + 40e-6, 20001)
+    vdd = np.minimum(1.8, 1.8 * time / ramp_time)
+    at_level = 0.9 * ramp_time
+    vref = np.where(time < at_level + settle_after, 1.234 * 0.95, 1.234)
+    path = tmp_path / name
+    np.savetxt(path, np.column_stack([time, vdd, vref]), header="time v(vdd) v(vref)", comments="")
+    return str(path)
+
+
+def test_settle_known_time(tmp_path):
+    wave = extract.load(settling(tmp_path, "a.txt", 1e-6, 3e-6), ("time", "v(vdd)", "v(vref)"))
+    assert extract.settle(wave) == pytest.approx(3.0, abs=0.01)
+
+
+def test_settle_prints_the_worst_in_either_order(tmp_path, capsys):
+    fast = settling(tmp_path, "fast.txt", 1e-6, 2e-6)
+    slow = settling(tmp_path, "slow.txt", 100e-6, 7e-6)
+    for tables in ([fast, slow], [slow, fast]):
+        assert extract.main(["settle", *tables]) == 0
+        assert "settle_us = 7" in capsys.readouterr().out
+
+
+def test_settle_still_moving_fails(tmp_path):
+    wave = extract.load(settling(tmp_path, "b.txt", 1e-6, 3e-6), ("time", "v(vdd)", "v(vref)"))
+    wave["v(vref)"] = wave["v(vref)"] * (1 + 0.05 * wave["time"] / wave["time"][-1])
+    with pytest.raises(WaveformError):
+        extract.settle(wave)

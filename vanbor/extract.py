@@ -1,0 +1,182 @@
+"""Reset thresholds, escape and release times from a bench's waveform table."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+STEP = 1e-9
+
+
+class WaveformError(Exception):
+    pass
+
+
+def load(path, names=("time", "v(vdd)", "v(rst_n)")):
+    """Read an ngspice wrdata table written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise WaveformError(f"{path} has no column {', '.join(missing)}")
+
+    try:
+        rows = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise WaveformError(f"{path} holds a value that is not a number")
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise WaveformError(f"{path} has too few rows or ragged rows")
+    if not np.all(np.isfinite(rows)):
+        raise WaveformError(f"{path} holds nan or inf")
+    if np.any(np.diff(rows[:, header.index("time")]) < 0):
+        raise WaveformError(f"{path} has time running backwards")
+
+    return {name: rows[:, header.index(name)] for name in names}
+
+
+def resample(wave, step=STEP):
+    time = wave["time"]
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, wave["v(vdd)"]), np.interp(grid, time, wave["v(rst_n)"])
+
+
+def reset_high(vdd, rst):
+    # rst_n counts as released above half the supply
+    return rst > 0.5 * vdd
+
+
+def edges(time, high):
+    """Times and directions (+1 rise, -1 fall) of every change of a logic trace."""
+    change = np.nonzero(np.diff(high.astype(int)))[0]
+    return [(time[index + 1], 1 if high[index + 1] else -1) for index in change]
+
+
+def trip(wave, start):
+    """Falling and rising thresholds over the slow down-and-up ramp after start."""
+    time, vdd, rst = resample(wave)
+    keep = time >= start
+    time, vdd, rst = time[keep], vdd[keep], rst[keep]
+    high = reset_high(vdd, rst)
+    if not high[0]:
+        raise WaveformError("reset_n is low when the threshold ramp starts")
+
+    changes = edges(time, high)
+    falls = [moment for moment, direction in changes if direction < 0]
+    rises = [moment for moment, direction in changes if direction > 0]
+    if not falls or not rises:
+        raise WaveformError("reset_n does not fall and rise again over the ramp")
+
+    # thresholds are taken at the first fall and the last rise, chatter shows in toggles
+    vfall = float(np.interp(falls[0], time, vdd))
+    vrise = float(np.interp(rises[-1], time, vdd))
+    return {
+        "vfall_v": vfall,
+        "vrise_v": vrise,
+        "hyst_mv": (vrise - vfall) * 1e3,
+        "toggles": len(changes),
+    }
+
+
+def escape(wave, low=0.9, high=1.46):
+    """Time reset_n is high while low <= VDD < high."""
+    time, vdd, rst = resample(wave)
+    inside = (vdd >= low) & (vdd < high) & reset_high(vdd, rst)
+    return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
+
+
+def dip_escape(wave, first=1.41, back=1.46):
+    """Time reset_n is high from VDD first at or below first until VDD is back at back."""
+    time, vdd, rst = resample(wave)
+    below = np.nonzero(vdd <= first)[0]
+    if below.size == 0:
+        raise WaveformError(f"VDD never falls to {first} V")
+    start = below[0]
+    after = np.nonzero(vdd[start:] >= back)[0]
+    if after.size == 0:
+        raise WaveformError(f"VDD does not come back to {back} V")
+    stop = start + after[0]
+    inside = reset_high(vdd[start:stop], rst[start:stop])
+    return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
+
+
+def release(wave, level=1.62):
+    """Time from VDD first at level until reset_n is released for good (zero if it already is)."""
+    time, vdd, rst = resample(wave)
+    reached = np.nonzero(vdd >= level)[0]
+    if reached.size == 0:
+        raise WaveformError(f"VDD never reaches {level} V")
+    high = reset_high(vdd, rst)
+    if not high[-1]:
+        raise WaveformError("reset_n is never released")
+    low = np.nonzero(~high)[0]
+    released = time[low[-1] + 1] if low.size else time[0]
+    return {"release_us": max(0.0, float(released - time[reached[0]])) * 1e6}
+
+
+def settle(wave, level=1.62, tolerance=0.01):
+    """Time from VDD first at level until VREF stays within tolerance of its final value."""
+    time, vdd, vref = wave["time"], wave["v(vdd)"], wave["v(vref)"]
+    reached = np.nonzero(vdd >= level)[0]
+    if reached.size == 0:
+        raise WaveformError(f"VDD never reaches {level} V")
+    final = vref[-1]
+    if final <= 0:
+        raise WaveformError("VREF ends at or below zero")
+    # the last fifth of the run must be flat, or final is not final
+    tail = time >= time[0] + 0.8 * (time[-1] - time[0])
+    if np.any(np.abs(vref[tail] / final - 1) > tolerance / 2):
+        raise WaveformError("VREF is still moving at the end of the run")
+    outside = np.nonzero(np.abs(vref / final - 1) > tolerance)[0]
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return max(0.0, float(settled - time[reached[0]])) * 1e6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["trip", "ramp", "dip", "settle"])
+    parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
+    parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, s")
+    args = parser.parse_args(argv)
+
+    tables = [
+        os.path.join(os.environ["SIGNOFF_DIR"], table)
+        if not os.path.isabs(table) and os.environ.get("SIGNOFF_DIR") else table
+        for table in args.table
+    ]
+    if args.kind != "settle" and len(tables) != 1:
+        parser.error(f"{args.kind} takes one table")
+
+    try:
+        if args.kind == "settle":
+            columns = ("time", "v(vdd)", "v(vref)")
+            figures = {"settle_us": max(settle(load(table, columns)) for table in tables)}
+        elif args.kind == "trip":
+            figures = trip(load(tables[0]), args.start)
+        elif args.kind == "ramp":
+            wave = load(tables[0])
+            figures = {**escape(wave), **release(wave)}
+        else:
+            figures = dip_escape(load(tables[0]))
+    except WaveformError as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"extract: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
