@@ -5,6 +5,7 @@ vanbor dip: after release, a 20 us dip to 1.4 V with 5 us edges
 .param vdd=1.8
 
 vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} 65u 1.4 85u 1.4 90u {vdd})
+.param clock_start=200n
 .include harness.spice
 
 .control

@@ -4,7 +4,7 @@
 rsupply noisy vdd 2
 cdecouple vdd 0 100p
 
-vclock clock_source 0 pulse(0 {vdd} 200n 5n 5n 245n 500n)
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 5n 5n 245n 500n)
 rclock clock_source clk 1k
 ren vdd en 10k
 cen en 0 50f

@@ -5,6 +5,7 @@ vanbor ramp10: VDD from 0 V in 10 us, reset held below threshold, release and id
 .param vdd=1.8
 
 vsupply noisy 0 pwl(0 0 10u {vdd})
+.param clock_start=200n
 .include harness.spice
 
 .control

@@ -5,6 +5,7 @@ vanbor ramp100: VDD from 0 V in 100 us, reset held below threshold and release
 .param vdd=1.8
 
 vsupply noisy 0 pwl(0 0 100u {vdd})
+.param clock_start=200n
 .include harness.spice
 
 .control

@@ -69,7 +69,7 @@ xrvref13 rv12 rv13 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 
 xrvref14 rv13 rv14 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
 xrvref15 rv14 rv15 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
 xrvref16 rv15 vss vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xccomp gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole below the resistor pole
+xccomp gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole below the resistor pole, small enough to start in a few us
 
 * power-down
 xmpoffptat pb_ptat en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size

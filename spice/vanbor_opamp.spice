@@ -16,7 +16,7 @@ xm4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.6 pd
 xm5 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; weak inversion at 5 ua for the most gm into the core load
 
 * miller capacitor, far plate switched in the bandgap
-xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pf, sets the loop crossover near 200 khz
+xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, kept small because vdd slew through it shows up as input offset
 
 cw1 n1 vss 5f ; wire load estimate
 cw2 out vss 10f ; wire load estimate

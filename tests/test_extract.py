@@ -118,6 +118,13 @@ def test_command_line_fails_on_bad_input(capsys):
     assert extract.main(["ramp", CASES + "garbled.txt"]) == 1
 
 
+def test_command_line_escape_without_release(tmp_path, capsys):
+    # a stall below the threshold never releases, which escape alone must accept
+    assert extract.main(["escape", table(tmp_path, *ramp(1.0, high_from=1.40))]) == 0
+    assert "escape_ns = " in capsys.readouterr().out
+    assert extract.main(["ramp", table(tmp_path, *ramp(1.0))]) == 1
+
+
 def test_command_line_prints_figures(tmp_path, capsys):
     assert extract.main(["trip", table(tmp_path, *down_and_up())]) == 0
     out = capsys.readouterr().out

@@ -142,7 +142,7 @@ def settle(wave, level=1.62, tolerance=0.01):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["trip", "ramp", "dip", "settle"])
+    parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "settle"])
     parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, s")
     args = parser.parse_args(argv)
@@ -164,6 +164,8 @@ def main(argv=None):
         elif args.kind == "ramp":
             wave = load(tables[0])
             figures = {**escape(wave), **release(wave)}
+        elif args.kind == "escape":
+            figures = escape(load(tables[0]))
         else:
             figures = dip_escape(load(tables[0]))
     except WaveformError as error:

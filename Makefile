@@ -1,0 +1,37 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+COSIM_LIB = build/cosim/vanbor_ctrl.so
+COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
+
+.PHONY: all cosim sim cosim-check pytest signoff test clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(COSIM_SOURCES)
+	sh cosim/build.sh
+
+# whole circuit at the typical corner
+sim: $(COSIM_LIB)
+	$(SIGNOFF) sim signoff/vanbor.toml trip --corner tt --samples 0 --at temp=27
+
+# controller alone in ngspice: bit length, search length and the supply dip
+cosim-check: $(COSIM_LIB)
+	mkdir -p build/tb
+	sed 's#\$$ROOT#$(CURDIR)#g' tb/ctrl_cosim.sp > build/tb/ctrl_cosim.sp
+	cd build/tb && ngspice -b ctrl_cosim.sp > ctrl_cosim.log 2>&1
+	$(PYTHON) tb/check_cosim.py build/tb/ctrl_cosim.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(COSIM_LIB)
+	$(SIGNOFF) run signoff/bandgap.toml
+	$(SIGNOFF) run signoff/vanbor.toml
+
+test: cosim cosim-check pytest signoff
+
+clean:
+	rm -rf build

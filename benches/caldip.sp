@@ -1,0 +1,36 @@
+vanbor caldip: a 20 us dip to 1.25 V during the calibration search, then the residual offset
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+* the dip starts 5 us into the search and lasts 20 us, with 1 us edges
+vsupply noisy 0 pwl(0 0 10u {vdd} 16u {vdd} 17u 1.25 37u 1.25 38u {vdd})
+.param clock_start=200n
+.include harness.spice
+
+* op-amp input voltage, closed loop
+boffset offset 0 v=v(xdut.a)-v(xdut.xbandgap.b)
+
+.control
+set num_threads=1
+save vdd rst_n cal_done code0 code1 code2 code3 code4 offset
+tran 20n 100u
+
+* the search must start again after the dip and end near the offset
+meas tran tdone when v(cal_done)=0.9 rise=1
+let cal_done_us = tdone * 1e6
+meas tran residual_v avg v(offset) from=85u to=99u
+let residual_uv = abs(residual_v) * 1e6
+meas tran b0 find v(code0) at=99u
+meas tran b1 find v(code1) at=99u
+meas tran b2 find v(code2) at=99u
+meas tran b3 find v(code3) at=99u
+meas tran b4 find v(code4) at=99u
+let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
+
+echo "cal_done_us = $&cal_done_us"
+echo "code = $&code"
+echo "residual_uv = $&residual_uv"
+.endc
+.end

@@ -1,0 +1,25 @@
+vanbor stall: VDD ramps in 10 us to 1.45 V and stays there, reset must hold
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+vsupply supply 0 pwl(0 0 10u 1.45)
+vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
+.param clock_start=200n
+.include harness.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done xdut.cal xdut.vref
+tran 20n 120u
+meas tran vrefmin min v(xdut.vref) from=20u to=120u
+meas tran calmax max v(xdut.cal) from=0 to=120u
+let calibrated = calmax gt 0.7
+echo "vref_min_v = $&vrefmin"
+echo "calibrated = $&calibrated"
+wrdata stall.txt v(vdd) v(rst_n)
+.endc
+.end

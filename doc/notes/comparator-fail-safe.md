@@ -1,0 +1,3 @@
+# Comparator output floated high without bias
+
+The comparator first relied on leakage to pull vdd_good low when nb_ptat was missing. At ss, −20 °C the leakage of the output pfet was larger than that of the pull-down, so vdd_good drifted high with no bias at all, and at ff, 85 °C the same happened through the second stage. The fail-safe was replaced by an always-on detector, a pfet stack that senses the tail bias and clamps the output low while the tail carries no current. The comparator block bench (benches/blocks/comparator.sp) shows vdd_good low with the bias removed at tt, ss −20 °C and ff 85 °C.
