@@ -129,7 +129,8 @@ def controller(levels=None):
 
 
 def harness():
-    return read(ROOT / "benches/harness.spice").replace("$ROOT", str(ROOT))
+    text = read(ROOT / "benches/harness.spice").replace("$ROOT", str(ROOT))
+    return ".param clock_start=200n\n" + text
 
 
 def deck(title, header, netlist, body, control):

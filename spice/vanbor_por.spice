@@ -3,7 +3,7 @@
 * vtn plus vtp branch
 xmpdiode1 m m pdiode vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.6 pd=1.6 ; two in series, the branch stays near 0.1 uA
 xmpdiode2 pdiode m vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.6 pd=1.6 ; same as mpdiode1
-xmndiode1 m m ndiode vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.6 pd=1.6 ; lvt pulls the threshold down to about 1.25 V
+xmndiode1 m m ndiode vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.6 pd=1.6 ; lvt pulls the rising threshold down to about 1.3 V
 xmndiode2 ndiode m vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 as=0.15 ad=0.15 ps=1.6 pd=1.6 ; same as mndiode1
 
 * current comparison

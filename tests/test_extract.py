@@ -89,6 +89,22 @@ def test_release_known_delay(tmp_path):
     assert extract.release(wave)["release_us"] == pytest.approx(21.0, abs=0.01)
 
 
+def test_release_at_a_supply_just_under_the_level(tmp_path):
+    # supply ramps to 1.62 V and settles 20 uV under it: reached at the end of the ramp, 10 us
+    time = np.linspace(0, 60e-6, 60001)
+    vdd = np.minimum(1.61998, 0.162e6 * time)
+    rst = np.where(time >= 30e-6, vdd, 0.0)
+    assert extract.release(extract.load(table(tmp_path, time, vdd, rst)))["release_us"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_release_never_at_level(tmp_path):
+    # 1.60 V is more than the tolerance below 1.62 V
+    time = np.linspace(0, 60e-6, 60001)
+    vdd = np.minimum(1.60, 0.16e6 * time)
+    with pytest.raises(WaveformError):
+        extract.release(extract.load(table(tmp_path, time, vdd, vdd)))
+
+
 def test_release_never(tmp_path):
     wave = extract.load(table(tmp_path, *ramp(1.0)))
     with pytest.raises(WaveformError):

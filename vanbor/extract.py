@@ -9,6 +9,9 @@ import numpy as np
 
 STEP = 1e-9
 
+# a supply set to exactly 1.62 V settles a few uV below it behind the source resistance
+REACH = 1e-3
+
 
 class WaveformError(Exception):
     pass
@@ -111,7 +114,7 @@ def dip_escape(wave, first=1.41, back=1.46):
 def release(wave, level=1.62):
     """Time from VDD first at level until reset_n is released for good (zero if it already is)."""
     time, vdd, rst = resample(wave)
-    reached = np.nonzero(vdd >= level)[0]
+    reached = np.nonzero(vdd >= level - REACH)[0]
     if reached.size == 0:
         raise WaveformError(f"VDD never reaches {level} V")
     high = reset_high(vdd, rst)
@@ -125,7 +128,7 @@ def release(wave, level=1.62):
 def settle(wave, level=1.62, tolerance=0.01):
     """Time from VDD first at level until VREF stays within tolerance of its final value."""
     time, vdd, vref = wave["time"], wave["v(vdd)"], wave["v(vref)"]
-    reached = np.nonzero(vdd >= level)[0]
+    reached = np.nonzero(vdd >= level - REACH)[0]
     if reached.size == 0:
         raise WaveformError(f"VDD never reaches {level} V")
     final = vref[-1]

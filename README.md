@@ -36,27 +36,31 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no layout has been drawn yet), made with the bench and corner named. Rows not met yet are listed with their reasons in signoff/pending.
+Every figure below comes from a transistor-level simulation of the schematic (no layout has been drawn yet), made by `signoff run signoff/vanbor.toml` with the bench and corner named. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet are listed with their reasons in signoff/pending.
 
-| Row | Limit | Figure | Bench, corner |
+| Row | Limit | Figure | Bench, where |
 |---|---|---|---|
-| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.502 V | trip, tt 27 °C |
-| rising threshold | at most 1.60 V | 1.557 V | trip, tt 27 °C |
-| hysteresis | 30 to 60 mV | 55.1 mV | trip, tt 27 °C |
-| reset_n transitions over the slow ramp | 2 | 2 | trip, tt 27 °C |
-| op-amp offset left after calibration | at most 800 µV | 76 µV | trip, tt 27 °C |
-| reset held low, 10 µs ramp | 0 ns | 0 ns | ramp10, tt |
-| release after 1.62 V, 10 µs ramp | at most 40 µs | 33.2 µs | ramp10, tt |
-| supply current after calibration | at most 16 µA | 10.4 µA | ramp10, tt |
-| reset held low, 100 µs ramp | 0 ns | 0 ns | ramp100, tt |
-| release after 1.62 V, 100 µs ramp | at most 40 µs | 25.7 µs | ramp100, tt |
-| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns | dip, tt |
-| loop phase margin, run state | at least 45° | 120° | stability, tt |
-| loop phase margin, hand-over | at least 45° | 113° | stability, tt |
-| VREF within 1% after 1.62 V | at most 10 µs | 8.8 µs | startup, tt |
-| reference drift, −20 to 85 °C at 1.50 V | at most 80 ppm/°C | 151 ppm/°C (not met) | drift, tt |
+| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.507 V | trip, tt |
+| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.504 to 1.517 V | trip, 6 runs |
+| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.494 to 1.526 V | trip, tt |
+| rising threshold | at most 1.60 V | 1.559 to 1.572 V | trip, 6 runs |
+| hysteresis | 30 to 60 mV | 53.6 to 57.6 mV | trip, 6 runs |
+| reset_n transitions over the slow ramp | 2 | 4 at tt, 85 °C, else 2 (not met) | trip, 6 runs |
+| op-amp offset left after calibration | at most 800 µV | 249 to 1013 µV (not met) | trip, 6 runs |
+| same, 30 mismatch seeds | at most 800 µV | 28 to 1108 µV (not met) | trip, tt |
+| op-amp offset before calibration (printed) | none | −3.90 to −0.57 mV, σ 1.04 mV over 30 seeds | trip |
+| reference drift | at most 80 ppm/°C | 151 ppm/°C (not met) | drift, tt |
+| reset held low, 10 µs and 100 µs ramps | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
+| release after 1.62 V, 10 µs ramp | at most 40 µs | 31.0 to 33.2 µs | ramp10, 3 corners |
+| release after 1.62 V, 100 µs ramp | at most 40 µs | 23.2 to 26.4 µs | ramp100, 3 corners |
+| supply current after calibration | at most 16 µA | 11.3 µA | ramp10, tt |
+| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns, 1 ns at ss_cold (not met) | dip, 3 corners |
+| loop phase margin, run and hand-over | at least 45° | 118° to 121° | stability, 3 corners |
+| VREF within 1% after 1.62 V | at most 10 µs | 4.6 to 6.6 µs | startup, 3 corners |
+| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 47 to 556 µV | caldip, 3 corners |
+| reset held at a supply stalled at 1.45 V (own row) | 0 ns | 0 ns | stall, 3 corners |
 
-The trip figures were taken before the reference-divider and calibration-source changes recorded in doc/notes, and the ramp10 figures before the VDD divider was made faster. The whole-circuit figures at every corner are printed by `signoff run signoff/vanbor.toml`.
+The ss_cold figures of ramp10, ramp100 and startup come from single runs made after the extractor learnt to accept a supply that settles a few µV under 1.62 V (signoff sim, ss_cold). The model, the logic bench and the flow rows have no bench yet.
 
 ## Use
 
