@@ -71,4 +71,4 @@ The plan was read for faults before any block was drawn. Each finding below is s
      - At a supply that stalls near 1.45 V, closing the loop while preset still ties the first-stage output to the op-amp output pulls the output pfet gate to VREF. The pfet turns off, VREF collapses for microseconds, and armed can rise while the comparator reads against a low reference.
      - serious
      - Preset is released before the loop switch closes. The Miller capacitor is connected from n1 to the core top one step earlier, so the loop closes from the run state.
-     - stall_1v45 (own row, stall bench): reset must hold for 110 µs at 1.45 V. It holds at all three corners (0 ns). The bench prints whether calibration started during the stall.
+     - stall_1v45 (own row, stall bench): reset must hold for 110 µs at 1.45 V. It holds at all three corners (0 ns). The bench prints whether calibration started during the stall, and at no corner did it, because the first report lies near 1.50 V. The hand-over at 1.45 V is therefore *to come*, with a seed whose first report lies lower.

@@ -32,21 +32,21 @@ xcode3 code_i3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
 xcode4 code_i4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_1
 
 * decision reader, pair
-xread_out mirror oa_out common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ small, its offset is divided by the op-amp gain
-xread_top first top common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xread_out
-xload_out mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt for headroom with inputs at 1.4 v
-xload_top first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches xload_out
+xread_out mirror oa_out common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; small, its offset is divided by the op-amp gain
+xread_top first top common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xread_out
+xload_out mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt for headroom with inputs at 1.4 v
+xload_top first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches xload_out
 
 * reader tail, 0.5 ua while cal is high
-xtail1 common nb_ptat foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias unit
-xtail2 common nb_ptat foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias unit
-xtail_on foot cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ switch, drop under 10 mv
+xtail1 common nb_ptat foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xtail2 common nb_ptat foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xtail_on foot cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, drop under 10 mv
 
 * reader second stage
-xgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy of the load, balances the sink at zero input
-xsink second nb_ptat sink vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bias unit
-xsink_on sink cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ switch, drop under 10 mv
-xpark second cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, holds decision low while cal is low
+xgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy of the load, balances the sink at zero input
+xsink second nb_ptat sink vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xsink_on sink cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, drop under 10 mv
+xpark second cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, holds decision low while cal is low
 xdecision second vss vss vdd vdd decision sky130_fd_sc_hd__inv_1
 
 .ends
