@@ -49,7 +49,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | op-amp offset left after calibration | at most 800 µV | 249 to 1013 µV (not met) | trip, 6 runs |
 | same, 30 mismatch seeds | at most 800 µV | 28 to 1108 µV (not met) | trip, tt |
 | op-amp offset before calibration (printed) | none | −3.90 to −0.57 mV, σ 1.04 mV over 30 seeds | trip |
-| reference drift | at most 80 ppm/°C | 151 ppm/°C (not met) | drift, tt |
+| reference drift | at most 80 ppm/°C | 77 to 295 ppm/°C (not met at tt and ff_hot) | drift, 3 corners |
 | reset held low, 10 µs and 100 µs ramps | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
 | release after 1.62 V, 10 µs ramp | at most 40 µs | 31.0 to 33.2 µs | ramp10, 3 corners |
 | release after 1.62 V, 100 µs ramp | at most 40 µs | 23.2 to 26.4 µs | ramp100, 3 corners |
