@@ -10,7 +10,7 @@ vsupply noisy 0 pwl(0 0 10u {vdd} 16u {vdd} 17u 1.25 37u 1.25 38u {vdd})
 .include harness.spice
 
 * op-amp input voltage, closed loop
-boffset offset 0 v=v(xdut.a)-v(xdut.xbandgap.b)
+boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1

@@ -268,7 +268,7 @@ def calibrate(folder, header, netlist, vdd):
 # temperature sweep with the code held
 
 def sweep(folder, header, netlist, vdd, levels):
-    probes = ["v(xdut.vref)", "v(xdut.a)", "v(xdut.xbandgap.b)"]
+    probes = ["v(xdut.vref)", "v(xdut.a)", "v(xdut.b)"]
     body = "\n".join([
         f".temp {CAL_TEMP:g}",
         controller(levels),
@@ -299,7 +299,7 @@ def sweep(folder, header, netlist, vdd, levels):
         raise DriftError(f"the sweep stopped or skipped points ({len(temps)} of {high - low + 1})")
 
     # an operating point can settle on a dead or railed loop without an error
-    for temp, vref, a, b in zip(temps, wave["v(xdut.vref)"], wave["v(xdut.a)"], wave["v(xdut.xbandgap.b)"]):
+    for temp, vref, a, b in zip(temps, wave["v(xdut.vref)"], wave["v(xdut.a)"], wave["v(xdut.b)"]):
         if not VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]:
             raise DriftError(f"vref is {vref:.4f} V at {temp:g} C")
         if abs(a - b) > LOOP_ERROR_MAX:

@@ -25,7 +25,7 @@ vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
 .include harness.spice
 
 * op-amp input voltage, closed loop
-boffset offset 0 v=v(xdut.a)-v(xdut.xbandgap.b)
+boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1

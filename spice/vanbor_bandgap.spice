@@ -12,7 +12,7 @@ xr10 m9 r1 vss sky130_fd_pr__res_high_po w=2 l=78
 .ends
 
 .subckt vanbor_bandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref top a oa_out oa_ret cal cal_n preset preset_n
-+ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1
 
 * pnp array, q1 in the centre of the 3x3
 xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40 ; one unit, 2 ua
