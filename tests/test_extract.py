@@ -62,6 +62,30 @@ def test_trip_needs_reset_high_at_start(tmp_path):
         extract.trip(extract.load(table(tmp_path, time, vdd, rst)), 0.0)
 
 
+def test_trip_reads_thresholds_on_the_supply_column(tmp_path):
+    # the pin sits 5 mV above the clean ramp, as a noise sample would put it
+    time, ramp_vdd, rst = down_and_up()
+    pin = ramp_vdd + 5e-3
+    rst = np.where(rst > 0, pin, 0.0)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([time, pin, rst, ramp_vdd]),
+               header="time v(vdd) v(rst_n) v(supply)", comments="")
+    columns = ("time", "v(vdd)", "v(rst_n)", "v(supply)")
+
+    clean = extract.trip(extract.load(str(path), columns), 0.0, "v(supply)")
+    assert clean["vfall_v"] == pytest.approx(1.500, abs=5e-4)
+    assert clean["vrise_v"] == pytest.approx(1.545, abs=5e-4)
+
+    at_pin = extract.trip(extract.load(str(path), columns), 0.0)
+    assert at_pin["vfall_v"] == pytest.approx(1.505, abs=5e-4)
+    assert at_pin["vrise_v"] == pytest.approx(1.550, abs=5e-4)
+
+
+def test_trip_supply_column_missing(tmp_path):
+    path = table(tmp_path, *down_and_up())
+    assert extract.main(["trip", path, "--supply", "v(supply)"]) == 1
+
+
 def ramp(release_at, high_from=None):
     # 0 to 1.8 V in 10 us, then flat
     time = np.linspace(0, 60e-6, 60001)

@@ -46,10 +46,13 @@ def load(path, names=("time", "v(vdd)", "v(rst_n)")):
     return {name: rows[:, header.index(name)] for name in names}
 
 
-def resample(wave, step=STEP):
+def resample(wave, step=STEP, supply="v(vdd)"):
     time = wave["time"]
     grid = np.arange(time[0], time[-1], step)
-    return grid, np.interp(grid, time, wave["v(vdd)"]), np.interp(grid, time, wave["v(rst_n)"])
+    columns = [np.interp(grid, time, wave[name]) for name in ("v(vdd)", "v(rst_n)")]
+    if supply != "v(vdd)":
+        columns.append(np.interp(grid, time, wave[supply]))
+    return (grid, *columns)
 
 
 def reset_high(vdd, rst):
@@ -63,12 +66,17 @@ def edges(time, high):
     return [(time[index + 1], 1 if high[index + 1] else -1) for index in change]
 
 
-def trip(wave, start):
-    """Falling and rising thresholds over the slow down-and-up ramp after start."""
-    time, vdd, rst = resample(wave)
+def trip(wave, start, supply="v(vdd)"):
+    """Falling and rising thresholds over the slow down-and-up ramp after start.
+
+    The thresholds are read on the supply column, which may be the ramp ahead
+    of its seeded noise, while reset_n is judged against the pin's own VDD.
+    """
+    time, pin, rst, *ramp = resample(wave, supply=supply)
+    vdd = ramp[0] if ramp else pin
     keep = time >= start
-    time, vdd, rst = time[keep], vdd[keep], rst[keep]
-    high = reset_high(vdd, rst)
+    time, pin, rst, vdd = time[keep], pin[keep], rst[keep], vdd[keep]
+    high = reset_high(pin, rst)
     if not high[0]:
         raise WaveformError("reset_n is low when the threshold ramp starts")
 
@@ -148,6 +156,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "settle"])
     parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, s")
+    parser.add_argument("--supply", default="v(vdd)", help="column the trip thresholds are read on")
     args = parser.parse_args(argv)
 
     tables = [
@@ -163,7 +172,8 @@ def main(argv=None):
             columns = ("time", "v(vdd)", "v(vref)")
             figures = {"settle_us": max(settle(load(table, columns)) for table in tables)}
         elif args.kind == "trip":
-            figures = trip(load(tables[0]), args.start)
+            columns = tuple(dict.fromkeys(("time", "v(vdd)", "v(rst_n)", args.supply.lower())))
+            figures = trip(load(tables[0], columns), args.start, args.supply.lower())
         elif args.kind == "ramp":
             wave = load(tables[0])
             figures = {**escape(wave), **release(wave)}
