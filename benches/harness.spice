@@ -4,7 +4,9 @@
 rsupply noisy vdd 2
 cdecouple vdd 0 100p
 
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 5n 5n 245n 500n)
+* the clock runs to the end unless a deck sets clock_pulses after this include
+.param clock_pulses=1e9
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 5n 5n 245n 500n {clock_pulses})
 rclock clock_source clk 1k
 ren vdd en 10k
 cen en 0 50f

@@ -6,7 +6,7 @@ vanbor trip: offset, calibration from a started clock, then down to 1.40 V and u
 
 * supply profile
 * 20 mV/us outside the windows, 2 mV/us from 1.56 to 1.44 V falling and from 1.48 to 1.62 V rising
-.param tdown=90u
+.param tdown=70u
 .param t1={tdown + (vdd - 1.56) / 20k}
 .param t2={t1 + 0.12 / 2k}
 .param t3={t2 + 0.04 / 20k}
@@ -17,12 +17,16 @@ vanbor trip: offset, calibration from a started clock, then down to 1.40 V and u
 .csparam tstop={tstop}
 vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.56 {t2} 1.44 {t3} 1.40 {t4} 1.48 {t5} 1.62 {t6} 1.70)
 
-* seeded supply noise, 2 mv rms in 100 ns steps
-vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
+* seeded supply noise, 2 mv rms in 100 ns steps, on the threshold ramps
+vnoise noisy supply dc 0 trrandom(2 100n {tdown} 2m 0)
 
 * the clock starts 30 us after the supply, so the offset is read with the loop settled at code 10000
 .param clock_start=30u
 .include harness.spice
+
+* the clock stops at 70 us, about 12 us after armed, because the armed logic gates it anyway
+* and its edges would double the run time of the ramps
+.param clock_pulses=80
 
 * op-amp input voltage, closed loop
 boffset offset 0 v=v(xdut.a)-v(xdut.b)
@@ -31,25 +35,25 @@ boffset offset 0 v=v(xdut.a)-v(xdut.b)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
+save supply vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
 
-tran 20n $&tstop
+tran 50n $&tstop
 
 * offset before calibration
 meas tran offset_v avg v(offset) from=20u to=29u
 let offset_uv = offset_v * 1e6
 
 * residual after calibration, averaged before the threshold ramp
-meas tran residual_v avg v(offset) from=80u to=88u
+meas tran residual_v avg v(offset) from=60u to=68u
 let residual_uv = abs(residual_v) * 1e6
-meas tran vref_v avg v(xdut.vref) from=80u to=88u
+meas tran vref_v avg v(xdut.vref) from=60u to=68u
 
 * code after calibration
-meas tran b0 find v(code0) at=88u
-meas tran b1 find v(code1) at=88u
-meas tran b2 find v(code2) at=88u
-meas tran b3 find v(code3) at=88u
-meas tran b4 find v(code4) at=88u
+meas tran b0 find v(code0) at=68u
+meas tran b1 find v(code1) at=68u
+meas tran b2 find v(code2) at=68u
+meas tran b3 find v(code3) at=68u
+meas tran b4 find v(code4) at=68u
 let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_done_us = tdone * 1e6
@@ -59,7 +63,7 @@ echo "residual_uv = $&residual_uv"
 echo "vref_v = $&vref_v"
 echo "code = $&code"
 echo "cal_done_us = $&cal_done_us"
-wrdata trip.txt v(vdd) v(rst_n)
+wrdata trip.txt v(supply) v(vdd) v(rst_n)
 
 .endc
 .end
