@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean
+.PHONY: all cosim sim cosim-check pytest signoff test clean recorded-r2 recorded-r3 recorded-r7
 
 all: cosim
 
@@ -32,6 +32,44 @@ signoff: $(COSIM_LIB)
 	$(SIGNOFF) run signoff/vanbor.toml
 
 test: cosim cosim-check pytest signoff
+
+# design review runs at a chosen corner and seed, results in build/recorded/
+RECORDED = $(PYTHON) benches/recorded.py
+SS_COLD = --process ss --res high --cap high --vdd 1.62
+FF_HOT = --process ff --res low --cap low --vdd 1.98
+TT = --process tt --vdd 1.8
+
+# R2: first report with the largest positive offset, SEED from the offset_before_cal_sigma samples
+recorded-r2: $(COSIM_LIB)
+	test -n "$(SEED)" || { echo "recorded-r2 needs SEED=n"; exit 1; }
+	mkdir -p build/recorded && rm -f build/recorded/r2.txt
+	for temp in -20 85; do \
+	  $(RECORDED) benches/ramp10.sp $(SS_COLD) --temp $$temp --seed $(SEED) --out build/recorded/r2_ss_$$temp \
+	    --post "$(PYTHON) -m vanbor.extract ramp ramp10.txt" --label "r2 ss $$temp C seed $(SEED)" \
+	    >> build/recorded/r2.txt || exit 1; \
+	done; cat build/recorded/r2.txt
+
+# R3: drift with the largest-offset seed at each corner
+recorded-r3: $(COSIM_LIB)
+	test -n "$(SEED)" || { echo "recorded-r3 needs SEED=n"; exit 1; }
+	mkdir -p build/recorded && rm -f build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(TT) --temp 27 --seed $(SEED) \
+	  --out build/recorded/r3_tt --label "r3 tt seed $(SEED)" >> build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(SS_COLD) --temp -20 --seed $(SEED) \
+	  --out build/recorded/r3_ss_cold --label "r3 ss_cold seed $(SEED)" >> build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(FF_HOT) --temp 85 --seed $(SEED) \
+	  --out build/recorded/r3_ff_hot --label "r3 ff_hot seed $(SEED)" >> build/recorded/r3.txt
+	cat build/recorded/r3.txt
+
+# R7: the hand-over transient at ss and ff at both temperature ends
+recorded-r7: $(COSIM_LIB)
+	mkdir -p build/recorded && rm -f build/recorded/r7.txt
+	for temp in -20 85; do \
+	  $(RECORDED) benches/handover.sp $(SS_COLD) --temp $$temp --out build/recorded/r7_ss_$$temp \
+	    --label "r7 ss $$temp C" >> build/recorded/r7.txt || exit 1; \
+	  $(RECORDED) benches/handover.sp $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
+	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
+	done; cat build/recorded/r7.txt
 
 clean:
 	rm -rf build

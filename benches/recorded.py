@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Run one bench at one corner, temperature and mismatch seed, outside sign-off.
+
+The design review's recorded runs need a chosen seed at a chosen corner, which
+the sign-off corners and samples do not offer. The header is built from the
+kit's continuous models in the same order as the kit's own .lib sections.
+"""
+import argparse
+import os
+import re
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+CELLS = ("por", "schmitt", "bias", "startup", "opamp", "trimdac", "bandgap", "refdiv", "vdddiv",
+         "comparator", "glue", "refgood")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESCAP = ("low", "typical", "high")
+
+
+class RunError(Exception):
+    pass
+
+
+def header(process, res, cap, temp, vdd, seed):
+    if process not in PROCESSES:
+        raise RunError(f"unknown process {process}")
+    if res not in RESCAP or cap not in RESCAP:
+        raise RunError(f"unknown resistor or capacitor corner {res}/{cap}")
+    rescap = "typical" if res == "typical" else res
+    mismatch = 1 if seed is not None else 0
+    lines = [
+        f"* {process}, {vdd:g} V, {temp:g} C, res {res}, cap {cap}, seed {seed}",
+        f".param MC_MM_SWITCH={mismatch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{process}.spice",
+        f".include {KIT}/continuous/parameters_res_{'nom' if res == 'typical' else res}.spice",
+        f".include {KIT}/continuous/parameters_cap_{'nom' if cap == 'typical' else cap}.spice",
+    ]
+    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{name}.spice")
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/res_{rescap}__cap_{cap}.spice",
+        f".include {KIT}/rescap/res_{rescap}__cap_{cap}__lin.spice",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    for path in lines:
+        if path.startswith(".include") and not Path(path.split(None, 1)[1]).is_file():
+            raise RunError(f"the kit has no {path.split(None, 1)[1]}")
+    return "\n".join(lines) + "\n"
+
+
+def body(deck):
+    """The deck without its own models and supply value, with paths made absolute."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {deck}: {error.strerror}")
+    lines = text.splitlines()
+    if not lines or lines[0].startswith("."):
+        raise RunError(f"{deck} has no title line")
+    folder = Path(deck).resolve().parent
+    out = [lines[0]]
+    for line in lines[1:]:
+        if re.match(r"\.lib\s", line, re.I) or re.match(r"\.param\s+vdd\s*=", line, re.I):
+            continue
+        match = re.match(r"(\.include\s+)(\S+)", line, re.I)
+        if match and not match.group(2).startswith("/"):
+            path = (folder / match.group(2)).resolve()
+            if path.parent == folder:
+                # a bench's own include, such as the harness, may name $ROOT
+                out.append(path.read_text().replace("$ROOT", str(ROOT)))
+                continue
+            line = match.group(1) + str(path)
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out) + "\n"
+
+
+def cells():
+    return "".join((ROOT / f"spice/vanbor_{name}.spice").read_text()
+                   for name in CELLS if (ROOT / f"spice/vanbor_{name}.spice").is_file())
+
+
+def show(text, label):
+    for line in text.splitlines():
+        if line.strip():
+            print(f"{label}{': ' if label else ''}{line.strip()}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", help="a deck (benches/NAME.sp) or, with --command, a command bench")
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--res", default="typical")
+    parser.add_argument("--cap", default="typical")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--seed", type=int, help="mismatch seed; none runs without mismatch")
+    parser.add_argument("--post", help="command run in the folder after the deck")
+    parser.add_argument("--label", default="", help="text put before each printed figure")
+    parser.add_argument("--command", action="store_true", help="the bench is a command given "
+                        "SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        head = header(args.process, args.res, args.cap, args.temp, args.vdd, args.seed)
+        if args.command:
+            (folder / "header.spice").write_text(head)
+            (folder / "cells.spice").write_text(cells())
+            env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_VDD=f"{args.vdd:g}", SIGNOFF_TEMP=f"{args.temp:g}",
+                       SIGNOFF_PROCESS=args.process, SIGNOFF_SEED=str(args.seed or 1))
+            result = subprocess.run(shlex.split(args.bench), cwd=ROOT, env=env,
+                                    stdout=subprocess.PIPE, text=True)
+            show(result.stdout, args.label)
+            return result.returncode
+        text = body(args.bench)
+        title, rest = text.split("\n", 1)
+        (folder / "run.sp").write_text(title + "\n" + head + rest)
+    except RunError as error:
+        print(f"recorded: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text()
+    if result.returncode or re.search(r"^Error", log_text, re.M):
+        print(f"recorded: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    show("\n".join(line for line in log_text.splitlines()
+                   if re.match(r"\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)), args.label)
+    if args.post:
+        env = dict(os.environ, PYTHONPATH=str(ROOT))
+        result = subprocess.run(args.post, shell=True, cwd=folder, env=env,
+                                stdout=subprocess.PIPE, text=True)
+        show(result.stdout, args.label)
+        return result.returncode
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

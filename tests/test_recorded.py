@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import recorded  # noqa: E402
+
+
+def test_header_follows_corner_and_seed():
+    text = recorded.header("ss", "high", "high", -20, 1.62, 7)
+    assert "parameters_fet_ss.spice" in text
+    assert "parameters_res_high.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=7" in text
+    assert ".temp -20" in text
+    assert ".param vdd=1.62" in text
+
+
+def test_header_without_seed_has_no_mismatch():
+    text = recorded.header("ff", "low", "low", 85, 1.98, None)
+    assert ".param MC_MM_SWITCH=0" in text
+    assert "parameters_fet_ff.spice" in text
+
+
+def test_unknown_process_fails():
+    with pytest.raises(recorded.RunError):
+        recorded.header("nokit", "typical", "typical", 27, 1.8, None)
+
+
+def test_body_drops_own_models_and_supply(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.lib /x/sky130.lib.spice tt\n.param vdd=1.8\n.include ../spice/a.spice\nv1 a 0 1\n")
+    text = recorded.body(deck)
+    assert ".lib" not in text and "vdd=1.8" not in text
+    assert f".include {(tmp_path.parent / 'spice/a.spice').resolve()}" in text
+    assert text.startswith("title\n")
+
+
+def test_deck_without_title_or_file_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text(".include x.spice\n")
+    with pytest.raises(recorded.RunError):
+        recorded.body(deck)
+    with pytest.raises(recorded.RunError):
+        recorded.body(tmp_path / "missing.sp")
