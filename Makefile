@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean recorded-r2 recorded-r3 recorded-r7
+.PHONY: all cosim sim cosim-check pytest signoff test clean recorded-r2 recorded-r3 recorded-r7 crossings headroom
 
 all: cosim
 
@@ -70,6 +70,30 @@ recorded-r7: $(COSIM_LIB)
 	  $(RECORDED) benches/handover.sp $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
 	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
 	done; cat build/recorded/r7.txt
+
+# saturation margin of each analog transistor, slow and cold, just under the falling threshold
+headroom: $(COSIM_LIB)
+	mkdir -p build/recorded
+	$(PYTHON) benches/headroom.py benches/headroom.sp --out build/recorded/headroom \
+	  --process ss --res high --cap high --temp -20 --vdd 1.46 > build/recorded/headroom.txt
+	cat build/recorded/headroom.txt
+
+# each block's own bench at the corner crossings that the specification's ranges allow
+BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
+CROSSINGS = "ss -20 1.62 typical" "ff 85 1.62 typical" "ss -20 1.62 low" "ff 85 1.98 high" \
+	"sf 27 1.8 typical" "fs 27 1.8 typical"
+
+crossings:
+	mkdir -p build/recorded && rm -f build/recorded/crossings.txt
+	for crossing in $(CROSSINGS); do \
+	  set -- $$crossing; \
+	  for deck in $(BLOCK_BENCHES); do \
+	    name=$$(basename $$deck .sp); \
+	    $(RECORDED) $$deck --process $$1 --temp $$2 --vdd $$3 --res $$4 --cap $$4 \
+	      --out build/recorded/crossings/$$1_$$2_$$3_$$4/$$name --label "$$1 $$2 C $$3 V rc $$4 $$name" \
+	      >> build/recorded/crossings.txt || echo "$$1 $$2 C $$3 V rc $$4 $$name: run failed" >> build/recorded/crossings.txt; \
+	  done; \
+	done; cat build/recorded/crossings.txt
 
 clean:
 	rm -rf build

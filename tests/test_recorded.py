@@ -45,3 +45,20 @@ def test_deck_without_title_or_file_fails(tmp_path):
         recorded.body(deck)
     with pytest.raises(recorded.RunError):
         recorded.body(tmp_path / "missing.sp")
+
+
+def test_headroom_finds_fets_through_the_hierarchy():
+    import headroom
+    cells = headroom.subcircuits(
+        ".subckt inner a b\nxm1 a b b b sky130_fd_pr__nfet_01v8 w=1 l=4\n"
+        "xsw a b b b sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n"
+        ".subckt outer a\nxi a 0 inner\nxg a 0 0 0 0 a sky130_fd_sc_hd__inv_1\n.ends\n")
+    found = headroom.transistors([["xtop", "n", "outer"]], cells)
+    assert found == [("m.xtop.xi.xm1.msky130_fd_pr__nfet_01v8", "n", 4.0),
+                     ("m.xtop.xi.xsw.msky130_fd_pr__pfet_01v8", "p", 0.15)]
+
+
+def test_headroom_reads_printed_values():
+    import headroom
+    values = headroom.margins("@m.x.xm1.mfet[vds] = 2.0e-01\n@m.x.xm1.mfet[vdsat] = -5e-02\ngarbage\n")
+    assert values == {"m.x.xm1.mfet": {"vds": 0.2, "vdsat": -0.05}}
