@@ -1,16 +1,3 @@
-.subckt vanbor_bandgap_r2half r0 r1 vss
-xr1 r0 m1 vss sky130_fd_pr__res_high_po w=2 l=78 ; unit segment, 13.4 kohm
-xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=78
-xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=78
-xr4 m3 m4 vss sky130_fd_pr__res_high_po w=2 l=78
-xr5 m4 m5 vss sky130_fd_pr__res_high_po w=2 l=78
-xr6 m5 m6 vss sky130_fd_pr__res_high_po w=2 l=78
-xr7 m6 m7 vss sky130_fd_pr__res_high_po w=2 l=78
-xr8 m7 m8 vss sky130_fd_pr__res_high_po w=2 l=78
-xr9 m8 m9 vss sky130_fd_pr__res_high_po w=2 l=78
-xr10 m9 r1 vss sky130_fd_pr__res_high_po w=2 l=78
-.ends
-
 .subckt vanbor_bandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref top a oa_out oa_ret cal cal_n preset preset_n
 + miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1
 
@@ -25,13 +12,51 @@ xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* core resistors, all from the one 2 um unit segment
-xr1a b r1m vss sky130_fd_pr__res_high_po w=2 l=78 ; r1 is two units, 26.9 kohm for 2 ua at 54 mv
-xr1b r1m e2 vss sky130_fd_pr__res_high_po w=2 l=78
-xr2a1 top r2am vss vanbor_bandgap_r2half ; r2a is twenty units, r2/r1 = 10 near zero tc
-xr2a2 r2am a vss vanbor_bandgap_r2half
-xr2b1 top r2bm vss vanbor_bandgap_r2half ; r2b matches r2a
-xr2b2 r2bm b vss vanbor_bandgap_r2half
+* core resistors, one 2.85 um unit segment as drawn, 38.9 squares and about 13.4 kohm
+xr1u1 b r1m1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; r1 is two units, 26.9 kohm for 2 ua at 54 mv
+xr1u2 r1m1 e2 vss sky130_fd_pr__res_high_po_2p85 l=111
+
+xr2au1 top r2am1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; twenty units, r2/r1 = 10 near zero tc
+xr2au2 r2am1 r2am2 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au3 r2am2 r2am3 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au4 r2am3 r2am4 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au5 r2am4 r2am5 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au6 r2am5 r2am6 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au7 r2am6 r2am7 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au8 r2am7 r2am8 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au9 r2am8 r2am9 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au10 r2am9 r2am10 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au11 r2am10 r2am11 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au12 r2am11 r2am12 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au13 r2am12 r2am13 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au14 r2am13 r2am14 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au15 r2am14 r2am15 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au16 r2am15 r2am16 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au17 r2am16 r2am17 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au18 r2am17 r2am18 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au19 r2am18 r2am19 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2au20 r2am19 a vss sky130_fd_pr__res_high_po_2p85 l=111
+
+xr2bu1 top r2bm1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; matches r2a
+xr2bu2 r2bm1 r2bm2 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu3 r2bm2 r2bm3 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu4 r2bm3 r2bm4 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu5 r2bm4 r2bm5 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu6 r2bm5 r2bm6 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu7 r2bm6 r2bm7 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu8 r2bm7 r2bm8 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu9 r2bm8 r2bm9 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu10 r2bm9 r2bm10 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu11 r2bm10 r2bm11 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu12 r2bm11 r2bm12 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu13 r2bm12 r2bm13 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu14 r2bm13 r2bm14 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu15 r2bm14 r2bm15 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu16 r2bm15 r2bm16 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu17 r2bm16 r2bm17 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu18 r2bm17 r2bm18 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu19 r2bm18 r2bm19 vss sky130_fd_pr__res_high_po_2p85 l=111
+xr2bu20 r2bm19 b vss sky130_fd_pr__res_high_po_2p85 l=111
 
 * op-amp and trim
 xoa vdd vss nb_ptat a inm d1 n1 oa_out cc vanbor_opamp
