@@ -1,3 +1,12 @@
+* The core's own resistor unit sets the ptat current, so one core branch carries exactly eight ptat units
+* at any resistor corner and temperature, which is what the calibration source relies on.
+.subckt vanbor_bias_ptat_segment top bottom vss
+xunit1 top mid1 vss sky130_fd_pr__res_high_po_2p85 l=111
+xunit2 mid1 mid2 vss sky130_fd_pr__res_high_po_2p85 l=111
+xunit3 mid2 mid3 vss sky130_fd_pr__res_high_po_2p85 l=111
+xunit4 mid3 bottom vss sky130_fd_pr__res_high_po_2p85 l=111
+.ends
+
 .subckt vanbor_bias vdd vss en vref pb_ptat nb_ptat pb_vref nb_vref
 
 * enable
@@ -7,8 +16,8 @@ xmnenable en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 * ptat core
 xmpcore1 x1 pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy so the lines match every mirror
 xmpcore2 y pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy so the lines match every mirror
-xmncore1 x1 x1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt for headroom at 1.62 V, area for vgs matching
-xmncore2 y x1 rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; same as mncore1
+xmncore1 x1 x1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; lvt and wide, deep in weak inversion, so the diode pfet keeps 50 mv over vdsat at 1.46 v, ss, -20 c
+xmncore2 y x1 rt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; same as mncore1
 xqcore1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit emitter
 xqcore2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
 xqcore2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
@@ -18,10 +27,10 @@ xqcore2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio 
 xqcore2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
 xqcore2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
 xqcore2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 ; eight units for a ratio of 8
-xrptat1 rt rp1 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
-xrptat2 rp1 rp2 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
-xrptat3 rp2 rp3 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
-xrptat4 rp3 e2 vss sky130_fd_pr__res_high_po w=2 l=347 ; vt*ln8 over 215 kohm gives 0.25 uA
+xrptat1 rt rp1 vss vanbor_bias_ptat_segment ; sixteen core resistor units in all, vt*ln8 over 214 kohm gives 0.25 ua
+xrptat2 rp1 rp2 vss vanbor_bias_ptat_segment
+xrptat3 rp2 rp3 vss vanbor_bias_ptat_segment
+xrptat4 rp3 e2 vss vanbor_bias_ptat_segment
 
 * gate follower
 * the follower carries pb_ptat because a diode-connected pfet would sit below the emitter at 1.62 V

@@ -8,12 +8,37 @@ xmt2 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.5
 xm1 d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.6 pd=10.6 ; 80 um2, sigma about 0.6 mv, long for first-stage gain over 200
 xm2 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 as=1.45 ad=1.45 ps=10.6 pd=10.6 ; matched to xm1
 
-* mirror load
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.6 pd=8.6 ; 80 um2 like the pair, lvt keeps d1 high at 1.5 v
-xm4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 as=1.16 ad=1.16 ps=8.6 pd=8.6 ; matched to xm3
+* mirror load, two stacks of four units a side, the w/l of one 4/20 device in 80 um2
+xm3a1 d1a1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; the output-stage unit, lvt keeps d1 high at 1.5 v
+xm3a2 d1a2 d1 d1a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3a3 d1a3 d1 d1a2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3a4 d1 d1 d1a3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3b1 d1b1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3b2 d1b2 d1 d1b1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3b3 d1b3 d1 d1b2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm3b4 d1 d1 d1b3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4a1 n1a1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matched to xm3
+xm4a2 n1a2 d1 n1a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4a3 n1a3 d1 n1a2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4a4 n1 d1 n1a3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4b1 n1b1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4b2 n1b2 d1 n1b1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4b3 n1b3 d1 n1b2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm4b4 n1 d1 n1b3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* output stage
-xm5 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.6 pd=80.6 ; weak inversion at 5 ua for the most gm into the core load
+* output stage, ten units in parallel
+* The run current is about twenty times the 0.25 ua of a mirror side, so ten units put the gate at the
+* mirror's voltage and n1 sits on d1 at every temperature, which keeps the systematic offset flat.
+xm5a out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 ua in weak inversion, gm about 140 us
+xm5b out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5c out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5d out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5e out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5f out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5g out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5h out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5i out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm5j out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * miller capacitor, far plate switched in the bandgap
 xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, kept small because vdd slew through it shows up as input offset
