@@ -43,6 +43,11 @@ xm5j out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 
 * miller capacitor, far plate switched in the bandgap
 xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, kept small because vdd slew through it shows up as input offset
 
+* slew balance
+* n1 and d1 both follow vdd, so a vdd edge drives cc*dvdd/dt through the miller capacitor into n1.
+* The same capacitor on d1 draws the same current from the diode, and the mirror hands it to n1.
+xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 cw1 n1 vss 5f ; wire load estimate
 cw2 out vss 10f ; wire load estimate
 .ends

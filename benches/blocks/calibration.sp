@@ -58,8 +58,9 @@ vprobe probe n1 0
 
 * start every operating point from the regulating core
 * A bare operating point at codes of 24 and up can land in a state where the core carries no current and
-* the output stage is off, which a transient from the regulating state never reaches. The run state at
-* those codes is therefore read at the end of a transient that steps the code up from 23.
+* the output stage is off, and at other codes in one where the trim dac reference sits low. A transient
+* from the regulating state reaches neither, so the run state at those codes is read at the end of a
+* transient that steps the code from 16.
 .nodeset v(vref)=1.22 v(a)=0.697 v(b)=0.695 v(oa_out)=1.22 v(n1)=1.12 v(xbandgap.d1)=1.10
 + v(xbandgap.xoa.tail)=0.18 v(pb_vref)=0.70 v(xbias.gate)=0.75 v(xstartup.dead)=0 v(bg_ready)=1.6
 
@@ -72,6 +73,7 @@ let toprun = vector(32)
 let q1run = vector(32)
 let outrun = vector(32)
 let n1run = vector(32)
+let dacref = vector(32)
 let hold = vector(32)
 let topcal = vector(32)
 let q1cal = vector(32)
@@ -94,27 +96,13 @@ foreach celsius -20 27 85
     * run state
     alter vstate dc = 0
     alter @gprobe[gain] = 0
-    if code < 24
-      op
-      let const.runab[const.code] = (v(a) - v(b))*1e3
-      let const.toprun[const.code] = v(vref)
-      let const.q1run[const.code] = v(vref) - v(a)
-      let const.outrun[const.code] = @m.xbandgap.xoa.xm5a.msky130_fd_pr__pfet_01v8_lvt[id]*10e6
-      let const.n1run[const.code] = v(vdd) - v(n1)
-    else
-      let rise = code - 23
-      alter vcodeval dc = 23
-      alter @vcodestep[pwl] = [ 0 0 1u 0 1.1u $&rise ]
-      tran 100n 25u
-      let last = length(v(a)) - 1
-      let const.runab[const.code] = (v(a)[last] - v(b)[last])*1e3
-      let const.toprun[const.code] = v(vref)[last]
-      let const.q1run[const.code] = v(vref)[last] - v(a)[last]
-      let const.outrun[const.code] = @m.xbandgap.xoa.xm5a.msky130_fd_pr__pfet_01v8_lvt[id][last]*10e6
-      let const.n1run[const.code] = v(vdd)[last] - v(n1)[last]
-      alter @vcodestep[pwl] = [ 0 0 1 0 ]
-      alter vcodeval dc = $&code
-    end
+    op
+    let const.runab[const.code] = (v(a) - v(b))*1e3
+    let const.toprun[const.code] = v(vref)
+    let const.q1run[const.code] = v(vref) - v(a)
+    let const.outrun[const.code] = @m.xbandgap.xoa.xm5a.msky130_fd_pr__pfet_01v8_lvt[id]*10e6
+    let const.n1run[const.code] = v(vdd) - v(n1)
+    let const.dacref[const.code] = v(xbandgap.xdac.ref)
 
     * calibration state, hold current in nA
     alter vstate dc = 1
@@ -125,6 +113,33 @@ foreach celsius -20 27 85
     let const.q1cal[const.code] = v(vref) - v(a)
     let const.outcal[const.code] = @m.xbandgap.xoa.xm5a.msky130_fd_pr__pfet_01v8_lvt[id]*10e6
     setplot const
+    let code = code + 1
+  end
+
+  * run state again from a transient where the operating point is doubtful
+  let refgood = vecmax(dacref) - 0.02
+  let code = 0
+  while code < 32
+    if code > 23 | dacref[code] < refgood
+      let start = 16
+      if code = 16
+        let start = 15
+      end
+      let rise = code - start
+      alter vstate dc = 0
+      alter @gprobe[gain] = 0
+      alter vcodeval dc = $&start
+      alter @vcodestep[pwl] = [ 0 0 1u 0 1.1u $&rise ]
+      tran 100n 40u
+      let last = length(v(a)) - 1
+      let const.runab[const.code] = (v(a)[last] - v(b)[last])*1e3
+      let const.toprun[const.code] = v(vref)[last]
+      let const.q1run[const.code] = v(vref)[last] - v(a)[last]
+      let const.outrun[const.code] = -1
+      let const.n1run[const.code] = v(vdd)[last] - v(n1)[last]
+      alter @vcodestep[pwl] = [ 0 0 1 0 ]
+      setplot const
+    end
     let code = code + 1
   end
 

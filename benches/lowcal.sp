@@ -1,0 +1,75 @@
+vanbor lowcal: calibration on a supply that creeps up through the first report, then the trip ramps
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/vanbor.spice
+.param vdd=1.8
+
+* supply profile
+* 1.45 V after 10 us, then 2 mV/us up to 1.62 V, so the search runs within about 50 mV of the first
+* report on a rising supply. Then up to {vdd}, and from 120 us the ramps of the trip bench.
+.param tlow=10u
+.param thigh={tlow + 0.17 / 2k}
+.param ttop={thigh + (vdd - 1.62) / 20k}
+.param tdown=120u
+.param t1={tdown + (vdd - 1.56) / 20k}
+.param t2={t1 + 0.12 / 2k}
+.param t3={t2 + 0.04 / 20k}
+.param t4={t3 + 0.08 / 20k}
+.param t5={t4 + 0.14 / 2k}
+.param t6={t5 + 0.08 / 20k}
+.param tstop={t6 + 2u}
+.csparam tstop={tstop}
+vsupply supply 0 pwl(0 0 {tlow} 1.45 {thigh} 1.62 {ttop} {vdd} {tdown} {vdd} {t1} 1.56 {t2} 1.44 {t3} 1.40
++ {t4} 1.48 {t5} 1.62 {t6} 1.70)
+
+* seeded supply noise, 2 mv rms in 100 ns steps
+vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
+
+.include harness.spice
+
+* the clock runs from the start, so the search begins at the first report
+.param clock_start=1u
+
+* op-amp input voltage, closed loop
+boffset offset 0 v=v(xdut.a)-v(xdut.b)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
+
+tran 20n $&tstop
+
+* where the search ran
+meas tran tcal when v(xdut.cal)=0.9 rise=1
+meas tran tdone when v(cal_done)=0.9 rise=1
+meas tran vdd_cal_start_v find v(vdd) when v(xdut.cal)=0.9 rise=1
+meas tran vdd_cal_done_v find v(vdd) when v(cal_done)=0.9 rise=1
+let cal_start_us = tcal * 1e6
+let cal_done_us = tdone * 1e6
+
+* residual at full supply, before the threshold ramp
+meas tran residual_v avg v(offset) from=112u to=119u
+let residual_uv = abs(residual_v) * 1e6
+meas tran vref_v avg v(xdut.vref) from=112u to=119u
+
+* code after calibration
+meas tran b0 find v(code0) at=119u
+meas tran b1 find v(code1) at=119u
+meas tran b2 find v(code2) at=119u
+meas tran b3 find v(code3) at=119u
+meas tran b4 find v(code4) at=119u
+let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
+
+echo "cal_start_us = $&cal_start_us"
+echo "cal_done_us = $&cal_done_us"
+echo "vdd_cal_start_v = $&vdd_cal_start_v"
+echo "vdd_cal_done_v = $&vdd_cal_done_v"
+echo "residual_uv = $&residual_uv"
+echo "vref_v = $&vref_v"
+echo "code = $&code"
+wrdata lowcal.txt v(vdd) v(rst_n)
+
+.endc
+.end
