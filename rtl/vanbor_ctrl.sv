@@ -32,6 +32,8 @@ module vanbor_ctrl (
   logic       gclk;
   logic       good;
   logic       calibrating;
+  logic       searching;
+  logic       abort;
   logic [2:0] bit_index;
 
   // clock gate
@@ -66,6 +68,7 @@ module vanbor_ctrl (
 
   assign good        = vdd_sync & bg_sync;
   assign calibrating = state != IDLE && state != FORCE_RISE && state != CHECK && state != ARMED;
+  assign searching   = state == SETTLE || state == SEARCH;
   assign bit_index   = 3'd4 - count[5:3];
 
   // decision capture on the falling edge of the last clock of a bit
@@ -90,15 +93,18 @@ module vanbor_ctrl (
       force_rise  <= 1'b0;
       armed       <= 1'b0;
       cal_done    <= 1'b0;
-    end else if (!good && calibrating) begin
-      state     <= IDLE;
-      count     <= '0;
-      code_flip <= '0;
-      cal       <= 1'b0;
-      preset    <= 1'b0;
+      abort       <= 1'b0;
+    end else if (!good && searching) begin
+      // an abandoned search leaves through the hand-over, so the loop never closes from a rail
+      state      <= HOLD_PRESET;
+      count      <= '0;
+      preset     <= 1'b1;
       miller_off <= 1'b0;
-      cal_src   <= 1'b0;
+      abort      <= 1'b1;
     end else begin
+      if (!good && calibrating)
+        abort <= 1'b1;
+
       case (state)
         IDLE: begin
           count <= '0;
@@ -151,12 +157,18 @@ module vanbor_ctrl (
         CLOSE_LOOP: state <= WAIT_LOOP;
 
         WAIT_LOOP: begin
-          state       <= FORCE_RISE;
-          count       <= '0;
-          cal_src     <= 1'b0;
-          cal_done    <= 1'b1;
-          hold_fall_n <= 1'b1;
-          force_rise  <= 1'b1;
+          count   <= '0;
+          cal_src <= 1'b0;
+          if (abort || !good) begin
+            state     <= IDLE;
+            code_flip <= '0;
+            abort     <= 1'b0;
+          end else begin
+            state       <= FORCE_RISE;
+            cal_done    <= 1'b1;
+            hold_fall_n <= 1'b1;
+            force_rise  <= 1'b1;
+          end
         end
 
         FORCE_RISE: begin

@@ -1,11 +1,12 @@
-.subckt vanbor_glue vdd vss en por_n bg_ready vdd_good oa_out top nb_ptat
+.subckt vanbor_glue vdd vss en por_n bg_ready ref_good vdd_good oa_out top nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4
 
 * reset gate
 xclear por_n en vss vss vdd vdd clear_n sky130_fd_sc_hd__and2_1
-xreset clear_n bg_ready armed vdd_good vss vss vdd vdd release sky130_fd_sc_hd__and4_1
+xqualify ref_good vdd_good vss vss vdd vdd good sky130_fd_sc_hd__and2_1
+xreset clear_n bg_ready armed good vss vss vdd vdd release sky130_fd_sc_hd__and4_1
 xreset_buf release vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * tap select

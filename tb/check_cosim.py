@@ -14,6 +14,9 @@ EXPECTED = {
     "armed_after_force_clocks": 4,
     "code_first": 22,
     "restart": 1,
+    "abort_preset_clocks": 1,
+    "abort_loop_clocks": 2,
+    "abort_source_off_clocks": 2,
     "code_dip": 22,
     "search_clocks_dip": 44,
 }

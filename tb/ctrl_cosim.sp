@@ -107,6 +107,10 @@ meas tran t_search_end2 when v(miller_on)=0.9 rise=1 td=75u
 meas tran t_done2 when v(cal_done)=0.9 rise=2
 meas tran t_armed2 when v(armed)=0.9 rise=2
 meas tran t_good_low when v(vdd_good)=0.9 fall=1
+meas tran t_abort_miller when v(miller_on)=0.9 rise=1 td=50u
+let t_abort_after = t_abort_miller + 100n
+meas tran t_abort_preset when v(preset)=0.9 fall=1 td=$&t_abort_after
+meas tran t_abort_source when v(cal_src)=0.9 fall=1 td=50u
 meas tran d0 find v(code0) at=105u
 meas tran d1 find v(code1) at=105u
 meas tran d2 find v(code2) at=105u
@@ -122,6 +126,12 @@ let t_armed2_us = t_armed2 * 1e6
 echo "code_dip = $&code_dip"
 echo "restart = $&abort_in_search"
 echo "abort_after_good_low_clocks = $&abort_clocks"
+let abort_preset_clocks = (t_abort_preset - t_abort_miller) / tclk
+let abort_loop_clocks = (t_abort - t_abort_miller) / tclk
+let abort_source_off_clocks = (t_abort_source - t_abort) / tclk
+echo "abort_preset_clocks = $&abort_preset_clocks"
+echo "abort_loop_clocks = $&abort_loop_clocks"
+echo "abort_source_off_clocks = $&abort_source_off_clocks"
 echo "search_clocks_dip = $&search_clocks_dip"
 echo "done_clocks_dip = $&done_clocks_dip"
 echo "cal_done_time_dip_us = $&t_done2_us"

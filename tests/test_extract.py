@@ -200,3 +200,61 @@ def test_settle_still_moving_fails(tmp_path):
     wave["v(vref)"] = wave["v(vref)"] * (1 + 0.05 * wave["time"] / wave["time"][-1])
     with pytest.raises(WaveformError):
         extract.settle(wave)
+
+
+def two_dips(release_late):
+    # dips to 1.2 V and 1.0 V with 5 us edges, 20 us at the bottom
+    time = np.linspace(0, 200e-6, 20001)
+    points = [0, 20e-6, 25e-6, 45e-6, 50e-6, 100e-6, 105e-6, 125e-6, 130e-6, 200e-6]
+    vdd = np.interp(time, points, [1.8, 1.8, 1.2, 1.2, 1.8, 1.8, 1.0, 1.0, 1.8, 1.8])
+    high = vdd > 1.5
+    # reset_n high for 2 us at the bottom of the second dip only
+    high |= (time > 110e-6) & (time < 112e-6) & release_late
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_dips_counts_each_dip(tmp_path):
+    held = extract.dips(extract.load(table(tmp_path, *two_dips(False))), [1.2, 1.0])
+    assert held == {"escape_1v2_ns": 0, "escape_1v0_ns": 0}
+    figures = extract.dips(extract.load(table(tmp_path, *two_dips(True))), [1.2, 1.0])
+    assert figures["escape_1v2_ns"] == 0
+    assert figures["escape_1v0_ns"] == pytest.approx(2000, abs=15)
+
+
+def test_dips_in_the_wrong_order_fails(tmp_path):
+    wave = extract.load(table(tmp_path, *two_dips(False)))
+    with pytest.raises(WaveformError):
+        extract.dips(wave, [1.0, 1.2])
+
+
+def test_escape_window_top(tmp_path):
+    # reset_n high from 1.40 V: 130 mV of a 0.18 V/us ramp below 1.53 V is 722 ns
+    wave = extract.load(table(tmp_path, *ramp(40e-6, high_from=1.40)))
+    assert extract.escape(wave, high=1.53)["escape_ns"] == pytest.approx(722.2, abs=2)
+
+
+def sequence_table(tmp_path, cal_rises, done):
+    # cal pulses of 4 us starting at each time in cal_rises, cal_done high from done on
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.full_like(time, 1.8)
+    cal = np.zeros_like(time)
+    for start in cal_rises:
+        cal[(time >= start) & (time < start + 4e-6)] = 1.8
+    finished = np.where(time >= done, 1.8, 0.0)
+    path = tmp_path / "sequence.txt"
+    np.savetxt(path, np.column_stack([time, vdd, cal, finished]),
+               header="time v(vdd) v(xdut.cal) v(cal_done)", comments="")
+    return str(path)
+
+
+def test_sequence_counts_restarts(tmp_path):
+    columns = ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")
+    once = extract.sequence(extract.load(sequence_table(tmp_path, [20e-6], 30e-6), columns))
+    assert once == {"cal_rise_us": pytest.approx(20, abs=0.02), "restarts": 0, "completed": 1}
+    again = extract.sequence(extract.load(sequence_table(tmp_path, [12e-6, 30e-6, 60e-6], 200e-6), columns))
+    assert again == {"cal_rise_us": pytest.approx(12, abs=0.02), "restarts": 2, "completed": 0}
+
+
+def test_sequence_without_calibration_fails(tmp_path, capsys):
+    assert extract.main(["sequence", sequence_table(tmp_path, [], 200e-6)]) == 1
+    assert extract.main(["sequence", table(tmp_path, *ramp(30e-6))]) == 1

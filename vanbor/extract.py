@@ -119,6 +119,41 @@ def dip_escape(wave, first=1.41, back=1.46):
     return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
 
 
+def dips(wave, levels, back=1.46):
+    """Escape of each dip in turn, counted from VDD first within 10 mV of its level until VDD is back."""
+    time, vdd, rst = resample(wave)
+    figures = {}
+    start = 0
+    for level in levels:
+        below = np.nonzero(vdd[start:] <= level + 0.01)[0]
+        if below.size == 0:
+            raise WaveformError(f"VDD never falls to {level} V")
+        first = start + below[0]
+        after = np.nonzero(vdd[first:] >= back)[0]
+        if after.size == 0:
+            raise WaveformError(f"VDD does not come back to {back} V after the dip to {level} V")
+        start = first + after[0]
+        inside = reset_high(vdd[first:start], rst[first:start])
+        name = f"escape_{level:.1f}".replace(".", "v") + "_ns"
+        figures[name] = float(np.count_nonzero(inside) * STEP * 1e9)
+    return figures
+
+
+def sequence(wave):
+    """First rise of cal, how often the search started again, and whether calibration ended."""
+    time, vdd = wave["time"], wave["v(vdd)"]
+    cal = wave["v(xdut.cal)"] > 0.5 * vdd
+    done = wave["v(cal_done)"] > 0.5 * vdd
+    rises = [moment for moment, direction in edges(time, cal) if direction > 0]
+    if not rises:
+        raise WaveformError("cal never rises")
+    return {
+        "cal_rise_us": float(rises[0]) * 1e6,
+        "restarts": float(len(rises) - 1),
+        "completed": float(done[-1]),
+    }
+
+
 def release(wave, level=1.62):
     """Time from VDD first at level until reset_n is released for good (zero if it already is)."""
     time, vdd, rst = resample(wave)
@@ -153,10 +188,12 @@ def settle(wave, level=1.62, tolerance=0.01):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "settle"])
+    parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "dips", "sequence", "stall", "settle"])
     parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, s")
     parser.add_argument("--supply", default="v(vdd)", help="column the trip thresholds are read on")
+    parser.add_argument("--levels", type=float, nargs="+", default=[1.2, 1.0], help="bottoms of the dips, V")
+    parser.add_argument("--high", type=float, default=1.46, help="top of the escape window, V")
     args = parser.parse_args(argv)
 
     tables = [
@@ -178,7 +215,14 @@ def main(argv=None):
             wave = load(tables[0])
             figures = {**escape(wave), **release(wave)}
         elif args.kind == "escape":
-            figures = escape(load(tables[0]))
+            figures = escape(load(tables[0]), high=args.high)
+        elif args.kind == "dips":
+            figures = dips(load(tables[0]), args.levels)
+        elif args.kind == "sequence":
+            figures = sequence(load(tables[0], ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")))
+        elif args.kind == "stall":
+            wave = load(tables[0], ("time", "v(vdd)", "v(rst_n)", "v(xdut.cal)", "v(cal_done)"))
+            figures = {**escape(wave, high=args.high), **sequence(wave)}
         else:
             figures = dip_escape(load(tables[0]))
     except WaveformError as error:

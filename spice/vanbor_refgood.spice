@@ -1,0 +1,48 @@
+.subckt vanbor_refgood vdd vss n1 nb_ptat pb_ptat cal_src ref_good
+
+* output-stage replicas
+* both copy the op-amp output pfet at a twentieth of its width, so each carries about 0.25 ua in regulation
+xreplica_low stage_on n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twentieth of the output pfet
+xreplica_high saturated n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twentieth of the output pfet
+
+* low limit, half the run current
+xfloor1 stage_on nb_ptat floor vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 ua
+xfloor2 floor nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+
+* high limit, three times the run current
+xceiling1 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xceiling2 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xceiling3 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+
+* bias detector
+* The pfet stack sources about 0.1 ua at all times, so lost rises whenever nb_ptat is missing
+* and the window above would read nothing.
+xstack1 stack1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xstack2 stack2 vss stack1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xstack3 stack3 vss stack2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xstack4 stack4 vss stack3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xstack5 stack5 vss stack4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xstack6 lost vss stack5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; six in series give about 0.1 ua
+xsense1 lost nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xsense2 lost nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+
+* window
+xstage_off stage_on vss vss vdd vdd stage_off sky130_fd_sc_hd__inv_1
+xwindow stage_off saturated lost vss vss vdd vdd regulating sky130_fd_sc_hd__nor3_1
+xclear regulating cal_src vss vss vdd vdd clear sky130_fd_sc_hd__nor2_1
+
+* recovery delay
+* The timer holds ref_good low for about 20 us after the window closes, longer than the reference
+* takes to settle after a dip. The calibration source holds the core top during the search, so
+* cal_src stands in for the window there.
+xcharge1 charge1 pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four units in series for about 50 na
+xcharge2 charge2 pb_ptat charge1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four units in series for about 50 na
+xcharge3 charge3 pb_ptat charge2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four units in series for about 50 na
+xcharge4 timer pb_ptat charge3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; four units in series for about 50 na
+xtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pf, 20 us to half the supply
+xdischarge timer clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; empties the timer in a few ns
+xtimer_n timer vss vss vdd vdd timer_n sky130_fd_sc_hd__inv_1
+xout timer_n vss vss vdd vdd ref_good sky130_fd_sc_hd__inv_1
+
+cwn1 n1 vss 2f ; wire load estimate
+.ends vanbor_refgood
