@@ -4,9 +4,10 @@ vanbor caldip: a 20 us dip to 1.25 V during the calibration search, then the res
 .include ../spice/vanbor.spice
 .param vdd=1.8
 
-* the dip starts 5 us into the search and lasts 20 us, with 1 us edges
-vsupply noisy 0 pwl(0 0 10u {vdd} 16u {vdd} 17u 1.25 37u 1.25 38u {vdd})
-.param clock_start=200n
+* the clock starts at 20 us, so cal rises near 21 us and the search near 23 us at every corner
+* the dip starts at 26 us and lasts 20 us, with 1 us edges
+vsupply noisy 0 pwl(0 0 10u {vdd} 26u {vdd} 27u 1.25 47u 1.25 48u {vdd})
+.param clock_start=20u
 .include harness.spice
 
 * op-amp input voltage, closed loop
@@ -14,7 +15,9 @@ boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1
-save vdd rst_n cal_done code0 code1 code2 code3 code4 offset
+set wr_singlescale
+set wr_vecnames
+save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal
 tran 20n 100u
 
 * the search must start again after the dip and end near the offset
@@ -32,5 +35,6 @@ let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9
 echo "cal_done_us = $&cal_done_us"
 echo "code = $&code"
 echo "residual_uv = $&residual_uv"
+wrdata caldip.txt v(vdd) v(xdut.cal) v(cal_done)
 .endc
 .end

@@ -22,6 +22,12 @@ xkeepd keep keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58
 xkeepm mirror keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the diode, about 30 na
 xkeepf first keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches xkeepm
 
+* hysteresis
+* While the output is low a diode copy feeds the first-stage node, so VDD must climb a few mV past
+* the tap before the output rises again. The falling crossing, which calibration sets, is left alone.
+xhystsrc hyst keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two thirds of the diode, about 40 na for 5 mv
+xhystsw first out hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+
 * second stage, 0.5 ua
 xcs second first vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; w/l of the load, small gate for speed
 xsink1 second nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit

@@ -22,11 +22,16 @@ xr16 top m15 vss sky130_fd_pr__res_high_po w=1 l=36
 * foot switch
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; wide so its on-resistance stays under 0.1% of the tap leg
 
-* taps at 33 (rising) and 34 (falling) of 85 units
+* taps at 33.5 (rising) and 34 (falling) of 85 units
+* The taps are half a unit apart, two units in parallel, because the comparator's own
+* hysteresis and its delay on a slow ramp add about as much again at VDD.
 xlow1 foot s16 vss vanbor_vdddiv_sixteen ; 85 units of 1.7 ua in all
 xlow2 s16 s32 vss vanbor_vdddiv_sixteen
-xunit33 tap_rise s32 vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit
-xunit34 tap_fall tap_rise vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit
+xunit33 s33 s32 vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit
+xhalf1 tap_rise s33 vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit, pairs for half a unit
+xhalf2 tap_rise s33 vss sky130_fd_pr__res_high_po w=1 l=36
+xhalf3 tap_fall tap_rise vss sky130_fd_pr__res_high_po w=1 l=36
+xhalf4 tap_fall tap_rise vss sky130_fd_pr__res_high_po w=1 l=36
 xhigh1 tap_fall s50 vss vanbor_vdddiv_sixteen
 xhigh2 s50 s66 vss vanbor_vdddiv_sixteen
 xhigh3 s66 s82 vss vanbor_vdddiv_sixteen

@@ -148,6 +148,27 @@ def test_dip_escape(tmp_path):
     assert figures["escape_ns"] == pytest.approx(1750, abs=15)
 
 
+def test_dip_escape_skips_the_power_up(tmp_path):
+    # a power-up ramp from 0 V, with reset_n a hair above zero at 0 s and high for 1 us at 1.0 V
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.interp(time, [0, 10e-6, 50e-6, 55e-6, 75e-6, 80e-6, 100e-6], [0, 1.8, 1.8, 1.4, 1.4, 1.8, 1.8])
+    rst = np.where(vdd > 1.50, vdd, 0.0)
+    rst[0] = 1e-18
+    rst[(time > 5e-6) & (time < 6e-6)] = 1.0
+    assert extract.dip_escape(extract.load(table(tmp_path, time, vdd, rst)))["escape_ns"] == 0
+    assert extract.dips(extract.load(table(tmp_path, time, vdd, rst)), [1.4]) == {"escape_1v4_ns": 0}
+    # released 3 us before VDD is back at 1.46 V, at 75.75 us
+    rst[(time > 72.75e-6) & (time < 80e-6)] = 1.0
+    assert extract.dip_escape(extract.load(table(tmp_path, time, vdd, rst)))["escape_ns"] == pytest.approx(3000, abs=15)
+
+
+def test_dip_without_a_supply_at_level_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vdd = np.minimum(1.40, 0.18e6 * time)
+    with pytest.raises(WaveformError):
+        extract.dip_escape(extract.load(table(tmp_path, time, vdd, vdd)))
+
+
 @pytest.mark.parametrize("name", ["garbled.txt", "missing_column.txt", "no_such_file.txt"])
 def test_bad_input_fails(name):
     with pytest.raises(WaveformError):

@@ -104,17 +104,29 @@ def escape(wave, low=0.9, high=1.46):
     return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
 
 
+def dip_window(vdd, start, level, back):
+    """Indices from VDD first at or below level until it is back at back, searched from start.
+
+    The search begins once VDD has been at back, so the power-up ramp is never taken for a dip.
+    """
+    up = np.nonzero(vdd[start:] >= back)[0]
+    if up.size == 0:
+        raise WaveformError(f"VDD never reaches {back} V before the dip to {level} V")
+    ready = start + up[0]
+    below = np.nonzero(vdd[ready:] <= level)[0]
+    if below.size == 0:
+        raise WaveformError(f"VDD never falls to {level} V")
+    first = ready + below[0]
+    after = np.nonzero(vdd[first:] >= back)[0]
+    if after.size == 0:
+        raise WaveformError(f"VDD does not come back to {back} V after the dip to {level} V")
+    return first, first + after[0]
+
+
 def dip_escape(wave, first=1.41, back=1.46):
     """Time reset_n is high from VDD first at or below first until VDD is back at back."""
     time, vdd, rst = resample(wave)
-    below = np.nonzero(vdd <= first)[0]
-    if below.size == 0:
-        raise WaveformError(f"VDD never falls to {first} V")
-    start = below[0]
-    after = np.nonzero(vdd[start:] >= back)[0]
-    if after.size == 0:
-        raise WaveformError(f"VDD does not come back to {back} V")
-    stop = start + after[0]
+    start, stop = dip_window(vdd, 0, first, back)
     inside = reset_high(vdd[start:stop], rst[start:stop])
     return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
 
@@ -123,17 +135,10 @@ def dips(wave, levels, back=1.46):
     """Escape of each dip in turn, counted from VDD first within 10 mV of its level until VDD is back."""
     time, vdd, rst = resample(wave)
     figures = {}
-    start = 0
+    stop = 0
     for level in levels:
-        below = np.nonzero(vdd[start:] <= level + 0.01)[0]
-        if below.size == 0:
-            raise WaveformError(f"VDD never falls to {level} V")
-        first = start + below[0]
-        after = np.nonzero(vdd[first:] >= back)[0]
-        if after.size == 0:
-            raise WaveformError(f"VDD does not come back to {back} V after the dip to {level} V")
-        start = first + after[0]
-        inside = reset_high(vdd[first:start], rst[first:start])
+        start, stop = dip_window(vdd, stop, level + 0.01, back)
+        inside = reset_high(vdd[start:stop], rst[start:stop])
         name = f"escape_{level:.1f}".replace(".", "v") + "_ns"
         figures[name] = float(np.count_nonzero(inside) * STEP * 1e9)
     return figures

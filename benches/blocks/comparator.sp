@@ -21,9 +21,9 @@ set num_threads=1
 let vsupply = 1.8
 
 * offset, swept both ways
-dc vinp 0.595 0.605 10u
+dc vinp 0.58 0.62 10u
 meas dc vup find v(inp) when v(out)=0.9 rise=1
-dc vinp 0.605 0.595 -10u
+dc vinp 0.62 0.58 -10u
 meas dc vdown find v(inp) when v(out)=0.9 fall=1
 let offset_mv = (dc1.vup + vdown)/2*1000 - 600
 let hysteresis_mv = (dc1.vup - vdown)*1000
