@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean
+.PHONY: all cosim sim cosim-check pytest signoff test clean recorded-r2 recorded-r3 recorded-r7 crossings headroom
 
 all: cosim
 
@@ -32,6 +32,68 @@ signoff: $(COSIM_LIB)
 	$(SIGNOFF) run signoff/vanbor.toml
 
 test: cosim cosim-check pytest signoff
+
+# design review runs at a chosen corner and seed, results in build/recorded/
+RECORDED = $(PYTHON) benches/recorded.py
+SS_COLD = --process ss --res high --cap high --vdd 1.62
+FF_HOT = --process ff --res low --cap low --vdd 1.98
+TT = --process tt --vdd 1.8
+
+# R2: first report with the largest positive offset, SEED from the offset_before_cal_sigma samples
+recorded-r2: $(COSIM_LIB)
+	test -n "$(SEED)" || { echo "recorded-r2 needs SEED=n"; exit 1; }
+	mkdir -p build/recorded && rm -f build/recorded/r2.txt
+	for temp in -20 85; do \
+	  $(RECORDED) benches/ramp10.sp $(SS_COLD) --temp $$temp --seed $(SEED) --out build/recorded/r2_ss_$$temp \
+	    --post "$(PYTHON) -m vanbor.extract ramp ramp10.txt" --label "r2 ss $$temp C seed $(SEED)" \
+	    >> build/recorded/r2.txt || exit 1; \
+	done; cat build/recorded/r2.txt
+
+# R3: drift with the largest-offset seed at each corner
+recorded-r3: $(COSIM_LIB)
+	test -n "$(SEED)" || { echo "recorded-r3 needs SEED=n"; exit 1; }
+	mkdir -p build/recorded && rm -f build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(TT) --temp 27 --seed $(SEED) \
+	  --out build/recorded/r3_tt --label "r3 tt seed $(SEED)" >> build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(SS_COLD) --temp -20 --seed $(SEED) \
+	  --out build/recorded/r3_ss_cold --label "r3 ss_cold seed $(SEED)" >> build/recorded/r3.txt
+	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(FF_HOT) --temp 85 --seed $(SEED) \
+	  --out build/recorded/r3_ff_hot --label "r3 ff_hot seed $(SEED)" >> build/recorded/r3.txt
+	cat build/recorded/r3.txt
+
+# R7: the hand-over transient at ss and ff at both temperature ends
+recorded-r7: $(COSIM_LIB)
+	mkdir -p build/recorded && rm -f build/recorded/r7.txt
+	for temp in -20 85; do \
+	  $(RECORDED) benches/handover.sp $(SS_COLD) --temp $$temp --out build/recorded/r7_ss_$$temp \
+	    --label "r7 ss $$temp C" >> build/recorded/r7.txt || exit 1; \
+	  $(RECORDED) benches/handover.sp $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
+	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
+	done; cat build/recorded/r7.txt
+
+# saturation margin of each analog transistor, slow and cold, just under the falling threshold
+headroom: $(COSIM_LIB)
+	mkdir -p build/recorded
+	$(PYTHON) benches/headroom.py benches/headroom.sp --out build/recorded/headroom \
+	  --process ss --res high --cap high --temp -20 --vdd 1.46 > build/recorded/headroom.txt
+	cat build/recorded/headroom.txt
+
+# each block's own bench at the corner crossings that the specification's ranges allow
+BLOCK_BENCHES = $(wildcard benches/blocks/*.sp)
+CROSSINGS = "ss -20 1.62 typical" "ff 85 1.62 typical" "ss -20 1.62 low" "ff 85 1.98 high" \
+	"sf 27 1.8 typical" "fs 27 1.8 typical"
+
+crossings:
+	mkdir -p build/recorded && rm -f build/recorded/crossings.txt
+	for crossing in $(CROSSINGS); do \
+	  set -- $$crossing; \
+	  for deck in $(BLOCK_BENCHES); do \
+	    name=$$(basename $$deck .sp); \
+	    $(RECORDED) $$deck --process $$1 --temp $$2 --vdd $$3 --res $$4 --cap $$4 \
+	      --out build/recorded/crossings/$$1_$$2_$$3_$$4/$$name --label "$$1 $$2 C $$3 V rc $$4 $$name" \
+	      >> build/recorded/crossings.txt || echo "$$1 $$2 C $$3 V rc $$4 $$name: run failed" >> build/recorded/crossings.txt; \
+	  done; \
+	done; cat build/recorded/crossings.txt
 
 clean:
 	rm -rf build
