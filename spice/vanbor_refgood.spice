@@ -1,18 +1,28 @@
+.subckt vanbor_refgood_eight top bottom nb_ptat vss
+xunit1 top nb_ptat m1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, eight in series for about 30 na
+xunit2 m1 nb_ptat m2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit3 m2 nb_ptat m3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit4 m3 nb_ptat m4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit5 m4 nb_ptat m5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit6 m5 nb_ptat m6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit7 m6 nb_ptat m7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xunit8 m7 nb_ptat bottom vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends
+
 .subckt vanbor_refgood vdd vss n1 nb_ptat pb_ptat cal_src ref_good
 
 * output-stage replicas
-* both copy the op-amp output pfet at a twentieth of its width, so each carries about 0.25 ua in regulation
-xreplica_low stage_on n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twentieth of the output pfet
-xreplica_high saturated n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twentieth of the output pfet
+* Both copy the op-amp output pfet at an eightieth of its width, about 60 na in regulation. They are
+* kept this small because a larger gate on n1 moved the last decision of the search by one code.
+xreplica_low stage_on n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; eightieth of the output pfet
+xreplica_high saturated n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; eightieth of the output pfet
 
-* low limit, half the run current
-xfloor1 stage_on nb_ptat floor vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 ua
-xfloor2 floor nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+* low limit, a quarter of the run current
+xfloor1 stage_on floor nb_ptat vss vanbor_refgood_eight
+xfloor2 floor vss nb_ptat vss vanbor_refgood_eight
 
-* high limit, three times the run current
-xceiling1 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xceiling2 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xceiling3 saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+* high limit, about four times the run current
+xceiling saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
 
 * bias detector
 * The pfet stack sources about 0.1 ua at all times, so lost rises whenever nb_ptat is missing

@@ -279,3 +279,27 @@ def test_sequence_counts_restarts(tmp_path):
 def test_sequence_without_calibration_fails(tmp_path, capsys):
     assert extract.main(["sequence", sequence_table(tmp_path, [], 200e-6)]) == 1
     assert extract.main(["sequence", table(tmp_path, *ramp(30e-6))]) == 1
+
+
+def test_stall_prints_escape_and_sequence(tmp_path, capsys):
+    # VDD held at 1.52 V, reset_n released for 2 us at 60 us, one search started at 20 us and ended
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.minimum(1.52, 0.152e6 * time)
+    rst = np.where((time > 60e-6) & (time < 62e-6), vdd, 0.0)
+    cal = np.where((time >= 20e-6) & (time < 45e-6), vdd, 0.0)
+    done = np.where(time >= 46e-6, vdd, 0.0)
+    path = tmp_path / "stall.txt"
+    np.savetxt(path, np.column_stack([time, vdd, rst, cal, done]),
+               header="time v(vdd) v(rst_n) v(xdut.cal) v(cal_done)", comments="")
+    assert extract.main(["stall", str(path), "--high", "1.53"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["escape_ns"]) == pytest.approx(2000, abs=20)
+    assert float(figures["cal_rise_us"]) == pytest.approx(20, abs=0.02)
+    assert figures["restarts"] == "0" and figures["completed"] == "1"
+    # the default window stops at 1.46 V and does not see the stall
+    assert extract.main(["stall", str(path)]) == 0
+    assert "escape_ns = 0" in capsys.readouterr().out
+
+
+def test_stall_without_cal_column_fails(tmp_path):
+    assert extract.main(["stall", table(tmp_path, *ramp(1.0)), "--high", "1.53"]) == 1
