@@ -54,4 +54,10 @@ xclamps second lost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.
 xbuf1 second vss vss vdd vdd drive sky130_fd_sc_hd__inv_1
 xbuf2 drive vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 
+* wire load estimates
+cwfirst first vss 3f
+cwmirror mirror vss 3f
+cwcommon common vss 2f
+cwsecond second vss 2f
+cwout out vss 6f ; runs to the reset gate and the tap select
 .ends

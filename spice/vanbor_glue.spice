@@ -6,7 +6,17 @@
 * reset gate
 xclear por_n en vss vss vdd vdd clear_n sky130_fd_sc_hd__and2_1
 xqualify ref_good vdd_good vss vss vdd vdd good sky130_fd_sc_hd__and2_1
-xreset clear_n bg_ready armed good vss vss vdd vdd release sky130_fd_sc_hd__and4_1
+xreset clear_n bg_ready armed late vss vss vdd vdd release sky130_fd_sc_hd__and4_1
+
+* release delay
+* good must stay high for about 2 us before rst_n rises, while its fall passes in a few ns. In a deep
+* dip at ss_cold the collapsed reference lets vdd_good rise up to 0.8 us before ref_good falls.
+xlate_set late_n good vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, minimum length
+xlate_on late_n good slow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, minimum length
+xlate_sink1 slow nb_ptat sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, two in series for about 0.12 ua
+xlate_sink2 sink_mid nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xlate_cap late_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pf, 2 us to half the supply
+xlate late_n vss vss vdd vdd late sky130_fd_sc_hd__inv_1
 xreset_buf release vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * tap select
@@ -50,4 +60,12 @@ xsink_on sink cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xpark second cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, holds decision low while cal is low
 xdecision second vss vss vdd vdd decision sky130_fd_sc_hd__inv_1
 
+* wire load estimates
+cwgood good vss 2f
+cwrelease release vss 2f
+cwselect sel_fall vss 6f ; runs to the divider switches
+cwselect_n sel_fall_n vss 6f
+cwfirst first vss 2f
+cwmirror mirror vss 2f
+cwsecond second vss 2f
 .ends

@@ -54,5 +54,8 @@ xdischarge timer clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 xtimer_n timer vss vss vdd vdd timer_n sky130_fd_sc_hd__inv_1
 xout timer_n vss vss vdd vdd ref_good sky130_fd_sc_hd__inv_1
 
-cwn1 n1 vss 2f ; wire load estimate
+* wire load estimates
+cwtimer timer vss 2f
+cwref ref_good vss 3f
+cwn1 n1 vss 2f
 .ends vanbor_refgood

@@ -49,4 +49,8 @@ xfall_p tap_fall sel_fall_n vd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad
 xrise_n tap_rise sel_fall_n vd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches the falling gate
 xrise_p tap_rise sel_fall vd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches the falling gate
 
+* wire load estimates
+cwrise tap_rise vss 2f
+cwfall tap_fall vss 2f
+cwvd vd vss 5f ; runs to the comparator
 .ends

@@ -14,6 +14,7 @@ vpor por_n 0 0
 ven en 0 0
 vbg bg_ready 0 0
 vgood vdd_good 0 0
+vrefgood ref_good 0 0
 varmed armed 0 0
 vhold hold_fall 0 0
 vforce force_rise 0 0
@@ -32,7 +33,7 @@ vcal cal 0 dc 0 pwl(0 0 1u 0 1.001u 1.8)
 vtop top 0 1.25
 vstep oa_out 0 dc 1.248 pwl(0 1.248 5u 1.248 5.001u 1.252)
 
-xdut vdd 0 en por_n bg_ready vdd_good oa_out top nb_ptat
+xdut vdd 0 en por_n bg_ready ref_good vdd_good oa_out top nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4 vanbor_glue
@@ -43,19 +44,21 @@ let errors = 0
 
 * reset and clear gates, every input pattern
 let k = 0
-while k < 32
+while k < 64
   let b0 = k % 2
   let b1 = floor(k/2) % 2
   let b2 = floor(k/4) % 2
   let b3 = floor(k/8) % 2
   let b4 = floor(k/16) % 2
+  let b5 = floor(k/32) % 2
   alter vpor dc=$&b0*1.8
   alter ven dc=$&b1*1.8
   alter vbg dc=$&b2*1.8
   alter varmed dc=$&b3*1.8
   alter vgood dc=$&b4*1.8
+  alter vrefgood dc=$&b5*1.8
   op
-  let want_rst = b0*b1*b2*b3*b4
+  let want_rst = b0*b1*b2*b3*b4*b5
   let want_clear = b0*b1
   if abs(v(rst_n)/1.8 - want_rst) > 0.1
     let errors = errors + 1
@@ -118,6 +121,7 @@ alter ven dc=1.8
 alter vbg dc=1.8
 alter varmed dc=1.8
 alter vgood dc=1.8
+alter vrefgood dc=1.8
 op
 let idle_na = -i(vdd)*1e9
 echo "static_current_na = $&idle_na"
@@ -133,6 +137,18 @@ alter vpor dc=0
 op
 echo "rst_n_at_0v9_v = $&v(rst_n)"
 alter vdd dc=1.8
+
+* release delay and assertion delay
+alter vpor dc=1.8
+alter vgood pwl = [ 0 0 1u 0 1.001u 1.8 6u 1.8 6.001u 0 ]
+tran 5n 8u
+meas tran t_release when v(rst_n)=0.9 rise=1
+meas tran t_assert when v(rst_n)=0.9 fall=1 from=6u
+let release_delay_us = (t_release - 1u)*1e6
+let assert_delay_ns = (t_assert - 6u)*1e9
+echo "release_delay_us = $&release_delay_us"
+echo "assert_delay_ns = $&assert_delay_ns"
+alter vgood dc=1.8
 
 * reader, small and large steps both ways
 alter vcal pwl = [ 0 0 1u 0 1.001u 1.8 ]
