@@ -31,8 +31,8 @@ xrefdiv vref vss vr vanbor_refdiv
 xvdddiv vdd vss en sel_fall sel_fall_n vd vanbor_vdddiv
 xcomparator vdd vss nb_ptat vd vr vdd_good vanbor_comparator
 
-* reference in regulation
-xrefgood vdd vss n1 nb_ptat pb_ptat cal_src ref_good vanbor_refgood
+* reference in regulation, calibration start
+xrefgood vdd vss n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood
 
 * reset gate, tap select, decision reader, buffers
 xglue vdd vss en por_n bg_ready ref_good vdd_good oa_out vref nb_ptat
@@ -42,7 +42,7 @@ xglue vdd vss en por_n bg_ready ref_good vdd_good oa_out vref nb_ptat
 + vanbor_glue
 
 * sequencer and search
-xctrl vdd vss clk clear_n vdd_good bg_ready decision cal preset miller_on cal_src
+xctrl vdd vss clk clear_n vdd_good ready decision cal preset miller_on cal_src
 + hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + vanbor_ctrl_cosim
 .ends

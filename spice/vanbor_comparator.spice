@@ -25,7 +25,7 @@ xkeepf first keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.
 * hysteresis
 * While the output is low a diode copy feeds the first-stage node, so VDD must climb a few mV past
 * the tap before the output rises again. The falling crossing, which calibration sets, is left alone.
-xhystsrc hyst keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two thirds of the diode, about 40 na for 5 mv
+xhystsrc hyst keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the diode, about 30 na for 4 mv
 xhystsw first out hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 
 * second stage, 0.5 ua

@@ -9,7 +9,7 @@ xunit7 m6 nb_ptat m7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58
 xunit8 m7 nb_ptat bottom vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends
 
-.subckt vanbor_refgood vdd vss n1 nb_ptat pb_ptat cal_src ref_good
+.subckt vanbor_refgood vdd vss n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready
 
 * output-stage replicas
 * Both copy the op-amp output pfet at an eightieth of its width, about 60 na in regulation. They are
@@ -23,6 +23,16 @@ xfloor2 floor vss nb_ptat vss vanbor_refgood_eight
 
 * high limit, about four times the run current
 xceiling saturated nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+
+* loop balance
+* The pair trips when a leads b by 13 to 25 mV, which happens once the core loses its headroom
+* (27 mV at ss_cold, VDD 1.2 V), while the op-amp offset stays within a few mV of zero in regulation.
+xbal_a unbalanced_n a bal_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 16 um2 for about 1.5 mv of mismatch
+xbal_b bal_mirror b bal_tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; a quarter wider than xbal_a for the trip offset
+xbal_load_b bal_mirror bal_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt and wide for headroom at 1.2 v
+xbal_load_a unbalanced_n bal_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xbal_load_b
+xbal_tail bal_tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xbal_out unbalanced_n vss vss vdd vdd unbalanced sky130_fd_sc_hd__inv_1
 
 * bias detector
 * The pfet stack sources about 0.1 ua at all times, so lost rises whenever nb_ptat is missing
@@ -38,8 +48,13 @@ xsense2 lost nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=
 
 * window
 xstage_off stage_on vss vss vdd vdd stage_off sky130_fd_sc_hd__inv_1
-xwindow stage_off saturated lost vss vss vdd vdd regulating sky130_fd_sc_hd__nor3_1
+xwindow stage_off saturated lost unbalanced vss vss vdd vdd regulating sky130_fd_sc_hd__nor4_1
 xclear regulating cal_src vss vss vdd vdd clear sky130_fd_sc_hd__nor2_1
+
+* calibration start
+* A search may start, or start again after an abort, only while the loop regulates, because a
+* collapsed reference at 1.2 V can make vdd_good read high. During the search cal_src masks the window.
+xready clear bg_ready vss vss vdd vdd ready sky130_fd_sc_hd__and2b_1
 
 * recovery delay
 * The timer holds ref_good low for about 20 us after the window closes, longer than the reference
@@ -58,4 +73,6 @@ xout timer_n vss vss vdd vdd ref_good sky130_fd_sc_hd__inv_1
 cwtimer timer vss 2f
 cwref ref_good vss 3f
 cwn1 n1 vss 2f
+cwa a vss 2f
+cwb b vss 2f
 .ends vanbor_refgood

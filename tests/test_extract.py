@@ -276,6 +276,19 @@ def test_sequence_counts_restarts(tmp_path):
     assert again == {"cal_rise_us": pytest.approx(12, abs=0.02), "restarts": 2, "completed": 0}
 
 
+def test_sequence_ignores_the_power_up(tmp_path):
+    # cal a hair above half of a near-zero supply at 0 s is no search
+    path = sequence_table(tmp_path, [20e-6], 30e-6)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:50, 1] = np.linspace(0, 0.5, 50)
+    rows[0, 1:3] = [0.0, 0.0]
+    rows[1, 1:3] = [1e-12, 1e-9]
+    np.savetxt(path, rows, header="time v(vdd) v(xdut.cal) v(cal_done)", comments="")
+    figures = extract.sequence(extract.load(path, ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")))
+    assert figures["restarts"] == 0
+    assert figures["cal_rise_us"] == pytest.approx(20, abs=0.02)
+
+
 def test_sequence_without_calibration_fails(tmp_path, capsys):
     assert extract.main(["sequence", sequence_table(tmp_path, [], 200e-6)]) == 1
     assert extract.main(["sequence", table(tmp_path, *ramp(30e-6))]) == 1

@@ -12,6 +12,8 @@ STEP = 1e-9
 # a supply set to exactly 1.62 V settles a few uV below it behind the source resistance
 REACH = 1e-3
 
+LOGIC_SUPPLY = 0.9
+
 
 class WaveformError(Exception):
     pass
@@ -147,8 +149,10 @@ def dips(wave, levels, back=1.46):
 def sequence(wave):
     """First rise of cal, how often the search started again, and whether calibration ended."""
     time, vdd = wave["time"], wave["v(vdd)"]
-    cal = wave["v(xdut.cal)"] > 0.5 * vdd
-    done = wave["v(cal_done)"] > 0.5 * vdd
+    # logic levels count only once the supply can hold them, so power-up dust is no edge
+    alive = vdd >= LOGIC_SUPPLY
+    cal = alive & (wave["v(xdut.cal)"] > 0.5 * vdd)
+    done = alive & (wave["v(cal_done)"] > 0.5 * vdd)
     rises = [moment for moment, direction in edges(time, cal) if direction > 0]
     if not rises:
         raise WaveformError("cal never rises")
