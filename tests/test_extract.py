@@ -148,6 +148,27 @@ def test_dip_escape(tmp_path):
     assert figures["escape_ns"] == pytest.approx(1750, abs=15)
 
 
+def test_dip_escape_skips_the_power_up(tmp_path):
+    # a power-up ramp from 0 V, with reset_n a hair above zero at 0 s and high for 1 us at 1.0 V
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.interp(time, [0, 10e-6, 50e-6, 55e-6, 75e-6, 80e-6, 100e-6], [0, 1.8, 1.8, 1.4, 1.4, 1.8, 1.8])
+    rst = np.where(vdd > 1.50, vdd, 0.0)
+    rst[0] = 1e-18
+    rst[(time > 5e-6) & (time < 6e-6)] = 1.0
+    assert extract.dip_escape(extract.load(table(tmp_path, time, vdd, rst)))["escape_ns"] == 0
+    assert extract.dips(extract.load(table(tmp_path, time, vdd, rst)), [1.4]) == {"escape_1v4_ns": 0}
+    # released 3 us before VDD is back at 1.46 V, at 75.75 us
+    rst[(time > 72.75e-6) & (time < 80e-6)] = 1.0
+    assert extract.dip_escape(extract.load(table(tmp_path, time, vdd, rst)))["escape_ns"] == pytest.approx(3000, abs=15)
+
+
+def test_dip_without_a_supply_at_level_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vdd = np.minimum(1.40, 0.18e6 * time)
+    with pytest.raises(WaveformError):
+        extract.dip_escape(extract.load(table(tmp_path, time, vdd, vdd)))
+
+
 @pytest.mark.parametrize("name", ["garbled.txt", "missing_column.txt", "no_such_file.txt"])
 def test_bad_input_fails(name):
     with pytest.raises(WaveformError):
@@ -200,3 +221,98 @@ def test_settle_still_moving_fails(tmp_path):
     wave["v(vref)"] = wave["v(vref)"] * (1 + 0.05 * wave["time"] / wave["time"][-1])
     with pytest.raises(WaveformError):
         extract.settle(wave)
+
+
+def two_dips(release_late):
+    # dips to 1.2 V and 1.0 V with 5 us edges, 20 us at the bottom
+    time = np.linspace(0, 200e-6, 20001)
+    points = [0, 20e-6, 25e-6, 45e-6, 50e-6, 100e-6, 105e-6, 125e-6, 130e-6, 200e-6]
+    vdd = np.interp(time, points, [1.8, 1.8, 1.2, 1.2, 1.8, 1.8, 1.0, 1.0, 1.8, 1.8])
+    high = vdd > 1.5
+    # reset_n high for 2 us at the bottom of the second dip only
+    high |= (time > 110e-6) & (time < 112e-6) & release_late
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_dips_counts_each_dip(tmp_path):
+    held = extract.dips(extract.load(table(tmp_path, *two_dips(False))), [1.2, 1.0])
+    assert held == {"escape_1v2_ns": 0, "escape_1v0_ns": 0}
+    figures = extract.dips(extract.load(table(tmp_path, *two_dips(True))), [1.2, 1.0])
+    assert figures["escape_1v2_ns"] == 0
+    assert figures["escape_1v0_ns"] == pytest.approx(2000, abs=15)
+
+
+def test_dips_in_the_wrong_order_fails(tmp_path):
+    wave = extract.load(table(tmp_path, *two_dips(False)))
+    with pytest.raises(WaveformError):
+        extract.dips(wave, [1.0, 1.2])
+
+
+def test_escape_window_top(tmp_path):
+    # reset_n high from 1.40 V: 130 mV of a 0.18 V/us ramp below 1.53 V is 722 ns
+    wave = extract.load(table(tmp_path, *ramp(40e-6, high_from=1.40)))
+    assert extract.escape(wave, high=1.53)["escape_ns"] == pytest.approx(722.2, abs=2)
+
+
+def sequence_table(tmp_path, cal_rises, done):
+    # cal pulses of 4 us starting at each time in cal_rises, cal_done high from done on
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.full_like(time, 1.8)
+    cal = np.zeros_like(time)
+    for start in cal_rises:
+        cal[(time >= start) & (time < start + 4e-6)] = 1.8
+    finished = np.where(time >= done, 1.8, 0.0)
+    path = tmp_path / "sequence.txt"
+    np.savetxt(path, np.column_stack([time, vdd, cal, finished]),
+               header="time v(vdd) v(xdut.cal) v(cal_done)", comments="")
+    return str(path)
+
+
+def test_sequence_counts_restarts(tmp_path):
+    columns = ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")
+    once = extract.sequence(extract.load(sequence_table(tmp_path, [20e-6], 30e-6), columns))
+    assert once == {"cal_rise_us": pytest.approx(20, abs=0.02), "restarts": 0, "completed": 1}
+    again = extract.sequence(extract.load(sequence_table(tmp_path, [12e-6, 30e-6, 60e-6], 200e-6), columns))
+    assert again == {"cal_rise_us": pytest.approx(12, abs=0.02), "restarts": 2, "completed": 0}
+
+
+def test_sequence_ignores_the_power_up(tmp_path):
+    # cal a hair above half of a near-zero supply at 0 s is no search
+    path = sequence_table(tmp_path, [20e-6], 30e-6)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:50, 1] = np.linspace(0, 0.5, 50)
+    rows[0, 1:3] = [0.0, 0.0]
+    rows[1, 1:3] = [1e-12, 1e-9]
+    np.savetxt(path, rows, header="time v(vdd) v(xdut.cal) v(cal_done)", comments="")
+    figures = extract.sequence(extract.load(path, ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")))
+    assert figures["restarts"] == 0
+    assert figures["cal_rise_us"] == pytest.approx(20, abs=0.02)
+
+
+def test_sequence_without_calibration_fails(tmp_path, capsys):
+    assert extract.main(["sequence", sequence_table(tmp_path, [], 200e-6)]) == 1
+    assert extract.main(["sequence", table(tmp_path, *ramp(30e-6))]) == 1
+
+
+def test_stall_prints_escape_and_sequence(tmp_path, capsys):
+    # VDD held at 1.52 V, reset_n released for 2 us at 60 us, one search started at 20 us and ended
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.minimum(1.52, 0.152e6 * time)
+    rst = np.where((time > 60e-6) & (time < 62e-6), vdd, 0.0)
+    cal = np.where((time >= 20e-6) & (time < 45e-6), vdd, 0.0)
+    done = np.where(time >= 46e-6, vdd, 0.0)
+    path = tmp_path / "stall.txt"
+    np.savetxt(path, np.column_stack([time, vdd, rst, cal, done]),
+               header="time v(vdd) v(rst_n) v(xdut.cal) v(cal_done)", comments="")
+    assert extract.main(["stall", str(path), "--high", "1.53"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["escape_ns"]) == pytest.approx(2000, abs=20)
+    assert float(figures["cal_rise_us"]) == pytest.approx(20, abs=0.02)
+    assert figures["restarts"] == "0" and figures["completed"] == "1"
+    # the default window stops at 1.46 V and does not see the stall
+    assert extract.main(["stall", str(path)]) == 0
+    assert "escape_ns = 0" in capsys.readouterr().out
+
+
+def test_stall_without_cal_column_fails(tmp_path):
+    assert extract.main(["stall", table(tmp_path, *ramp(1.0)), "--high", "1.53"]) == 1
