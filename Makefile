@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean
+.PHONY: all cosim sim cosim-check pytest signoff test clean layout
 
 all: cosim
 
@@ -23,6 +23,12 @@ cosim-check: $(COSIM_LIB)
 	sed 's#\$$ROOT#$(CURDIR)#g' tb/ctrl_cosim.sp > build/tb/ctrl_cosim.sp
 	cd build/tb && ngspice -b ctrl_cosim.sp > ctrl_cosim.log 2>&1
 	$(PYTHON) tb/check_cosim.py build/tb/ctrl_cosim.log
+
+# bandgap core layout, gds and mag in build/layout
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/vanbor_bandgap.tcl < /dev/null
 
 pytest:
 	$(PYTHON) -m pytest -q tests
