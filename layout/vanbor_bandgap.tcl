@@ -2,7 +2,17 @@
 set res_length 111
 set res_dummies 1
 
-# sizes follow spice/vanbor_bandgap.spice and spice/vanbor_opamp.spice
+# op-amp, each of the pair and the load split in two halves for the common centroid
+set pair_w 5
+set pair_l 16
+set load_w 4
+set load_l 20
+set tail_w 1
+set tail_l 4
+set tail_count 2
+set out_w 40
+set out_l 1
+set out_fingers 8
 set cap_side 10
 
 set cell vanbor_bandgap
@@ -35,11 +45,24 @@ proc stack {x y from to {size 0.8}} {
 }
 
 proc place {gencell x y args} {
-    set name [magic::gencell_makecell $gencell {*}$args]
+    global made
+    set key [list $gencell {*}$args]
+    if {![info exists made($key)]} {set made($key) [magic::gencell_makecell $gencell {*}$args]}
+    set name $made($key)
     load $::cell
     box values 0 0 0 0
     getcell $name child 0 0 parent [grid $x]um [grid $y]um
     return $name
+}
+
+# generator geometry, relative to the device centre
+proc mos {type w l {nf 1}} {
+    set pitch [expr {$l + 0.29}]
+    set span [expr {$nf * $pitch / 2.0}]
+    if {$type eq "n"} {set gate 0.275; set edge 0.78; set top 0.995} else {set gate 0.32; set edge 0.835; set top 1.095}
+    return [dict create pitch $pitch strip $span gate_y [expr {$w / 2.0 + $gate}] \
+        ring_x [expr {$span + 0.57}] ring_y [expr {$w / 2.0 + ($type eq "n" ? 0.785 : 0.83)}] \
+        half_x [expr {$span + $edge}] half_y [expr {$w / 2.0 + $top}]]
 }
 
 proc pin {net layer x y} {
@@ -187,8 +210,229 @@ wire m4 $a_x $a_track $q1_x $a_track 0.8
 stack $q1_x $a_track m3 m4 0.8
 wire m3 $q1_x $q1_y $q1_x $a_track 0.6
 
+# op-amp
+# Pair and load are each a 2x2 of halves, cross-coupled. The lower row of the pair and
+# the upper row of the load jog their drains sideways so that every drain reaches the
+# channel between the two quads on its own metal2 line.
+set pair [mos n [expr {$pair_w / 2.0}] $pair_l]
+set load [mos p [expr {$load_w / 2.0}] $load_l]
+set load_shift 3.0
+set load_y -12.0
+set load_rows [list [expr {$load_y - [dict get $load half_y] - 0.3}] [expr {$load_y + [dict get $load half_y] + 0.3}]]
+set load_cols [list [expr {$load_shift - [dict get $load half_x] - 0.5}] [expr {$load_shift + [dict get $load half_x] + 0.5}]]
+set channel [expr {[lindex $load_rows 0] - [dict get $load half_y] - 1.0}]
+set track_d1 $channel
+set track_n1 [expr {$channel - 1.2}]
+set track_inm [expr {$channel - 2.4}]
+set track_a [expr {$channel - 3.6}]
+set pair_top [expr {$channel - 4.6}]
+set pair_rows [list [expr {$pair_top - 3 * [dict get $pair half_y] - 0.6}] [expr {$pair_top - [dict get $pair half_y]}]]
+set pair_cols [list [expr {-[dict get $pair half_x] - 0.5}] [expr {[dict get $pair half_x] + 0.5}]]
+
+# pair, m1 on the diagonal from lower left
+set pair_cell sky130::sky130_fd_pr__nfet_01v8_lvt
+foreach row {0 1} {
+    foreach col {0 1} {
+        place $pair_cell [lindex $pair_cols $col] [lindex $pair_rows $row] w [expr {$pair_w / 2.0}] l $pair_l
+    }
+}
+set strip [dict get $pair strip]
+set nets_pair {{d1 n1} {n1 d1}}
+set gates_pair {{inm a} {a inm}}
+foreach row {0 1} {
+    set y [lindex $pair_rows $row]
+    foreach col {0 1} {
+        set x [lindex $pair_cols $col]
+        set drain [expr {$x + $strip}]
+        set net [lindex $nets_pair $row $col]
+        if {$row == 0} {
+            wire m1 $drain $y [expr {$drain + 1.2}] $y 0.4
+            set drain [expr {$drain + 1.2}]
+        }
+        stack $drain $y m1 m2 0.4
+        wire m2 $drain $y $drain [set track_$net] 0.4
+        stack $drain [set track_$net] m2 m3 0.5
+        set gate_x [expr {$x + ($row == 0 ? -3.0 : 3.0)}]
+        set gate_y [expr {$y + [dict get $pair gate_y]}]
+        set gate_net [lindex $gates_pair $row $col]
+        stack $gate_x $gate_y m1 m2 0.3
+        wire m2 $gate_x $gate_y $gate_x [set track_$gate_net] 0.4
+        stack $gate_x [set track_$gate_net] m2 m3 0.5
+        lappend reach_$net $drain
+        lappend reach_$gate_net $gate_x
+    }
+}
+
+# pair rings bridged on local interconnect, tied to vss below
+set ring_x [dict get $pair ring_x]
+set ring_y [dict get $pair ring_y]
+set low [lindex $pair_rows 0]
+set high [lindex $pair_rows 1]
+set vss_rail [expr {$low - [dict get $pair half_y] - 7.0}]
+foreach x $pair_cols side {-1 1} {
+    rect li [expr {$x - 0.5}] [expr {$low + $ring_y - 0.1}] [expr {$x + 0.5}] [expr {$high - $ring_y + 0.1}]
+    set tie [expr {$x + $side * 6.0}]
+    stack $tie [expr {$low - $ring_y}] li m1 0.25
+    wire m1 $tie [expr {$low - $ring_y}] $tie $vss_rail 0.4
+}
+rect li [expr {[lindex $pair_cols 0] + $ring_x - 0.1}] [expr {$low - 0.5}] [expr {[lindex $pair_cols 1] - $ring_x + 0.1}] [expr {$low + 0.5}]
+rect li [expr {[lindex $pair_cols 0] + $ring_x - 0.1}] [expr {$high - 0.5}] [expr {[lindex $pair_cols 1] - $ring_x + 0.1}] [expr {$high + 0.5}]
+
+# tail, sources of the pair down to the tail drain
+set tail [mos n $tail_w $tail_l $tail_count]
+set tail_x [expr {([lindex $pair_cols 0] + [lindex $pair_cols 1]) / 2.0 - $strip - 0.5}]
+set tail_y [expr {$low - [dict get $pair half_y] - [dict get $tail half_y] - 1.5}]
+place sky130::sky130_fd_pr__nfet_01v8 $tail_x $tail_y w $tail_w l $tail_l nf $tail_count
+set tail_link [expr {$low - [dict get $pair half_y] - 0.6}]
+# The source spines stand off the strips because the gate contacts end 0.165 um from them.
+foreach x $pair_cols {
+    set source [expr {$x - $strip}]
+    set spine [expr {$source - 0.5}]
+    foreach y [list $low $high] {wire m1 $source $y $spine $y 0.3}
+    wire m1 $spine $high $spine $tail_link 0.3
+    stack $spine $tail_link m1 m2 0.4
+}
+wire m2 [expr {[lindex $pair_cols 0] - $strip - 0.5}] $tail_link [expr {[lindex $pair_cols 1] - $strip - 0.5}] $tail_link 0.4
+set pitch [dict get $tail pitch]
+set first [expr {$tail_x - [dict get $tail strip]}]
+for {set k 0} {$k <= $tail_count} {incr k} {
+    set x [expr {$first + $k * $pitch}]
+    if {$k % 2} {
+        stack $x $tail_y m1 m2 0.3
+        wire m2 $x $tail_y $x $tail_link 0.4
+    } else {
+        stack $x $tail_y m1 m2 0.3
+        wire m2 $x $tail_y $x $vss_rail 0.4
+        stack $x $vss_rail m1 m2 0.4
+    }
+}
+set tail_gate [expr {$tail_y - [dict get $tail gate_y]}]
+wire m1 [expr {$first + 0.3}] $tail_gate [expr {$first + $tail_count * $pitch - 0.3}] $tail_gate 0.23
+stack $tail_x [expr {$tail_y - [dict get $tail ring_y]}] li m1 0.25
+wire m1 $tail_x [expr {$tail_y - [dict get $tail ring_y]}] $tail_x $vss_rail 0.4
+set rail_left [expr {min([lindex $pair_cols 0] - 7.0, $tail_x - [dict get $tail half_x] - 1.0)}]
+wire m1 $rail_left $vss_rail [expr {[lindex $pair_cols 1] + 7.0}] $vss_rail 1.0
+
+# load, m3 on the diagonal from lower left, gates on d1
+set load_cell sky130::sky130_fd_pr__pfet_01v8_lvt
+foreach row {0 1} {
+    foreach col {0 1} {
+        place $load_cell [lindex $load_cols $col] [lindex $load_rows $row] w [expr {$load_w / 2.0}] l $load_l
+    }
+}
+set strip [dict get $load strip]
+set nets_load {{d1 n1} {n1 d1}}
+set vdd_rail [expr {[lindex $load_rows 1] + [dict get $load half_y] + 1.5}]
+foreach row {0 1} {
+    set y [lindex $load_rows $row]
+    foreach col {0 1} {
+        set x [lindex $load_cols $col]
+        set drain [expr {$x + $strip}]
+        set net [lindex $nets_load $row $col]
+        if {$row == 1} {
+            wire m1 $drain $y [expr {$drain + 1.2}] $y 0.4
+            set drain [expr {$drain + 1.2}]
+        }
+        stack $drain $y m1 m2 0.4
+        wire m2 $drain $y $drain [set track_$net] 0.4
+        stack $drain [set track_$net] m2 m3 0.5
+        lappend reach_$net $drain
+    }
+}
+set low [lindex $load_rows 0]
+set high [lindex $load_rows 1]
+set ring_x [dict get $load ring_x]
+set ring_y [dict get $load ring_y]
+set gate_y [dict get $load gate_y]
+foreach x $load_cols {
+    wire m1 $x [expr {$low + $gate_y}] $x [expr {$high - $gate_y}] 0.3
+    set gate_x [expr {$x - 3.0}]
+    stack $gate_x [expr {$low - $gate_y}] m1 m2 0.3
+    wire m2 $gate_x [expr {$low - $gate_y}] $gate_x $track_d1 0.4
+    stack $gate_x $track_d1 m2 m3 0.5
+    lappend reach_d1 $gate_x
+    set source [expr {$x - $strip}]
+    set spine [expr {$source - 0.57}]
+    wire m1 $spine $low $spine $vdd_rail 0.3
+    stack $spine $vdd_rail m1 m3 0.5
+    foreach y [list $low $high] {
+        rect li [expr {$source - 0.82}] [expr {$y - 0.25}] [expr {$source - 0.32}] [expr {$y + 0.25}]
+        stack [expr {$source - 0.57}] $y li m1 0.25
+        wire m1 $source $y [expr {$source - 0.57}] $y 0.3
+    }
+}
+rect nwell [expr {[lindex $load_cols 0] - [dict get $load half_x]}] [expr {$low - [dict get $load half_y]}] \
+    [expr {[lindex $load_cols 1] + [dict get $load half_x]}] [expr {$high + [dict get $load half_y]}]
+
+# output stage
+set out [mos p [expr {double($out_w) / $out_fingers}] $out_l $out_fingers]
+set out_x [expr {[lindex $load_cols 1] + [dict get $load half_x] + [dict get $out half_x] + 5.0}]
+set out_y $load_y
+place sky130::sky130_fd_pr__pfet_01v8_lvt $out_x $out_y w [expr {double($out_w) / $out_fingers}] l $out_l nf $out_fingers
+set pitch [dict get $out pitch]
+set first [expr {$out_x - [dict get $out strip]}]
+set last [expr {$out_x + [dict get $out strip]}]
+set source_y [expr {$out_y + 1.5}]
+set drain_y [expr {$out_y - 1.5}]
+for {set k 0} {$k <= $out_fingers} {incr k} {
+    set x [expr {$first + $k * $pitch}]
+    stack $x [expr {$k % 2 ? $drain_y : $source_y}] m1 m2 0.3
+}
+wire m2 $first $source_y $last $source_y 0.5
+wire m2 $first $drain_y $last $drain_y 0.5
+wire m2 $first $source_y $first $vdd_rail 0.5
+stack $first $vdd_rail m2 m3 0.5
+set gate_y [expr {$out_y - [dict get $out gate_y]}]
+wire m1 [expr {$first + 0.2}] $gate_y [expr {$last - 0.2}] $gate_y 0.23
+stack $out_x [expr {$gate_y - 0.2}] m1 m2 0.3
+wire m2 $out_x [expr {$gate_y - 0.2}] $out_x $track_n1 0.4
+stack $out_x $track_n1 m2 m3 0.5
+lappend reach_n1 $out_x
+set ring [expr {$first - 0.57}]
+rect li [expr {$ring - 0.25}] [expr {$source_y - 0.25}] [expr {$ring + 0.25}] [expr {$source_y + 0.25}]
+stack $ring $source_y li m1 0.25
+wire m1 $first $source_y $ring $source_y 0.3
+
+# miller capacitor, top plate on n1
+set cap_x [expr {$out_x + [dict get $out half_x] + $cap_side / 2.0 + 9.0}]
+set cap_y $load_y
+place sky130::sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_side l $cap_side
+set plate_x [expr {$cap_x - $cap_side / 2.0 - 0.535}]
+set plate_via [expr {$cap_x - $cap_side / 2.0 - 3.0}]
+wire m4 [expr {$plate_x + 0.5}] $cap_y $plate_via $cap_y 1.0
+stack $plate_via $cap_y m3 m4 0.8
+wire m3 $plate_via $cap_y $plate_via $track_n1 0.8
+lappend reach_n1 $plate_via
+
+# channel tracks
+foreach net {d1 n1 inm a} {
+    set xs [set reach_$net]
+    wire m3 [tcl::mathfunc::min {*}$xs] [set track_$net] [tcl::mathfunc::max {*}$xs] [set track_$net] 0.5
+}
+
+# a from the channel to the core
+set a_left [expr {[lindex $load_cols 0] - [dict get $load half_x] - 3.0}]
+wire m3 $a_left $track_a [tcl::mathfunc::min {*}$reach_a] $track_a 0.5
+stack $a_left $track_a m3 m4 0.8
+wire m4 $a_left $track_a $a_left $a_track 0.8
+wire m4 $a_left $a_track $q1_x $a_track 0.8
+set inm_left [expr {$a_left - 1.5}]
+wire m3 $inm_left $track_inm [tcl::mathfunc::min {*}$reach_inm] $track_inm 0.5
+
+# supply rail
+wire m3 [expr {[lindex $load_cols 0] - [dict get $load half_x]}] $vdd_rail [expr {$out_x + [dict get $out half_x]}] $vdd_rail 1.0
+
 # ports
-pin vss m1 [expr {$pnp_x + 0.38}] [expr {$pnp_y + $pnp_size / 2}]
+pin vss m1 [expr {[lindex $pair_cols 1] + 6.0}] $vss_rail
+pin vdd m3 $load_shift $vdd_rail
+pin inm m3 $inm_left $track_inm
+pin nb_ptat m1 $tail_x $tail_gate
+pin oa_out m2 $out_x $drain_y
+set strap [expr {$cap_x + $cap_side / 2.0 + 0.67}]
+wire m4 $strap [expr {$cap_y - 1.0}] $strap [expr {$cap_y + 1.0}] 0.48
+pin cc m4 $strap $cap_y
+pin d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
+pin n1 m3 [expr {[tcl::mathfunc::min {*}$reach_n1] + 0.8}] $track_n1
 pin a m4 [expr {($a_x + $q1_x) / 2}] $a_track
 pin top m1 [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) / 2}] $res_bottom
 pin b m1 [expr {([unit_x $r1_right] + [unit_x [lindex $chain_b end]]) / 2}] $res_bottom

@@ -1,6 +1,6 @@
 * vanbor_bandgap, the part drawn so far in layout/vanbor_bandgap.tcl
 
-.subckt vanbor_bandgap vss a top b e2
+.subckt vanbor_bandgap vss a top b e2 vdd inm nb_ptat oa_out cc d1 n1
 
 * pnp array
 xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -64,5 +64,19 @@ xr1u2 r1m1 e2 vss sky130_fd_pr__res_high_po_2p85 l=111
 * dummies at both ends of the array
 xrd1 vss vss vss sky130_fd_pr__res_high_po_2p85 l=111
 xrd2 vss vss vss sky130_fd_pr__res_high_po_2p85 l=111
+
+* op-amp, pair and load in halves
+xm1a d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
+xm1b d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
+xm2a n1 a tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
+xm2b n1 a tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
+xm3a d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+xm3b d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+xm4a n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+xm4b n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+xmt1 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+xmt2 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+xm5 oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
+xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends
