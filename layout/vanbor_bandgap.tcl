@@ -66,7 +66,7 @@ proc mos {type w l {nf 1}} {
 }
 
 proc pin {net layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net FreeSans 0.5um 0 0 0 c $layer
     port make
 }
@@ -438,15 +438,6 @@ pin top m1 [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) 
 pin b m1 [expr {([unit_x $r1_right] + [unit_x [lindex $chain_b end]]) / 2}] $res_bottom
 pin e2 m3 $e2_x [expr {$top_row + 3.0}]
 
-# full rule deck over the whole cell
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-drc count total
-select clear
-
 # outputs next to the build, kit cells stay where they are
 foreach name [cellname list allcells] {
     if {$name eq "(UNNAMED)" || [string match "$env(PDK_ROOT)*" [cellname list filepath $name]]} {continue}
@@ -455,4 +446,15 @@ foreach name [cellname list allcells] {
 }
 load $cell
 gds write $cell
+
+# full rule deck over the whole cell
+# The check runs after the GDS is written, because a DRC pass leaves bloat-all output
+# clipped and the res_high_po implant (rpm) then covers only part of the resistor array.
+drc style drc(full)
+select top cell
+expand
+drc check
+drc catchup
+drc count total
+select clear
 quit -noprompt
