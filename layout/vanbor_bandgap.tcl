@@ -403,6 +403,8 @@ wire m4 [expr {$plate_x + 0.5}] $cap_y $plate_via $cap_y 1.0
 stack $plate_via $cap_y m3 m4 0.8
 wire m3 $plate_via $cap_y $plate_via $track_n1 0.8
 lappend reach_n1 $plate_via
+set strap [expr {$cap_x + $cap_side / 2.0 + 0.67}]
+wire m4 $strap [expr {$cap_y - 1.0}] $strap [expr {$cap_y + 1.0}] 0.48
 
 # channel tracks
 foreach net {d1 n1 inm a} {
@@ -422,14 +424,251 @@ wire m3 $inm_left $track_inm [tcl::mathfunc::min {*}$reach_inm] $track_inm 0.5
 # supply rail
 wire m3 [expr {[lindex $load_cols 0] - [dict get $load half_x]}] $vdd_rail [expr {$out_x + [dict get $out half_x]}] $vdd_rail 1.0
 
+# switch block
+# Each column is a transmission gate, nfet below and pfet above, with source and drain
+# shared on metal2. Gates leave outwards, nfets to the lanes below the block and pfets
+# to the lanes above it, so the two gate lines of a column never meet.
+set sw_vss 0.5
+set sw_vdd 17.5
+set lane_pitch 0.8
+foreach net {cal_n cal miller_on preset cal_src} k {0 1 2 3 4} {
+    set lane($net.low) [expr {$sw_vss - 1.0 - $k * $lane_pitch}]
+}
+foreach net {oa_out n1 cc inm ck a b top oa_ret} k {0 1 2 3 4 5 6 7 8} {
+    set lane($net) [expr {4.0 + $k * $lane_pitch}]
+}
+foreach net {cal cal_n miller_n preset_n} k {0 1 2 3} {
+    set lane($net.high) [expr {$sw_vdd + 1.0 + $k * $lane_pitch}]
+}
+
+proc terminal {x y side} {
+    set end [expr {$x + $side * 1.2}]
+    wire m1 [expr {$x + $side * 0.22}] $y $end $y 0.23
+    stack $end $y m1 m2 0.3
+    return $end
+}
+
+# An unused gate contact of a short device is under the metal1 minimum area, so it is widened.
+proc pad {x y} {
+    wire m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y 0.23
+}
+
+proc column {x n_w p_w source drain n_gate p_gate} {
+    global sw_vss sw_vdd lane reach
+    set n [mos n $n_w 0.15]
+    set yn [expr {$sw_vss + [dict get $n ring_y]}]
+    place sky130::sky130_fd_pr__nfet_01v8 $x $yn w $n_w l 0.15 viagb 100
+    set top $yn
+    if {$p_w > 0} {
+        set p [mos p $p_w 0.15]
+        set top [expr {$sw_vdd - [dict get $p ring_y]}]
+        place sky130::sky130_fd_pr__pfet_01v8 $x $top w $p_w l 0.15 viagt 100
+        set gate_y [expr {$top + [dict get $p gate_y]}]
+        pad $x [expr {$top - [dict get $p gate_y]}]
+        set gate_y [expr {$gate_y + 0.05}]
+        stack $x $gate_y m1 m2 0.3
+        wire m2 $x $gate_y $x $lane($p_gate.high) 0.3
+        stack $x $lane($p_gate.high) m2 m3 0.4
+        lappend reach($p_gate.high) $x
+    }
+    foreach net [list $source $drain] side {-1 1} {
+        foreach y [lsort -unique [list $yn $top]] {set end [terminal $x $y $side]}
+        wire m2 $end $yn $end [expr {max($top, $lane($net))}] 0.3
+        stack $end $lane($net) m2 m3 0.4
+        lappend reach($net) $end
+    }
+    pad $x [expr {$yn + [dict get $n gate_y]}]
+    set gate_y [expr {$yn - [dict get $n gate_y] - 0.05}]
+    stack $x $gate_y m1 m2 0.3
+    wire m2 $x $gate_y $x $lane($n_gate.low) 0.3
+    stack $x $lane($n_gate.low) m2 m3 0.4
+    lappend reach($n_gate.low) $x
+}
+
+set sw_x 20.0
+set sw_pitch 4.0
+column $sw_x 1 4 oa_ret top cal_n cal
+column [expr {$sw_x + $sw_pitch}] 1 2 cc top miller_on miller_n
+column [expr {$sw_x + 2 * $sw_pitch}] 1 2 n1 oa_out preset preset_n
+column [expr {$sw_x + 3 * $sw_pitch}] 1 1 b inm cal_n cal
+column [expr {$sw_x + 4 * $sw_pitch}] 1 1 a inm cal cal_n
+column [expr {$sw_x + 5 * $sw_pitch}] 2 0 ck oa_out cal_src {}
+set sw_right [expr {$sw_x + 4 * $sw_pitch + 1.6}]
+rect nwell [expr {$sw_x - 1.6}] [expr {$sw_vdd - 6.0}] $sw_right [expr {$sw_vdd + 0.3}]
+
+# lane entries on metal4: b, top and a from above, the op-amp nets from below
+set entry_b 12.0
+set entry_top 13.0
+set entry_a 14.0
+set entry_cal 15.0
+set entry_cal_n 16.0
+set entry_vdd 17.0
+set entry_inm 66.0
+set entry_ck 70.0
+lassign [list $last $plate_via $strap $entry_inm $entry_ck] entry_oa_out entry_n1 entry_cc
+
+proc entry {net x y} {
+    global lane reach
+    wire m4 $x $y $x $lane($net) 0.5
+    stack $x $lane($net) m3 m4 0.5
+    lappend reach($net) $x
+}
+
+set b_x [expr {([unit_x $r1_right] + [unit_x [lindex $chain_b end]]) / 2}]
+set b_turn 21.5
+stack $b_x $res_bottom m1 m3 0.5
+wire m3 $b_x $res_bottom $b_x $b_turn 0.5
+stack $b_x $b_turn m3 m4 0.5
+wire m4 $b_x $b_turn $entry_b $b_turn 0.5
+entry b $entry_b $b_turn
+
+# top runs over the resistor links on metal4 and drops under the a track on metal3
+set top_x [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) / 2}]
+set top_bus 28.0
+set top_turn 21.0
+stack $top_x $res_bottom m1 m4 0.5
+wire m4 $top_x $res_bottom $top_x $top_bus 0.5
+wire m4 $top_x $top_bus $entry_top $top_bus 0.5
+stack $entry_top $top_bus m3 m4 0.5
+wire m3 $entry_top $top_bus $entry_top $top_turn 0.5
+stack $entry_top $top_turn m3 m4 0.5
+entry top $entry_top $top_turn
+
+entry a $entry_a $a_track
+
+stack $last $drain_y m2 m4 0.5
+entry oa_out $entry_oa_out $drain_y
+entry n1 $entry_n1 $cap_y
+entry cc $entry_cc $cap_y
+wire m3 [tcl::mathfunc::max {*}$reach_inm] $track_inm $entry_inm $track_inm 0.5
+stack $entry_inm $track_inm m3 m4 0.5
+entry inm $entry_inm $track_inm
+
+foreach net {cal cal_n} {
+    set x [set entry_$net]
+    stack $x $lane($net.low) m3 m4 0.5
+    wire m4 $x $lane($net.low) $x $lane($net.high) 0.5
+    stack $x $lane($net.high) m3 m4 0.5
+    lappend reach($net.low) $x
+    lappend reach($net.high) $x
+}
+
+# block rails: vss to the pnp strap and the spine, vdd down to the op-amp rail
+set vss_spine [expr {[unit_x [expr {$res_count - 1}]] + 1.99}]
+wire m1 [expr {$pnp_x + $pnp_size - 0.38}] $sw_vss $vss_spine $sw_vss 0.23
+wire m1 $entry_vdd $sw_vdd $sw_right $sw_vdd 0.23
+stack $entry_vdd $sw_vdd m1 m4 0.5
+wire m4 $entry_vdd $sw_vdd $entry_vdd $vdd_rail 0.5
+stack $entry_vdd $vdd_rail m3 m4 0.5
+
+# unit banks for the calibration source and sink
+# Sources and drains take metal2 lines either side of the centre, the source line on the
+# side of the ring's own metal1 strap. Gates are joined on the far row of contacts.
+proc bank {type x y w l nf} {
+    set geometry [mos $type $w $l $nf]
+    if {$type eq "n"} {
+        place sky130::sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf $nf viagb 100
+        set side -1
+    } else {
+        place sky130::sky130_fd_pr__pfet_01v8 $x $y w $w l $l nf $nf viagt 100
+        set side 1
+    }
+    set offset [expr {min(0.5, $w / 2.0 - 0.2)}]
+    set source_y [expr {$y + $side * $offset}]
+    set drain_y [expr {$y - $side * $offset}]
+    set pitch [dict get $geometry pitch]
+    set first [expr {$x - [dict get $geometry strip]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stack [expr {$first + $k * $pitch}] [expr {$k % 2 ? $drain_y : $source_y}] m1 m2 0.3
+    }
+    set last_source [expr {$first + 2 * ($nf / 2) * $pitch}]
+    set last_drain [expr {$first + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+    wire m2 $first $source_y $last_source $source_y 0.3
+    wire m2 [expr {$first + $pitch}] $drain_y $last_drain $drain_y 0.3
+    set gate_y [expr {$y - $side * [dict get $geometry gate_y]}]
+    wire m1 [expr {$first + 0.3}] $gate_y [expr {$first + $nf * $pitch - 0.3}] $gate_y 0.23
+    return [dict create source $source_y drain $drain_y gate $gate_y \
+        ring [expr {$y + $side * [dict get $geometry ring_y]}] first $first \
+        last_source $last_source last_drain $last_drain]
+}
+
+# calibration sink, seventeen ptat units and three vref units into ck
+set sink_x 50.0
+set sink_ptat {}
+foreach y {-24.5 -29.0} nf {9 8} {lappend sink_ptat [bank n $sink_x $y 1 4 $nf]}
+set sink_vref [bank n $sink_x -33.5 1 4 3]
+foreach row [concat $sink_ptat [list $sink_vref]] {
+    wire m2 [dict get $row last_source] [dict get $row source] $vss_spine [dict get $row source] 0.3
+    stack $vss_spine [dict get $row source] m1 m2 0.3
+    wire m1 [dict get $row first] [dict get $row ring] $vss_spine [dict get $row ring] 0.3
+    wire m2 [dict get $row last_drain] [dict get $row drain] $entry_ck [dict get $row drain] 0.3
+    stack $entry_ck [dict get $row drain] m2 m3 0.4
+}
+set ck_top [dict get [lindex $sink_ptat 0] drain]
+wire m3 $entry_ck $ck_top $entry_ck [dict get $sink_vref drain] 0.4
+stack $entry_ck $ck_top m3 m4 0.5
+entry ck $entry_ck $ck_top
+
+# nb_ptat from the tail gate
+set sink_gate_x 34.0
+set tail_tap [expr {$tail_x + 1.0}]
+stack $tail_tap $tail_gate m1 m3 0.4
+wire m3 $tail_tap $tail_gate $sink_gate_x $tail_gate 0.4
+foreach row $sink_ptat {stack $sink_gate_x [dict get $row gate] m1 m3 0.4}
+wire m3 $sink_gate_x $tail_gate $sink_gate_x [dict get [lindex $sink_ptat 0] gate] 0.4
+set vref_gate_x [expr {[dict get $sink_vref first] + 1.0}]
+stack $vref_gate_x [dict get $sink_vref gate] m1 m2 0.3
+
+# vss spine from the resistor ring down to the op-amp rail
+wire m1 $vss_spine $res_bottom $vss_spine $vss_rail 0.4
+wire m1 [lindex $pair_cols 1] $vss_rail $vss_spine $vss_rail 1.0
+
+# calibration source, twenty ptat units in two banks, and its series switch
+set source_x -50.0
+set source_banks {}
+foreach y {23.5 18.8} {lappend source_banks [bank p $source_x $y 2 4 10]}
+set vdd_spine -73.4
+set cs_x -26.7
+set css_x -25.5
+set css_y 23.5
+set pb_x -70.5
+wire m3 $vdd_spine $vdd_rail [expr {[lindex $load_cols 0] - [dict get $load half_x]}] $vdd_rail 1.0
+wire m3 $vdd_spine $vdd_rail $vdd_spine [dict get [lindex $source_banks 0] ring] 0.5
+foreach row $source_banks {
+    wire m2 $vdd_spine [dict get $row source] [dict get $row first] [dict get $row source] 0.3
+    stack $vdd_spine [dict get $row source] m2 m3 0.4
+    wire m1 $vdd_spine [dict get $row ring] $source_x [dict get $row ring] 0.3
+    stack $vdd_spine [dict get $row ring] m1 m3 0.4
+    wire m2 [dict get $row last_drain] [dict get $row drain] $cs_x [dict get $row drain] 0.3
+    stack $pb_x [dict get $row gate] m1 m3 0.4
+}
+wire m3 $pb_x [dict get [lindex $source_banks 1] gate] $pb_x [dict get [lindex $source_banks 0] gate] 0.4
+wire m2 $cs_x [dict get [lindex $source_banks 1] drain] $cs_x $css_y 0.3
+
+set css [mos p 2 0.15]
+place sky130::sky130_fd_pr__pfet_01v8 $css_x $css_y w 2 l 0.15 viagt 100
+wire m1 $source_x [dict get [lindex $source_banks 0] ring] $css_x [dict get [lindex $source_banks 0] ring] 0.3
+set cs_end [terminal $css_x $css_y -1]
+set top_end [terminal $css_x $css_y 1]
+stack $top_end $css_y m2 m4 0.5
+wire m4 $top_end $css_y $top_end $top_bus 0.5
+set calsrc_y [expr {$css_y + [dict get $css gate_y]}]
+pad $css_x [expr {$css_y - [dict get $css gate_y]}]
+stack $css_x $calsrc_y m1 m2 0.3
+rect nwell [expr {$source_x - 22.6}] [expr {18.8 - 2.4}] [expr {$css_x + 1.4}] [expr {$css_y + 2.4}]
+
+# switch block lanes
+foreach name [array names reach] {
+    set xs $reach($name)
+    wire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] $lane($name) [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $lane($name) 0.4
+}
+
 # ports
 pin vss m1 [expr {[lindex $pair_cols 1] + 6.0}] $vss_rail
 pin vdd m3 $load_shift $vdd_rail
 pin inm m3 $inm_left $track_inm
 pin nb_ptat m1 $tail_x $tail_gate
 pin oa_out m2 $out_x $drain_y
-set strap [expr {$cap_x + $cap_side / 2.0 + 0.67}]
-wire m4 $strap [expr {$cap_y - 1.0}] $strap [expr {$cap_y + 1.0}] 0.48
 pin cc m4 $strap $cap_y
 pin d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
 pin n1 m3 [expr {[tcl::mathfunc::min {*}$reach_n1] + 0.8}] $track_n1
@@ -437,6 +676,13 @@ pin a m4 [expr {($a_x + $q1_x) / 2}] $a_track
 pin top m1 [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) / 2}] $res_bottom
 pin b m1 [expr {([unit_x $r1_right] + [unit_x [lindex $chain_b end]]) / 2}] $res_bottom
 pin e2 m3 $e2_x [expr {$top_row + 3.0}]
+pin oa_ret m3 [lindex $reach(oa_ret) 0] $lane(oa_ret)
+foreach net {cal cal_n} {pin $net m4 [set entry_$net] [expr {($lane($net.low) + $lane($net.high)) / 2}]}
+foreach net {miller_on preset cal_src} {pin $net m3 [lindex $reach($net.low) 0] $lane($net.low)}
+foreach net {miller_n preset_n} {pin $net m3 [lindex $reach($net.high) 0] $lane($net.high)}
+pin calsrc_n m2 $css_x $calsrc_y
+pin pb_ptat m3 $pb_x [dict get [lindex $source_banks 0] gate]
+pin nb_vref m2 $vref_gate_x [dict get $sink_vref gate]
 
 # outputs next to the build, kit cells stay where they are
 foreach name [cellname list allcells] {

@@ -1,6 +1,7 @@
 * vanbor_bandgap, the part drawn so far in layout/vanbor_bandgap.tcl
 
 .subckt vanbor_bandgap vss a top b e2 vdd inm nb_ptat oa_out cc d1 n1
++ oa_ret cal cal_n miller_on miller_n preset preset_n cal_src calsrc_n pb_ptat nb_vref
 
 * pnp array
 xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -78,5 +79,24 @@ xmt1 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 xmt2 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 xm5 oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
 xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* loop switch, input select, miller switch, preset switch
+xsln oa_ret cal_n top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xslp oa_ret cal top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xsbn b cal_n inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsbp b cal inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsan a cal inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsap a cal_n inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsmn cc miller_on top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsmp cc miller_n top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xspn n1 preset oa_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xspp n1 preset_n oa_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+
+* calibration source and sink
+xcsp cs pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=20
+xcss cs calsrc_n top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xckp ck nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=17
+xckv ck nb_vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3
+xcks oa_out cal_src ck vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 .ends
