@@ -65,9 +65,13 @@ proc mos {type w l {nf 1}} {
         half_x [expr {$span + $edge}] half_y [expr {$w / 2.0 + $top}]]
 }
 
-proc pin {net layer x y} {
+proc tag {net layer x y} {
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net FreeSans 0.5um 0 0 0 c $layer
+}
+
+proc pin {net layer x y} {
+    tag $net $layer $x $y
     port make
 }
 
@@ -666,16 +670,16 @@ foreach name [array names reach] {
 # ports
 pin vss m1 [expr {[lindex $pair_cols 1] + 6.0}] $vss_rail
 pin vdd m3 $load_shift $vdd_rail
-pin inm m3 $inm_left $track_inm
+tag inm m3 $inm_left $track_inm
 pin nb_ptat m1 $tail_x $tail_gate
 pin oa_out m2 $out_x $drain_y
-pin cc m4 $strap $cap_y
-pin d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
+tag cc m4 $strap $cap_y
+tag d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
 pin n1 m3 [expr {[tcl::mathfunc::min {*}$reach_n1] + 0.8}] $track_n1
 pin a m4 [expr {($a_x + $q1_x) / 2}] $a_track
-pin top m1 [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) / 2}] $res_bottom
-pin b m1 [expr {([unit_x $r1_right] + [unit_x [lindex $chain_b end]]) / 2}] $res_bottom
-pin e2 m3 $e2_x [expr {$top_row + 3.0}]
+pin top m1 $top_x $res_bottom
+pin b m1 $b_x $res_bottom
+tag e2 m3 $e2_x [expr {$top_row + 3.0}]
 pin oa_ret m3 [lindex $reach(oa_ret) 0] $lane(oa_ret)
 foreach net {cal cal_n} {pin $net m4 [set entry_$net] [expr {($lane($net.low) + $lane($net.high)) / 2}]}
 foreach net {miller_on preset cal_src} {pin $net m3 [lindex $reach($net.low) 0] $lane($net.low)}

@@ -1,6 +1,6 @@
 * vanbor_bandgap, the part drawn so far in layout/vanbor_bandgap.tcl
 
-.subckt vanbor_bandgap vss a top b e2 vdd inm nb_ptat oa_out cc d1 n1
+.subckt vanbor_bandgap vss a top b vdd nb_ptat oa_out n1
 + oa_ret cal cal_n miller_on miller_n preset preset_n cal_src calsrc_n pb_ptat nb_vref
 
 * pnp array
