@@ -5,14 +5,15 @@ set res_dummies 1
 # op-amp, each of the pair and the load split in two halves for the common centroid
 set pair_w 5
 set pair_l 16
-set load_w 4
-set load_l 20
+set load_w 2
+set load_l 5
+set load_units 4
 set tail_w 1
 set tail_l 4
 set tail_count 2
-set out_w 40
-set out_l 1
-set out_fingers 8
+set out_w 2
+set out_l 5
+set out_fingers 5
 set cap_side 10
 
 set cell vanbor_bandgap
@@ -219,7 +220,7 @@ wire m3 $q1_x $q1_y $q1_x $a_track 0.6
 # the upper row of the load jog their drains sideways so that every drain reaches the
 # channel between the two quads on its own metal2 line.
 set pair [mos n [expr {$pair_w / 2.0}] $pair_l]
-set load [mos p [expr {$load_w / 2.0}] $load_l]
+set load [mos p $load_w $load_l $load_units]
 set load_shift 3.0
 set load_y -12.0
 set load_rows [list [expr {$load_y - [dict get $load half_y] - 0.3}] [expr {$load_y + [dict get $load half_y] + 0.3}]]
@@ -321,7 +322,7 @@ wire m1 $rail_left $vss_rail [expr {[lindex $pair_cols 1] + 7.0}] $vss_rail 1.0
 set load_cell sky130::sky130_fd_pr__pfet_01v8_lvt
 foreach row {0 1} {
     foreach col {0 1} {
-        place $load_cell [lindex $load_cols $col] [lindex $load_rows $row] w [expr {$load_w / 2.0}] l $load_l
+        place $load_cell [lindex $load_cols $col] [lindex $load_rows $row] w $load_w l $load_l nf $load_units
     }
 }
 set strip [dict get $load strip]
@@ -348,9 +349,18 @@ set high [lindex $load_rows 1]
 set ring_x [dict get $load ring_x]
 set ring_y [dict get $load ring_y]
 set gate_y [dict get $load gate_y]
+# Each half is a series stack of units, so its strips are left open between the ends and its
+# gates are joined on both rows of contacts. The link between the rows runs over a gate.
+set pitch [dict get $load pitch]
 foreach x $load_cols {
-    wire m1 $x [expr {$low + $gate_y}] $x [expr {$high - $gate_y}] 0.3
-    set gate_x [expr {$x - 3.0}]
+    foreach y [list $low $high] {
+        foreach side {-1 1} {
+            set contact [expr {$y + $side * $gate_y}]
+            wire m1 [expr {$x - $strip + 0.3}] $contact [expr {$x + $strip - 0.3}] $contact 0.23
+        }
+    }
+    set gate_x [expr {$x - $pitch / 2.0}]
+    wire m1 $gate_x [expr {$low + $gate_y}] $gate_x [expr {$high - $gate_y}] 0.3
     stack $gate_x [expr {$low - $gate_y}] m1 m2 0.3
     wire m2 $gate_x [expr {$low - $gate_y}] $gate_x $track_d1 0.4
     stack $gate_x $track_d1 m2 m3 0.5
@@ -369,33 +379,49 @@ rect nwell [expr {[lindex $load_cols 0] - [dict get $load half_x]}] [expr {$low 
     [expr {[lindex $load_cols 1] + [dict get $load half_x]}] [expr {$high + [dict get $load half_y]}]
 
 # output stage
-set out [mos p [expr {double($out_w) / $out_fingers}] $out_l $out_fingers]
+# Two rows of units, sources up on the left end and drains joined on the right end.
+set out [mos p $out_w $out_l $out_fingers]
 set out_x [expr {[lindex $load_cols 1] + [dict get $load half_x] + [dict get $out half_x] + 5.0}]
 set out_y $load_y
-place sky130::sky130_fd_pr__pfet_01v8_lvt $out_x $out_y w [expr {double($out_w) / $out_fingers}] l $out_l nf $out_fingers
+set out_step [expr {[dict get $out half_y] + 0.3}]
 set pitch [dict get $out pitch]
 set first [expr {$out_x - [dict get $out strip]}]
 set last [expr {$out_x + [dict get $out strip]}]
-set source_y [expr {$out_y + 1.5}]
-set drain_y [expr {$out_y - 1.5}]
-for {set k 0} {$k <= $out_fingers} {incr k} {
-    set x [expr {$first + $k * $pitch}]
-    stack $x [expr {$k % 2 ? $drain_y : $source_y}] m1 m2 0.3
+set out_rows [list [expr {$out_y + $out_step}] [expr {$out_y - $out_step}]]
+foreach y $out_rows side {1 -1} name {upper lower} {
+    place sky130::sky130_fd_pr__pfet_01v8_lvt $out_x $y w $out_w l $out_l nf $out_fingers
+    set source_y [expr {$y + 0.5}]
+    set drain_y [expr {$y - 0.5}]
+    for {set k 0} {$k <= $out_fingers} {incr k} {
+        set x [expr {$first + $k * $pitch}]
+        stack $x [expr {$k % 2 ? $drain_y : $source_y}] m1 m2 0.3
+    }
+    wire m2 $first $source_y [expr {$last - $pitch}] $source_y 0.3
+    wire m2 [expr {$first + $pitch}] $drain_y $last $drain_y 0.3
+    set gate_y [expr {$y + $side * [dict get $out gate_y]}]
+    wire m1 [expr {$first + 0.2}] $gate_y [expr {$last - 0.2}] $gate_y 0.23
+    set ring [expr {$first - 0.57}]
+    rect li [expr {$ring - 0.25}] [expr {$source_y - 0.25}] [expr {$ring + 0.25}] [expr {$source_y + 0.25}]
+    stack $ring $source_y li m1 0.25
+    wire m1 $first $source_y $ring $source_y 0.3
+    set gate($name) $gate_y
 }
-wire m2 $first $source_y $last $source_y 0.5
-wire m2 $first $drain_y $last $drain_y 0.5
-wire m2 $first $source_y $first $vdd_rail 0.5
+lassign $out_rows upper lower
+set source_y [expr {$upper + 0.5}]
+set drain_y [expr {$upper - 0.5}]
+wire m2 $first [expr {$lower + 0.5}] $first $vdd_rail 0.4
 stack $first $vdd_rail m2 m3 0.5
-set gate_y [expr {$out_y - [dict get $out gate_y]}]
-wire m1 [expr {$first + 0.2}] $gate_y [expr {$last - 0.2}] $gate_y 0.23
-stack $out_x [expr {$gate_y - 0.2}] m1 m2 0.3
-wire m2 $out_x [expr {$gate_y - 0.2}] $out_x $track_n1 0.4
+wire m2 $last [expr {$lower - 0.5}] $last $drain_y 0.4
+set link_x [expr {$out_x - $pitch}]
+stack $link_x $gate(upper) m1 m3 0.4
+stack $link_x $gate(lower) m1 m3 0.4
+wire m3 $link_x $gate(lower) $link_x $gate(upper) 0.4
+stack $out_x [expr {$gate(lower) - 0.05}] m1 m2 0.3
+wire m2 $out_x [expr {$gate(lower) - 0.05}] $out_x $track_n1 0.4
 stack $out_x $track_n1 m2 m3 0.5
 lappend reach_n1 $out_x
-set ring [expr {$first - 0.57}]
-rect li [expr {$ring - 0.25}] [expr {$source_y - 0.25}] [expr {$ring + 0.25}] [expr {$source_y + 0.25}]
-stack $ring $source_y li m1 0.25
-wire m1 $first $source_y $ring $source_y 0.3
+rect nwell [expr {$out_x - [dict get $out half_x]}] [expr {$lower - [dict get $out half_y]}] \
+    [expr {$out_x + [dict get $out half_x]}] [expr {$upper + [dict get $out half_y]}]
 
 # miller capacitor, top plate on n1
 set cap_x [expr {$out_x + [dict get $out half_x] + $cap_side / 2.0 + 9.0}]
@@ -507,8 +533,8 @@ set entry_a 14.0
 set entry_cal 15.0
 set entry_cal_n 16.0
 set entry_vdd 17.0
-set entry_inm 66.0
-set entry_ck 70.0
+set entry_inm [expr {$strap + 2.0}]
+set entry_ck [expr {$strap + 3.5}]
 lassign [list $last $plate_via $strap $entry_inm $entry_ck] entry_oa_out entry_n1 entry_cc
 
 proc entry {net x y} {

@@ -66,18 +66,39 @@ xr1u2 r1m1 e2 vss sky130_fd_pr__res_high_po_2p85 l=111
 xrd1 vss vss vss sky130_fd_pr__res_high_po_2p85 l=111
 xrd2 vss vss vss sky130_fd_pr__res_high_po_2p85 l=111
 
-* op-amp, pair and load in halves
+* op-amp, pair in halves, load in stacks of units
 xm1a d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
 xm1b d1 inm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
 xm2a n1 a tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
 xm2b n1 a tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=16
-xm3a d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
-xm3b d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
-xm4a n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
-xm4b n1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+xm3a1 d1a1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3a2 d1a2 d1 d1a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3a3 d1a3 d1 d1a2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3a4 d1 d1 d1a3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3b1 d1b1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3b2 d1b2 d1 d1b1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3b3 d1b3 d1 d1b2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm3b4 d1 d1 d1b3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4a1 n1a1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4a2 n1a2 d1 n1a1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4a3 n1a3 d1 n1a2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4a4 n1 d1 n1a3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4b1 n1b1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4b2 n1b2 d1 n1b1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4b3 n1b3 d1 n1b2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm4b4 n1 d1 n1b3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
 xmt1 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 xmt2 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
-xm5 oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
+xm5a oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5b oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5c oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5d oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5e oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5f oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5g oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5h oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5i oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
+xm5j oa_out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5
 xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * loop switch, input select, miller switch, preset switch
