@@ -471,9 +471,9 @@ foreach net {cal cal_n miller_n preset_n} k {0 1 2 3} {
     set lane($net.high) [expr {$sw_vdd + 1.0 + $k * $lane_pitch}]
 }
 
-proc terminal {x y side} {
+proc terminal {x y side {strip 0.22}} {
     set end [expr {$x + $side * 1.2}]
-    wire m1 [expr {$x + $side * 0.22}] $y $end $y 0.23
+    wire m1 [expr {$x + $side * $strip}] $y $end $y 0.23
     stack $end $y m1 m2 0.3
     return $end
 }
@@ -687,6 +687,214 @@ pad $css_x [expr {$css_y - [dict get $css gate_y]}]
 stack $css_x $calsrc_y m1 m2 0.3
 rect nwell [expr {$source_x - 22.6}] [expr {18.8 - 2.4}] [expr {$css_x + 1.4}] [expr {$css_y + 2.4}]
 
+# trim dac
+# One column of cell stacks, two l=20 fingers in series each, with the sixteen diode stacks
+# spread among the cells and a dummy at both ends. Bits sit in pairs about b0 in the middle.
+# The switch on the left of a cell drains into n1 and the one on the right into d1.
+set dac_x -120.0
+set dac_y -13.0
+set dac_pitch 3.6
+set unit [mos n 1 20 2]
+set sw [mos n 0.5 0.5]
+set unit_strip [dict get $unit strip]
+set unit_gate [dict get $unit gate_y]
+set sw_strip [dict get $sw strip]
+set sw_gate [dict get $sw gate_y]
+set dac_ring [expr {$dac_x - [dict get $unit ring_x]}]
+set ref_x [expr {$dac_x - 5.0}]
+set left_x [expr {$dac_x + 23.2}]
+set right_x [expr {$left_x + 3.4}]
+set lane_n1 [expr {$left_x + 1.2}]
+set lane_d1 [expr {$right_x + 1.2}]
+set dac_nets {code0 code_n0 code1 code_n1 code2 code_n2 code3 code4 code_n4 therm0 therm_n0 therm2 therm_n2 cal cal_n vdd vss}
+set k 0
+foreach net $dac_nets {
+    set dac_lane($net) [expr {$right_x + 2.6 + $k * 0.8}]
+    incr k
+}
+
+set outward {diode t0 t1 t2 diode b2 t0 t1 diode t2 b1 diode t0 t1 diode t2 b2 diode t0 t1 diode t2 diode}
+set dac_rows [concat dummy half [lreverse $outward] b0 $outward fix dummy]
+set dac_gates [dict create b0 {code0 code_n0} b1 {code1 code_n1} b2 {code2 code_n2} \
+    t0 {therm0 therm_n0} t1 {code4 code_n4} t2 {therm2 therm_n2} fix {vss vdd} half {cal_n cal}]
+
+set y $dac_y
+foreach kind $dac_rows {
+    place sky130::sky130_fd_pr__nfet_01v8 $dac_x $y w 1 l 20 nf 2 viagb 100
+    set gate_line [expr {$y + $unit_gate}]
+    set drain [expr {$dac_x + $unit_strip}]
+    rect li [expr {$dac_ring - 0.25}] [expr {$y - 0.25}] [expr {$dac_ring + 0.25}] [expr {$y + 0.25}]
+    stack $dac_ring $y li m1 0.25
+    wire m1 $dac_ring $y [expr {$dac_x - $unit_strip}] $y 0.3
+    wire m1 [expr {$dac_x - $unit_strip + 0.3}] $gate_line [expr {$drain - 0.3}] $gate_line 0.23
+
+    if {$kind eq "dummy"} {
+        foreach x [list [expr {$dac_x - $unit_strip}] $dac_x $drain] {stack $x $y m1 m2 0.3}
+        wire m2 [expr {$dac_x - $unit_strip}] $y $drain $y 0.3
+        stack $ref_x $gate_line m1 m2 0.3
+        wire m2 $ref_x $y $ref_x $gate_line 0.3
+    } elseif {$kind eq "diode"} {
+        stack $drain $y m1 m2 0.3
+        wire m2 $drain $y $ref_x $y 0.3
+        wire m2 $ref_x $y $ref_x $gate_line 0.3
+        stack $ref_x $gate_line m1 m3 0.4
+    } else {
+        stack $ref_x $gate_line m1 m3 0.4
+        lassign [dict get $dac_gates $kind] right_gate left_gate
+        place sky130::sky130_fd_pr__nfet_01v8 $left_x $y w 0.5 l 0.5 viagb 100
+        place sky130::sky130_fd_pr__nfet_01v8 $right_x $y w 0.5 l 0.5 viagb 100
+        stack $drain $y m1 m2 0.3
+        set taps [list $drain [terminal $right_x $y -1 $sw_strip]]
+        terminal $right_x $y 1 $sw_strip
+        stack $lane_d1 $y m2 m3 0.4
+        if {$kind eq "half"} {
+            # the half-lsb cell dumps into vdd during the search
+            lappend taps [terminal $left_x $y 1 $sw_strip]
+            set dump [terminal $left_x $y -1 $sw_strip]
+            wire m2 $dump $y $dump [expr {$y + 1.3}] 0.3
+            wire m2 $dump [expr {$y + 1.3}] $dac_lane(vdd) [expr {$y + 1.3}] 0.3
+            stack $dac_lane(vdd) [expr {$y + 1.3}] m2 m3 0.4
+        } else {
+            lappend taps [terminal $left_x $y -1 $sw_strip]
+            terminal $left_x $y 1 $sw_strip
+            stack $lane_n1 $y m2 m3 0.4
+        }
+        set c_y [expr {$y - 1.7}]
+        foreach x $taps {wire m2 $x $y $x $c_y 0.3}
+        wire m2 $drain $c_y [tcl::mathfunc::max {*}$taps] $c_y 0.3
+
+        pad $left_x [expr {$y - $sw_gate}]
+        pad $right_x [expr {$y + $sw_gate}]
+        foreach x [list $left_x $right_x] side {1 -1} net [list $left_gate $right_gate] {
+            set gate_y [expr {$y + $side * ($sw_gate + 0.05)}]
+            stack $x $gate_y m1 m2 0.3
+            wire m2 $x $gate_y $dac_lane($net) $gate_y 0.3
+            stack $dac_lane($net) $gate_y m2 m3 0.4
+        }
+        rect m1 [expr {$drain + 0.27}] [expr {$y - 1.4}] [expr {$right_x + 0.6}] [expr {$y - 1.0}]
+    }
+    set y [expr {$y + $dac_pitch}]
+}
+set dac_top [expr {$y - $dac_pitch}]
+
+# reference string, sixteen pb_vref units in series as two rows of eight
+set string [mos p 2 4 8]
+set string_strip [dict get $string strip]
+set string_y [list [expr {$dac_y - 6.5}] [expr {$dac_y - 11.5}]]
+foreach y $string_y {
+    place sky130::sky130_fd_pr__pfet_01v8 $dac_x $y w 2 l 4 nf 8 viagl 100
+    set gate_line [expr {$y + [dict get $string gate_y]}]
+    wire m1 [expr {$dac_x - $string_strip + 0.3}] $gate_line [expr {$dac_x + $string_strip - 0.3}] $gate_line 0.23
+    stack [expr {$dac_x + 5.0}] $gate_line m1 m2 0.3
+    stack [expr {$dac_x + $string_strip}] $y m1 m2 0.3
+    stack [expr {$dac_x - $string_strip}] $y m1 m2 0.3
+}
+lassign $string_y string_high string_low
+set string_ring [expr {$dac_x - [dict get $string ring_x]}]
+set string_gate [dict get $string gate_y]
+wire m1 $string_ring $string_high [expr {$dac_x - $string_strip}] $string_high 0.3
+wire m1 $string_ring $string_high $string_ring $string_low 0.3
+wire m2 [expr {$dac_x + $string_strip}] $string_high [expr {$dac_x + $string_strip}] $string_low 0.3
+wire m2 [expr {$dac_x + 5.0}] [expr {$string_low + $string_gate}] [expr {$dac_x + 5.0}] [expr {$string_high + $string_gate}] 0.3
+wire m2 [expr {$dac_x - $string_strip}] $string_low $ref_x $string_low 0.3
+stack $ref_x $string_low m2 m3 0.4
+rect nwell [expr {$dac_x - [dict get $string half_x]}] [expr {$string_low - [dict get $string half_y]}] \
+    [expr {$dac_x + [dict get $string half_x]}] [expr {$string_high + [dict get $string half_y]}]
+
+# thermometer decode of code3 and code4 in kit cells over the column
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+set logic_y [expr {$dac_top + 2.5}]
+set logic_x [expr {$dac_x + 5.0}]
+set logic_cells {
+    tapvpwrvgnd_1 0.46 {}
+    nor2_1 1.38 {{code4 0.26 1.2} {therm_n0 0.68 0.575} {code3 1.12 1.2}}
+    inv_1 1.38 {{therm_n0 0.41 1.195} {therm0 0.935 1.185}}
+    nand2_1 1.38 {{code4 0.2625 1.19} {therm_n2 0.70 1.975} {code3 1.1075 1.2}}
+    inv_1 1.38 {{therm_n2 0.41 1.195} {therm2 0.935 1.185}}
+}
+set x $logic_x
+set logic_pins {}
+foreach {name width pins} $logic_cells {
+    load $cell
+    box values 0 0 0 0
+    getcell sky130_fd_sc_hd__$name child 0 0 parent [grid $x]um [grid $logic_y]um
+    foreach entry $pins {
+        lassign $entry net px py
+        lappend logic_pins [list $net [expr {$x + $px}] [expr {$logic_y + $py}]]
+    }
+    set x [expr {$x + $width}]
+}
+set logic_end $x
+load $cell
+
+# Pin contacts carry their metal1 and metal2 enclosures north and south, so that
+# pins 0.4 um apart in a cell keep their spacing.
+proc cell_pin {x y} {
+    box values [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
+    paint mcon
+    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
+    paint via1
+    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.18}]]um [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.18}]]um
+    paint m1
+    paint m2
+}
+
+set level [expr {$logic_y + 3.4}]
+foreach entry [lsort -real -decreasing -index 1 $logic_pins] {
+    lassign $entry net x y
+    cell_pin $x $y
+    wire m2 $x $y $x $level 0.2
+    wire m2 $x $level $dac_lane($net) $level 0.26
+    stack $dac_lane($net) $level m2 m3 0.4
+    set level [expr {$level + 0.6}]
+}
+set lanes_top [expr {$level + 0.5}]
+wire m1 $dac_ring $logic_y $logic_end $logic_y 0.48
+wire m1 $logic_x [expr {$logic_y + 2.72}] $dac_lane(vdd) [expr {$logic_y + 2.72}] 0.48
+stack $dac_lane(vdd) [expr {$logic_y + 2.72}] m1 m3 0.4
+
+# dac lanes and rails
+foreach net $dac_nets {
+    wire m3 $dac_lane($net) [expr {$dac_y - 0.8}] $dac_lane($net) $lanes_top 0.4
+}
+wire m3 $lane_d1 $track_d1 $lane_d1 $dac_top 0.4
+wire m3 $lane_n1 $track_n1 $lane_n1 $dac_top 0.4
+wire m3 $ref_x $string_low $ref_x $dac_top 0.4
+wire m3 $lane_d1 $track_d1 [tcl::mathfunc::min {*}$reach_d1] $track_d1 0.5
+wire m3 $lane_n1 $track_n1 [tcl::mathfunc::min {*}$reach_n1] $track_n1 0.5
+wire m1 $dac_ring $vss_rail $dac_ring $logic_y 0.4
+wire m1 $dac_ring $vss_rail $rail_left $vss_rail 1.0
+set vss_tie [expr {$dac_y - 2.4}]
+stack $dac_ring $vss_tie m1 m2 0.3
+wire m2 $dac_ring $vss_tie $dac_lane(vss) $vss_tie 0.3
+wire m3 $dac_lane(vss) $vss_tie $dac_lane(vss) $dac_y 0.4
+stack $dac_lane(vss) $vss_tie m2 m3 0.4
+
+# vdd to the source spine on metal4, the string from below and the lanes from the side
+set vdd_tie 0.0
+stack $dac_lane(vdd) $vdd_tie m3 m4 0.5
+wire m4 $dac_lane(vdd) $vdd_tie $vdd_spine $vdd_tie 0.5
+stack $vdd_spine $vdd_tie m3 m4 0.5
+set string_source [expr {$dac_x - $string_strip}]
+stack $string_source $string_high m2 m4 0.5
+wire m4 $string_source $string_high $vdd_spine $string_high 0.5
+wire m4 $vdd_spine $string_high $vdd_spine $vdd_tie 0.5
+
+# cal and cal_n over everything on metal5 to the switch block lanes
+proc via4 {x y} {
+    box values [grid [expr {$x - 0.6}]]um [grid [expr {$y - 0.6}]]um [grid [expr {$x + 0.6}]]um [grid [expr {$y + 0.6}]]um
+    sky130::via4_draw
+    paint m4
+}
+set landing [expr {$sw_x + 2.0}]
+foreach net {cal cal_n} level [list $lane(cal.low) $lane(cal_n.high)] {
+    foreach x [list $dac_lane($net) $landing] {
+        stack $x $level m3 m4 0.4
+        via4 $x $level
+    }
+    wire m5 $dac_lane($net) $level $landing $level 1.6
+}
+
 # switch block lanes
 foreach name [array names reach] {
     set xs $reach($name)
@@ -713,6 +921,11 @@ foreach net {miller_n preset_n} {pin $net m3 [lindex $reach($net.high) 0] $lane(
 pin calsrc_n m2 $css_x $calsrc_y
 pin pb_ptat m3 $pb_x [dict get [lindex $source_banks 0] gate]
 pin nb_vref m2 $vref_gate_x [dict get $sink_vref gate]
+pin pb_vref m2 [expr {$dac_x + 5.0}] [expr {($string_low + $string_high) / 2.0 + $string_gate}]
+foreach net {code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n4} {pin $net m3 $dac_lane($net) [expr {$lanes_top - 0.3}]}
+rect m3 [expr {$dac_lane(vss) + 0.6}] [expr {$lanes_top - 0.6}] [expr {$dac_lane(vss) + 1.2}] $lanes_top
+pin code_n3 m3 [expr {$dac_lane(vss) + 0.9}] [expr {$lanes_top - 0.3}]
+tag ref m3 $ref_x $dac_top
 
 # outputs next to the build, kit cells stay where they are
 foreach name [cellname list allcells] {
