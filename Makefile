@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean layout
+.PHONY: all cosim sim cosim-check pytest signoff test clean layout layout-plot
 
 all: cosim
 
@@ -25,15 +25,23 @@ cosim-check: $(COSIM_LIB)
 	$(PYTHON) tb/check_cosim.py build/tb/ctrl_cosim.log
 
 # bandgap core layout, gds and mag in build/layout
-layout:
+LAYOUT_GDS = build/layout/vanbor_bandgap.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/vanbor_bandgap.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/vanbor_bandgap.tcl < /dev/null
 
+# layout plot for doc/, from the built gds
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/bandgap_layout.png 900
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM_LIB)
+signoff: $(COSIM_LIB) $(LAYOUT_GDS)
 	$(SIGNOFF) run signoff/bandgap.toml
 	$(SIGNOFF) run signoff/vanbor.toml
 
