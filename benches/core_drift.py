@@ -3,11 +3,15 @@ import os
 import sys
 from pathlib import Path
 
-from drift import (CAL_TEMP, LOOP_ERROR_MAX, SPICEINIT, SWEEP_TEMPS, SWEEP_VDD, VREF_WINDOW,
+from drift import (CAL_TEMP, LOOP_ERROR_MAX, ROOT, SPICEINIT, SWEEP_TEMPS, SWEEP_VDD, VREF_WINDOW,
                    DriftError, box_drift, deck, run, table)
 
 BITS = 5
 PROBES = ["v(vref)", "v(a)", "v(b)", "v(oa_out)"]
+
+# The bias, start-up and reference divider around the core are not drawn, so they come from their
+# schematics. The core itself is the one signoff hands over, extracted.
+SURROUNDINGS = ["vanbor_bias", "vanbor_startup", "vanbor_refdiv"]
 
 CORE = """
 vsupply supply 0 dc {vdd}
@@ -40,7 +44,8 @@ def lines(state, code):
 
 
 def body(vdd, state, code):
-    return "\n".join([f".temp {CAL_TEMP:g}", CORE.replace("{vdd}", f"{vdd:g}"), lines(state, code)])
+    includes = [f".include {ROOT / 'spice' / name}.spice" for name in SURROUNDINGS]
+    return "\n".join(includes + [f".temp {CAL_TEMP:g}", CORE.replace("{vdd}", f"{vdd:g}"), lines(state, code)])
 
 
 def operating_point(folder, header, netlist, vdd, state, code, name):
