@@ -594,8 +594,11 @@ stack $entry_vdd $vdd_rail m3 m4 0.5
 # unit banks for the calibration source and sink
 # Sources and drains take metal2 lines either side of the centre, the source line on the
 # side of the ring's own metal1 strap. Gates are joined on the far row of contacts.
-proc bank {type x y w l nf} {
+# With half set, the last two fingers are a half unit: two units in series whose middle strip
+# is left open, the end strip taking the net that the strip before the pair does not.
+proc bank {type left y w l nf {half 0}} {
     set geometry [mos $type $w $l $nf]
+    set x [expr {$left + [dict get $geometry strip]}]
     if {$type eq "n"} {
         place sky130::sky130_fd_pr__nfet_01v8 $x $y w $w l $l nf $nf viagb 100
         set side -1
@@ -607,14 +610,21 @@ proc bank {type x y w l nf} {
     set source_y [expr {$y + $side * $offset}]
     set drain_y [expr {$y - $side * $offset}]
     set pitch [dict get $geometry pitch]
-    set first [expr {$x - [dict get $geometry strip]}]
+    set first $left
+    set strips(source) {}
+    set strips(drain) {}
     for {set k 0} {$k <= $nf} {incr k} {
-        stack [expr {$first + $k * $pitch}] [expr {$k % 2 ? $drain_y : $source_y}] m1 m2 0.3
+        set role [expr {$k % 2 ? "drain" : "source"}]
+        if {$half && $k == $nf - 1} {continue}
+        if {$half && $k == $nf} {set role [expr {($nf - 2) % 2 ? "source" : "drain"}]}
+        set strip_x [expr {$first + $k * $pitch}]
+        stack $strip_x [set ${role}_y] m1 m2 0.3
+        lappend strips($role) $strip_x
     }
-    set last_source [expr {$first + 2 * ($nf / 2) * $pitch}]
-    set last_drain [expr {$first + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+    set last_source [tcl::mathfunc::max {*}$strips(source)]
+    set last_drain [tcl::mathfunc::max {*}$strips(drain)]
     wire m2 $first $source_y $last_source $source_y 0.3
-    wire m2 [expr {$first + $pitch}] $drain_y $last_drain $drain_y 0.3
+    wire m2 [tcl::mathfunc::min {*}$strips(drain)] $drain_y $last_drain $drain_y 0.3
     set gate_y [expr {$y - $side * [dict get $geometry gate_y]}]
     wire m1 [expr {$first + 0.3}] $gate_y [expr {$first + $nf * $pitch - 0.3}] $gate_y 0.23
     return [dict create source $source_y drain $drain_y gate $gate_y \
@@ -622,11 +632,11 @@ proc bank {type x y w l nf} {
         last_source $last_source last_drain $last_drain]
 }
 
-# calibration sink, seventeen ptat units and three vref units into ck
-set sink_x 50.0
+# calibration sink, thirteen and a half ptat units and four vref units into ck
+set sink_left 30.7
 set sink_ptat {}
-foreach y {-24.5 -29.0} nf {9 8} {lappend sink_ptat [bank n $sink_x $y 1 4 $nf]}
-set sink_vref [bank n $sink_x -33.5 1 4 3]
+foreach y {-24.5 -29.0} nf {9 6} half {0 1} {lappend sink_ptat [bank n $sink_left $y 1 4 $nf $half]}
+set sink_vref [bank n $sink_left -33.5 1 4 4]
 foreach row [concat $sink_ptat [list $sink_vref]] {
     wire m2 [dict get $row last_source] [dict get $row source] $vss_spine [dict get $row source] 0.3
     stack $vss_spine [dict get $row source] m1 m2 0.3
@@ -653,10 +663,11 @@ stack $vref_gate_x [dict get $sink_vref gate] m1 m2 0.3
 wire m1 $vss_spine $res_bottom $vss_spine $vss_rail 0.4
 wire m1 [lindex $pair_cols 1] $vss_rail $vss_spine $vss_rail 1.0
 
-# calibration source, twenty ptat units in two banks, and its series switch
+# calibration source, seventeen and a half ptat units in two banks, and its series switch
 set source_x -50.0
+set source_left -71.45
 set source_banks {}
-foreach y {23.5 18.8} {lappend source_banks [bank p $source_x $y 2 4 10]}
+foreach y {23.5 18.8} nf {10 9} half {0 1} {lappend source_banks [bank p $source_left $y 2 4 $nf $half]}
 set vdd_spine -73.4
 set cs_x -26.7
 set css_x -25.5
