@@ -436,6 +436,19 @@ lappend reach_n1 $plate_via
 set strap [expr {$cap_x + $cap_side / 2.0 + 0.67}]
 wire m4 $strap [expr {$cap_y - 1.0}] $strap [expr {$cap_y + 1.0}] 0.48
 
+# slew balance capacitor, top plate on d1 and bottom plate on vss, left of the pair
+set balance_x -50.0
+set balance_y -28.0
+place sky130::sky130_fd_pr__cap_mim_m3_1 $balance_x $balance_y w $cap_side l $cap_side
+set balance_plate [expr {$balance_x - $cap_side / 2.0 - 0.535}]
+set balance_via [expr {$balance_x - $cap_side / 2.0 - 3.0}]
+wire m4 [expr {$balance_plate + 0.5}] $balance_y $balance_via $balance_y 1.0
+wire m4 $balance_via $balance_y $balance_via $track_d1 0.8
+stack $balance_via $track_d1 m3 m4 0.5
+set balance_strap [expr {$balance_x + $cap_side / 2.0 + 0.67}]
+wire m4 $balance_strap $balance_y $balance_strap $vss_rail 0.48
+stack $balance_strap $vss_rail m1 m4 0.5
+
 # channel tracks
 foreach net {d1 n1 inm a} {
     set xs [set reach_$net]
