@@ -35,7 +35,7 @@ bcode0n code_n0 0 v=v(vdd)
 xbias vdd 0 en vref pb_ptat nb_ptat pb_vref nb_vref vanbor_bias
 xstartup vdd 0 en pb_ptat a vref bg_ready vanbor_startup
 xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n preset preset_n
-+ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 vref
 + vanbor_bandgap
 xrefdiv vref 0 vr vanbor_refdiv
 xcomparator vdd 0 nb_ptat vtap vr vdd_good vanbor_comparator

@@ -566,10 +566,11 @@ wire m4 $b_x $b_turn $entry_b $b_turn 0.5
 entry b $entry_b $b_turn
 
 # top runs over the resistor links on metal4 and drops under the a track on metal3
+# The joined tops of R2a and R2b are a pin of their own, rtop, on metal1 under the start of the
+# metal4 run; the top level joins rtop to top, and the stability bench breaks the main loop there.
 set top_x [expr {([unit_x [lindex $chain_a 0]] + [unit_x [lindex $chain_b 0]]) / 2}]
 set top_bus 28.0
 set top_turn 21.0
-stack $top_x $res_bottom m1 m4 0.5
 wire m4 $top_x $res_bottom $top_x $top_bus 0.5
 wire m4 $top_x $top_bus $entry_top $top_bus 0.5
 stack $entry_top $top_bus m3 m4 0.5
@@ -935,7 +936,8 @@ tag cc m4 $strap $cap_y
 tag d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
 pin n1 m3 [expr {[tcl::mathfunc::min {*}$reach_n1] + 0.8}] $track_n1
 pin a m4 [expr {($a_x + $q1_x) / 2}] $a_track
-pin top m1 $top_x $res_bottom
+pin rtop m1 $top_x $res_bottom
+pin top m4 $top_x $top_bus
 pin b m1 $b_x $res_bottom
 tag e2 m3 $e2_x [expr {$top_row + 3.0}]
 pin oa_ret m3 [lindex $reach(oa_ret) 0] $lane(oa_ret)

@@ -1,5 +1,5 @@
 .subckt vanbor_bandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref top a oa_out oa_ret cal cal_n preset preset_n
-+ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 rtop
 
 * pnp array, q1 in the centre of the 3x3
 xq1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40 ; one unit, 2 ua
@@ -12,11 +12,13 @@ xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* rtop is the joined top of R2a and R2b; the top level ties it to top, the stability bench breaks the loop there
+
 * core resistors, one 2.85 um unit segment as drawn, 38.9 squares and about 13.4 kohm
 xr1u1 b r1m1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; r1 is two units, 26.9 kohm for 2 ua at 54 mv
 xr1u2 r1m1 e2 vss sky130_fd_pr__res_high_po_2p85 l=111
 
-xr2au1 top r2am1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; twenty units, r2/r1 = 10 near zero tc
+xr2au1 rtop r2am1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; twenty units, r2/r1 = 10 near zero tc
 xr2au2 r2am1 r2am2 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2au3 r2am2 r2am3 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2au4 r2am3 r2am4 vss sky130_fd_pr__res_high_po_2p85 l=111
@@ -37,7 +39,7 @@ xr2au18 r2am17 r2am18 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2au19 r2am18 r2am19 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2au20 r2am19 a vss sky130_fd_pr__res_high_po_2p85 l=111
 
-xr2bu1 top r2bm1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; matches r2a
+xr2bu1 rtop r2bm1 vss sky130_fd_pr__res_high_po_2p85 l=111 ; matches r2a
 xr2bu2 r2bm1 r2bm2 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2bu3 r2bm2 r2bm3 vss sky130_fd_pr__res_high_po_2p85 l=111
 xr2bu4 r2bm3 r2bm4 vss sky130_fd_pr__res_high_po_2p85 l=111
@@ -127,7 +129,4 @@ xckh1 ck nb_ptat ckh vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58
 xckh2 ckh nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcks oa_out cal_src ck vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series switch
 
-cw1 top vss 20f ; wire load estimate
-cw2 a vss 10f ; wire load estimate
-cw3 b vss 10f ; wire load estimate
 .ends

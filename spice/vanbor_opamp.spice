@@ -48,6 +48,4 @@ xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, kept small becaus
 * The same capacitor on d1 draws the same current from the diode, and the mirror hands it to n1.
 xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-cw1 n1 vss 5f ; wire load estimate
-cw2 out vss 10f ; wire load estimate
 .ends

@@ -8,6 +8,7 @@ vanbor calibration state against run state, trim step and mid-code offset over t
 .include ../../spice/vanbor_bandgap.spice
 .include ../../spice/vanbor_refdiv.spice
 .include ../../spice/vanbor_comparator.spice
+.include ../../spice/vanbor_refgood.spice
 .include ../../spice/vanbor_glue.spice
 .param vdd=1.8
 .csparam nominal={vdd}
@@ -39,12 +40,13 @@ vpor por_n vdd 0
 xbias vdd 0 en vref pb_ptat nb_ptat pb_vref nb_vref vanbor_bias
 xstartup vdd 0 en pb_ptat a vref bg_ready vanbor_startup
 xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n preset preset_n
-+ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1
++ miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 vref
 + vanbor_bandgap
 xrefdiv vref 0 vr vanbor_refdiv
 xcomparator vdd 0 nb_ptat vtap vr vdd_good vanbor_comparator
 vtap vtap 0 0.6
-xglue vdd 0 en por_n bg_ready vdd_good oa_out vref nb_ptat
+xrefgood vdd 0 n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood
+xglue vdd 0 en por_n bg_ready ref_good vdd_good oa_out vref nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4
