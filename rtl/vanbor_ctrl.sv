@@ -171,9 +171,11 @@ module vanbor_ctrl (
           end
         end
 
+        // the rising tap is held until the reference has settled after the hand-over, because
+        // a good report read on the disturbed reference would latch the falling tap
         FORCE_RISE: begin
           count <= count + 6'd1;
-          if (count == 6'd1) begin
+          if (count == 6'd7) begin
             state      <= CHECK;
             count      <= '0;
             force_rise <= 1'b0;

@@ -10,7 +10,7 @@ EXPECTED = {
     "bit_clocks_mean": 8,
     "search_clocks": 44,
     "source_off_clocks": 2,
-    "force_clocks": 2,
+    "force_clocks": 8,
     "armed_after_force_clocks": 4,
     "code_first": 22,
     "restart": 1,
