@@ -713,24 +713,24 @@ stack $css_x $calsrc_y m1 m2 0.3
 rect nwell [expr {$source_x - 22.6}] [expr {18.8 - 2.4}] [expr {$css_x + 1.4}] [expr {$css_y + 2.4}]
 
 # trim dac
-# One column of cell stacks, two l=20 fingers in series each, with the sixteen diode stacks
-# spread among the cells and a dummy at both ends. Bits sit in pairs about b0 in the middle.
-# The switch on the left of a cell drains into n1 and the one on the right into d1.
-set dac_x -120.0
+# One column of cell stacks, one l=10 finger each, with the sixteen diode stacks spread among
+# the cells and a dummy at both ends. Bits sit in pairs about b0 in the middle.
+# The switch on the left of a cell drains into sn and the one on the right into sd.
+set dac_x -105.0
 set dac_y -13.0
 set dac_pitch 3.6
-set unit [mos n 1 20 2]
+set unit [mos n 1 10]
 set sw [mos n 0.5 0.5]
 set unit_strip [dict get $unit strip]
 set unit_gate [dict get $unit gate_y]
 set sw_strip [dict get $sw strip]
 set sw_gate [dict get $sw gate_y]
 set dac_ring [expr {$dac_x - [dict get $unit ring_x]}]
-set ref_x [expr {$dac_x - 5.0}]
-set left_x [expr {$dac_x + 23.2}]
+set ref_x [expr {$dac_x - 3.0}]
+set left_x [expr {$dac_x + 8.2}]
 set right_x [expr {$left_x + 3.4}]
-set lane_n1 [expr {$left_x + 1.2}]
-set lane_d1 [expr {$right_x + 1.2}]
+set lane_sn [expr {$left_x + 1.2}]
+set lane_sd [expr {$right_x + 1.2}]
 set dac_nets {code0 code_n0 code1 code_n1 code2 code_n2 code3 code4 code_n4 therm0 therm_n0 therm2 therm_n2 cal cal_n vdd vss}
 set k 0
 foreach net $dac_nets {
@@ -745,16 +745,15 @@ set dac_gates [dict create b0 {code0 code_n0} b1 {code1 code_n1} b2 {code2 code_
 
 set y $dac_y
 foreach kind $dac_rows {
-    place sky130::sky130_fd_pr__nfet_01v8 $dac_x $y w 1 l 20 nf 2 viagb 100
+    place sky130::sky130_fd_pr__nfet_01v8 $dac_x $y w 1 l 10 viagb 100
     set gate_line [expr {$y + $unit_gate}]
     set drain [expr {$dac_x + $unit_strip}]
     rect li [expr {$dac_ring - 0.25}] [expr {$y - 0.25}] [expr {$dac_ring + 0.25}] [expr {$y + 0.25}]
     stack $dac_ring $y li m1 0.25
     wire m1 $dac_ring $y [expr {$dac_x - $unit_strip}] $y 0.3
-    wire m1 [expr {$dac_x - $unit_strip + 0.3}] $gate_line [expr {$drain - 0.3}] $gate_line 0.23
 
     if {$kind eq "dummy"} {
-        foreach x [list [expr {$dac_x - $unit_strip}] $dac_x $drain] {stack $x $y m1 m2 0.3}
+        foreach x [list [expr {$dac_x - $unit_strip}] $drain] {stack $x $y m1 m2 0.3}
         wire m2 [expr {$dac_x - $unit_strip}] $y $drain $y 0.3
         stack $ref_x $gate_line m1 m2 0.3
         wire m2 $ref_x $y $ref_x $gate_line 0.3
@@ -771,7 +770,7 @@ foreach kind $dac_rows {
         stack $drain $y m1 m2 0.3
         set taps [list $drain [terminal $right_x $y -1 $sw_strip]]
         terminal $right_x $y 1 $sw_strip
-        stack $lane_d1 $y m2 m3 0.4
+        stack $lane_sd $y m2 m3 0.4
         if {$kind eq "half"} {
             # the half-lsb cell dumps into vdd during the search
             lappend taps [terminal $left_x $y 1 $sw_strip]
@@ -782,7 +781,7 @@ foreach kind $dac_rows {
         } else {
             lappend taps [terminal $left_x $y -1 $sw_strip]
             terminal $left_x $y 1 $sw_strip
-            stack $lane_n1 $y m2 m3 0.4
+            stack $lane_sn $y m2 m3 0.4
         }
         set c_y [expr {$y - 1.7}]
         foreach x $taps {wire m2 $x $y $x $c_y 0.3}
@@ -802,29 +801,124 @@ foreach kind $dac_rows {
 }
 set dac_top [expr {$y - $dac_pitch}]
 
-# reference string, sixteen pb_vref units in series as two rows of eight
-set string [mos p 2 4 8]
-set string_strip [dict get $string strip]
-set string_y [list [expr {$dac_y - 6.5}] [expr {$dac_y - 11.5}]]
-foreach y $string_y {
-    place sky130::sky130_fd_pr__pfet_01v8 $dac_x $y w 2 l 4 nf 8 viagl 100
-    set gate_line [expr {$y + [dict get $string gate_y]}]
-    wire m1 [expr {$dac_x - $string_strip + 0.3}] $gate_line [expr {$dac_x + $string_strip - 0.3}] $gate_line 0.23
-    stack [expr {$dac_x + 5.0}] $gate_line m1 m2 0.3
-    stack [expr {$dac_x + $string_strip}] $y m1 m2 0.3
-    stack [expr {$dac_x - $string_strip}] $y m1 m2 0.3
+# divider bias and the reference, under the divider column
+# The two pb_vref units share their vdd strip, with ref on the left and cg on the right. The cg
+# diodes are a two-finger stack on cgm, each finger's gate taken over to its own drain strip.
+set div_x -125.0
+set div_spine [expr {$div_x - 6.0}]
+set bias_p [mos p 2 4 2]
+set bias_n [mos n 1 4 2]
+set bias_pitch [dict get $bias_p pitch]
+set ref_y -12.5
+set diode_y -7.8
+set ref_feed -16.2
+set sd_level [expr {$dac_y - 2.0}]
+set sn_level [expr {$dac_y - 3.0}]
+set vdd_low -20.5
+set k 0
+foreach net {vdd cg sn sd n1 d1} {
+    set div_lane($net) [expr {$div_x + 6.0 + $k * 0.8}]
+    incr k
 }
-lassign $string_y string_high string_low
-set string_ring [expr {$dac_x - [dict get $string ring_x]}]
-set string_gate [dict get $string gate_y]
-wire m1 $string_ring $string_high [expr {$dac_x - $string_strip}] $string_high 0.3
-wire m1 $string_ring $string_high $string_ring $string_low 0.3
-wire m2 [expr {$dac_x + $string_strip}] $string_high [expr {$dac_x + $string_strip}] $string_low 0.3
-wire m2 [expr {$dac_x + 5.0}] [expr {$string_low + $string_gate}] [expr {$dac_x + 5.0}] [expr {$string_high + $string_gate}] 0.3
-wire m2 [expr {$dac_x - $string_strip}] $string_low $ref_x $string_low 0.3
-stack $ref_x $string_low m2 m3 0.4
-rect nwell [expr {$dac_x - [dict get $string half_x]}] [expr {$string_low - [dict get $string half_y]}] \
-    [expr {$dac_x + [dict get $string half_x]}] [expr {$string_high + [dict get $string half_y]}]
+
+place sky130::sky130_fd_pr__pfet_01v8 $div_x $ref_y w 2 l 4 nf 2 viagt 100
+set bias_gate [expr {$ref_y - [dict get $bias_p gate_y]}]
+wire m1 [expr {$div_x - $bias_pitch + 0.3}] $bias_gate [expr {$div_x + $bias_pitch - 0.3}] $bias_gate 0.23
+set vref_x [expr {$div_x - $bias_pitch / 2.0}]
+stack $vref_x $bias_gate m1 m2 0.3
+set ring_top [expr {$ref_y + [dict get $bias_p ring_y]}]
+stack $div_x [expr {$ref_y + 0.5}] m1 m2 0.3
+stack $div_x $ring_top m1 m2 0.3
+wire m2 $div_x [expr {$ref_y + 0.5}] $div_x $ring_top 0.3
+wire m2 $div_x [expr {$ref_y + 0.5}] $div_lane(vdd) [expr {$ref_y + 0.5}] 0.3
+stack $div_lane(vdd) [expr {$ref_y + 0.5}] m2 m3 0.4
+set cg_x [expr {$div_x + $bias_pitch}]
+stack $cg_x [expr {$ref_y - 0.5}] m1 m2 0.3
+wire m2 $cg_x [expr {$ref_y - 0.5}] $div_lane(cg) [expr {$ref_y - 0.5}] 0.3
+stack $div_lane(cg) [expr {$ref_y - 0.5}] m2 m3 0.4
+set ref_strip [expr {$div_x - $bias_pitch}]
+stack $ref_strip [expr {$ref_y - 0.5}] m1 m2 0.3
+wire m2 $ref_strip [expr {$ref_y - 0.5}] $ref_strip $ref_feed 0.3
+wire m2 $ref_strip $ref_feed $ref_x $ref_feed 0.3
+stack $ref_x $ref_feed m2 m3 0.4
+rect nwell [expr {$div_x - [dict get $bias_p half_x]}] [expr {$ref_y - [dict get $bias_p half_y]}] \
+    [expr {$div_x + [dict get $bias_p half_x]}] [expr {$ref_y + [dict get $bias_p half_y]}]
+
+place sky130::sky130_fd_pr__nfet_01v8 $div_x $diode_y w 1 l 4 nf 2 viagb 100
+set ring [expr {$div_x - [dict get $bias_n ring_x]}]
+rect li [expr {$ring - 0.25}] [expr {$diode_y - 0.25}] [expr {$ring + 0.25}] [expr {$diode_y + 0.25}]
+stack $ring $diode_y li m1 0.25
+wire m1 $div_spine $diode_y [expr {$div_x - $bias_pitch}] $diode_y 0.3
+set gate_line [expr {$diode_y + [dict get $bias_n gate_y]}]
+foreach finger [list [expr {$div_x - $bias_pitch / 2.0}] [expr {$div_x + $bias_pitch / 2.0}]] \
+    drain_x [list $div_x $cg_x] {
+    stack $finger $gate_line m1 m2 0.3
+    stack $drain_x $diode_y m1 m2 0.3
+    wire m2 $finger $gate_line $drain_x $gate_line 0.3
+    wire m2 $drain_x $gate_line $drain_x $diode_y 0.3
+}
+wire m2 $cg_x $diode_y $div_lane(cg) $diode_y 0.3
+stack $div_lane(cg) $diode_y m2 m3 0.4
+
+# current dividers
+# Both dividers share one column of units. The lower half runs d n n d four times and the upper
+# half mirrors it with d and n swapped, so each divider centres on the middle of the column, where
+# the two out units sit side by side. Sources take the sum, drains go to vdd or the op-amp node.
+set div_unit [mos n 2 8]
+set div_pitch 4.6
+set div_y -3.6
+set div_strip [dict get $div_unit strip]
+set div_gate [dict get $div_unit gate_y]
+set div_ring [expr {$div_x - [dict get $div_unit ring_x]}]
+set lower [lrepeat 4 d n n d]
+set div_rows [concat dummy $lower [string map {d n n d} [lreverse $lower]] dummy]
+set centre [expr {[llength $div_rows] / 2}]
+
+set y $div_y
+set row 0
+foreach kind $div_rows {
+    place sky130::sky130_fd_pr__nfet_01v8 $div_x $y w 2 l 8 viagb 100
+    set source [expr {$div_x - $div_strip}]
+    set drain [expr {$div_x + $div_strip}]
+    set gate_line [expr {$y + $div_gate}]
+    rect li [expr {$div_ring - 0.25}] [expr {$y - 0.25}] [expr {$div_ring + 0.25}] [expr {$y + 0.25}]
+    stack $div_ring $y li m1 0.25
+    wire m1 $div_spine $y $div_ring $y 0.3
+
+    if {$kind eq "dummy"} {
+        wire m1 $div_ring $y $source $y 0.3
+        foreach x [list $source $drain] {stack $x $y m1 m2 0.3}
+        wire m2 $source $y $drain $y 0.3
+        stack $div_x $gate_line m1 m2 0.3
+        wire m2 $div_x $y $div_x $gate_line 0.3
+    } else {
+        set out vdd
+        if {$row == $centre - 1 || $row == $centre} {set out [expr {$kind eq "d" ? "d1" : "n1"}]}
+        foreach x [list $source $drain] net [list s$kind $out] offset {0.5 -0.5} {
+            stack $x [expr {$y + $offset}] m1 m2 0.3
+            wire m2 $x [expr {$y + $offset}] $div_lane($net) [expr {$y + $offset}] 0.3
+            stack $div_lane($net) [expr {$y + $offset}] m2 m3 0.4
+        }
+        stack $div_x $gate_line m1 m2 0.3
+        wire m2 $div_x $gate_line $div_lane(cg) $gate_line 0.3
+        stack $div_lane(cg) $gate_line m2 m3 0.4
+    }
+    incr row
+    set y [expr {$y + $div_pitch}]
+}
+set div_top [expr {$y - $div_pitch + 1.5}]
+foreach net {vdd cg sn sd n1 d1} bottom [list $vdd_low [expr {$ref_y - 0.5}] $sn_level $sd_level $track_n1 $track_d1] {
+    wire m3 $div_lane($net) $bottom $div_lane($net) $div_top 0.4
+}
+
+# sums from the cell column on metal4, under the column
+foreach net {sd sn} {
+    set level [set ${net}_level]
+    stack [set lane_$net] $level m3 m4 0.4
+    wire m4 [set lane_$net] $level $div_lane($net) $level 0.4
+    stack $div_lane($net) $level m3 m4 0.4
+    wire m3 [set lane_$net] $level [set lane_$net] $dac_top 0.4
+}
 
 # thermometer decode of code3 and code4 in kit cells over the column
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
@@ -882,28 +976,26 @@ stack $dac_lane(vdd) [expr {$logic_y + 2.72}] m1 m3 0.4
 foreach net $dac_nets {
     wire m3 $dac_lane($net) [expr {$dac_y - 0.8}] $dac_lane($net) $lanes_top 0.4
 }
-wire m3 $lane_d1 $track_d1 $lane_d1 $dac_top 0.4
-wire m3 $lane_n1 $track_n1 $lane_n1 $dac_top 0.4
-wire m3 $ref_x $string_low $ref_x $dac_top 0.4
-wire m3 $lane_d1 $track_d1 [tcl::mathfunc::min {*}$reach_d1] $track_d1 0.5
-wire m3 $lane_n1 $track_n1 [tcl::mathfunc::min {*}$reach_n1] $track_n1 0.5
+wire m3 $ref_x $ref_feed $ref_x $dac_top 0.4
+wire m3 $div_lane(d1) $track_d1 [tcl::mathfunc::min {*}$reach_d1] $track_d1 0.5
+wire m3 $div_lane(n1) $track_n1 [tcl::mathfunc::min {*}$reach_n1] $track_n1 0.5
 wire m1 $dac_ring $vss_rail $dac_ring $logic_y 0.4
-wire m1 $dac_ring $vss_rail $rail_left $vss_rail 1.0
+wire m1 $div_spine $vss_rail $div_spine $div_top 0.4
+wire m1 $div_spine $vss_rail $rail_left $vss_rail 1.0
 set vss_tie [expr {$dac_y - 2.4}]
 stack $dac_ring $vss_tie m1 m2 0.3
 wire m2 $dac_ring $vss_tie $dac_lane(vss) $vss_tie 0.3
 wire m3 $dac_lane(vss) $vss_tie $dac_lane(vss) $dac_y 0.4
 stack $dac_lane(vss) $vss_tie m2 m3 0.4
 
-# vdd to the source spine on metal4, the string from below and the lanes from the side
+# vdd to the source spine on metal4, the divider lane from below and the dac lanes from the side
 set vdd_tie 0.0
 stack $dac_lane(vdd) $vdd_tie m3 m4 0.5
 wire m4 $dac_lane(vdd) $vdd_tie $vdd_spine $vdd_tie 0.5
 stack $vdd_spine $vdd_tie m3 m4 0.5
-set string_source [expr {$dac_x - $string_strip}]
-stack $string_source $string_high m2 m4 0.5
-wire m4 $string_source $string_high $vdd_spine $string_high 0.5
-wire m4 $vdd_spine $string_high $vdd_spine $vdd_tie 0.5
+stack $div_lane(vdd) $vdd_low m3 m4 0.5
+wire m4 $div_lane(vdd) $vdd_low $vdd_spine $vdd_low 0.5
+wire m4 $vdd_spine $vdd_low $vdd_spine $vdd_tie 0.5
 
 # cal and cal_n over everything on metal5 to the switch block lanes
 proc via4 {x y} {
@@ -947,11 +1039,12 @@ foreach net {miller_n preset_n} {pin $net m3 [lindex $reach($net.high) 0] $lane(
 pin calsrc_n m2 $css_x $calsrc_y
 pin pb_ptat m3 $pb_x [dict get [lindex $source_banks 0] gate]
 pin nb_vref m2 $vref_gate_x [dict get $sink_vref gate]
-pin pb_vref m2 [expr {$dac_x + 5.0}] [expr {($string_low + $string_high) / 2.0 + $string_gate}]
+pin pb_vref m2 $vref_x $bias_gate
 foreach net {code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n4} {pin $net m3 $dac_lane($net) [expr {$lanes_top - 0.3}]}
 rect m3 [expr {$dac_lane(vss) + 0.6}] [expr {$lanes_top - 0.6}] [expr {$dac_lane(vss) + 1.2}] $lanes_top
 pin code_n3 m3 [expr {$dac_lane(vss) + 0.9}] [expr {$lanes_top - 0.3}]
 tag ref m3 $ref_x $dac_top
+foreach net {sd sn cg} {tag $net m3 $div_lane($net) $div_top}
 
 # outputs next to the build, kit cells stay where they are
 foreach name [cellname list allcells] {
