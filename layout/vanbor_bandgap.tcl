@@ -802,12 +802,11 @@ foreach kind $dac_rows {
 set dac_top [expr {$y - $dac_pitch}]
 
 # divider bias and the reference, under the divider column
-# The two pb_vref units share their vdd strip, with ref on the left and cg on the right. The cg
-# diodes are a two-finger stack on cgm, each finger's gate taken over to its own drain strip.
+# The two pb_vref units share their vdd strip, with ref on the left and cg on the right.
 set div_x -125.0
 set div_spine [expr {$div_x - 6.0}]
 set bias_p [mos p 2 4 2]
-set bias_n [mos n 1 4 2]
+set diode [mos n 0.5 8]
 set bias_pitch [dict get $bias_p pitch]
 set ref_y -12.5
 set diode_y -7.8
@@ -844,29 +843,30 @@ stack $ref_x $ref_feed m2 m3 0.4
 rect nwell [expr {$div_x - [dict get $bias_p half_x]}] [expr {$ref_y - [dict get $bias_p half_y]}] \
     [expr {$div_x + [dict get $bias_p half_x]}] [expr {$ref_y + [dict get $bias_p half_y]}]
 
-place sky130::sky130_fd_pr__nfet_01v8 $div_x $diode_y w 1 l 4 nf 2 viagb 100
-set ring [expr {$div_x - [dict get $bias_n ring_x]}]
+# cg diode
+place sky130::sky130_fd_pr__nfet_01v8 $div_x $diode_y w 0.5 l 8 viagb 100
+set ring [expr {$div_x - [dict get $diode ring_x]}]
 rect li [expr {$ring - 0.25}] [expr {$diode_y - 0.25}] [expr {$ring + 0.25}] [expr {$diode_y + 0.25}]
 stack $ring $diode_y li m1 0.25
-wire m1 $div_spine $diode_y [expr {$div_x - $bias_pitch}] $diode_y 0.3
-set gate_line [expr {$diode_y + [dict get $bias_n gate_y]}]
-foreach finger [list [expr {$div_x - $bias_pitch / 2.0}] [expr {$div_x + $bias_pitch / 2.0}]] \
-    drain_x [list $div_x $cg_x] {
-    stack $finger $gate_line m1 m2 0.3
-    stack $drain_x $diode_y m1 m2 0.3
-    wire m2 $finger $gate_line $drain_x $gate_line 0.3
-    wire m2 $drain_x $gate_line $drain_x $diode_y 0.3
-}
-wire m2 $cg_x $diode_y $div_lane(cg) $diode_y 0.3
+wire m1 $div_spine $diode_y [expr {$div_x - [dict get $diode strip]}] $diode_y 0.3
+set drain [expr {$div_x + [dict get $diode strip]}]
+set diode_drain [expr {$drain + 1.0}]
+wire m1 $drain $diode_y $diode_drain $diode_y 0.23
+stack $diode_drain $diode_y m1 m2 0.3
+set gate_line [expr {$diode_y + [dict get $diode gate_y]}]
+stack $div_x $gate_line m1 m2 0.3
+wire m2 $div_x $gate_line $diode_drain $gate_line 0.3
+wire m2 $diode_drain $gate_line $diode_drain $diode_y 0.3
+wire m2 $diode_drain $diode_y $div_lane(cg) $diode_y 0.3
 stack $div_lane(cg) $diode_y m2 m3 0.4
 
 # current dividers
 # Both dividers share one column of units. The lower half runs d n n d four times and the upper
 # half mirrors it with d and n swapped, so each divider centres on the middle of the column, where
 # the two out units sit side by side. Sources take the sum, drains go to vdd or the op-amp node.
-set div_unit [mos n 2 8]
-set div_pitch 4.6
-set div_y -3.6
+set div_unit [mos n 4 4]
+set div_pitch 6.6
+set div_y -2.8
 set div_strip [dict get $div_unit strip]
 set div_gate [dict get $div_unit gate_y]
 set div_ring [expr {$div_x - [dict get $div_unit ring_x]}]
@@ -877,7 +877,7 @@ set centre [expr {[llength $div_rows] / 2}]
 set y $div_y
 set row 0
 foreach kind $div_rows {
-    place sky130::sky130_fd_pr__nfet_01v8 $div_x $y w 2 l 8 viagb 100
+    place sky130::sky130_fd_pr__nfet_01v8 $div_x $y w 4 l 4 viagb 100
     set source [expr {$div_x - $div_strip}]
     set drain [expr {$div_x + $div_strip}]
     set gate_line [expr {$y + $div_gate}]
