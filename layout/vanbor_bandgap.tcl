@@ -804,7 +804,8 @@ set dac_top [expr {$y - $dac_pitch}]
 # divider bias and the reference, under the divider column
 # The two pb_vref units share their vdd strip, with ref on the left and cg on the right.
 set div_x -125.0
-set div_spine [expr {$div_x - 6.0}]
+set div_pitch 6.6
+set div_spine [expr {$div_x - $div_pitch - 6.0}]
 set bias_p [mos p 2 4 2]
 set diode [mos n 0.5 8]
 set bias_pitch [dict get $bias_p pitch]
@@ -861,52 +862,62 @@ wire m2 $diode_drain $diode_y $div_lane(cg) $diode_y 0.3
 stack $div_lane(cg) $diode_y m2 m3 0.4
 
 # current dividers
-# Both dividers share one column of units. The lower half runs d n n d four times and the upper
-# half mirrors it with d and n swapped, so each divider centres on the middle of the column, where
-# the two out units sit side by side. Sources take the sum, drains go to vdd or the op-amp node.
+# Both dividers share an array of two columns, d and n in a checkerboard, so each divider centres
+# on the middle of the array. The two out units sit side by side in the row below the centre.
+# Sources take the sum, drains go to vdd or the op-amp node.
+# Lines of the left units cross the right units on metal2 above the row centre and those of the
+# right units stay below it. The right rings reach vss only through the left ones on li.
 set div_unit [mos n 4 4]
-set div_pitch 6.6
 set div_y -2.8
+set div_units 16
+set div_rows [expr {$div_units + 2}]
 set div_strip [dict get $div_unit strip]
 set div_gate [dict get $div_unit gate_y]
-set div_ring [expr {$div_x - [dict get $div_unit ring_x]}]
-set lower [lrepeat 4 d n n d]
-set div_rows [concat dummy $lower [string map {d n n d} [lreverse $lower]] dummy]
-set centre [expr {[llength $div_rows] / 2}]
+set div_ring [dict get $div_unit ring_x]
+set div_cols [list [expr {$div_x - $div_pitch}] $div_x]
 
-set y $div_y
-set row 0
-foreach kind $div_rows {
-    place sky130::sky130_fd_pr__nfet_01v8 $div_x $y w 4 l 4 viagb 100
-    set source [expr {$div_x - $div_strip}]
-    set drain [expr {$div_x + $div_strip}]
-    set gate_line [expr {$y + $div_gate}]
-    rect li [expr {$div_ring - 0.25}] [expr {$y - 0.25}] [expr {$div_ring + 0.25}] [expr {$y + 0.25}]
-    stack $div_ring $y li m1 0.25
-    wire m1 $div_spine $y $div_ring $y 0.3
+for {set row 0} {$row < $div_rows} {incr row} {
+    set y [expr {$div_y + $row * $div_pitch}]
+    set ring [expr {[lindex $div_cols 0] - $div_ring}]
+    rect li [expr {$ring - 0.25}] [expr {$y - 0.25}] [expr {$ring + 0.25}] [expr {$y + 0.25}]
+    stack $ring $y li m1 0.25
+    wire m1 $div_spine $y $ring $y 0.3
+    rect li [expr {[lindex $div_cols 0] + $div_ring - 0.1}] [expr {$y - 0.25}] \
+        [expr {[lindex $div_cols 1] - $div_ring + 0.1}] [expr {$y + 0.25}]
 
-    if {$kind eq "dummy"} {
-        wire m1 $div_ring $y $source $y 0.3
-        foreach x [list $source $drain] {stack $x $y m1 m2 0.3}
-        wire m2 $source $y $drain $y 0.3
-        stack $div_x $gate_line m1 m2 0.3
-        wire m2 $div_x $y $div_x $gate_line 0.3
-    } else {
-        set out vdd
-        if {$row == $centre - 1 || $row == $centre} {set out [expr {$kind eq "d" ? "d1" : "n1"}]}
-        foreach x [list $source $drain] net [list s$kind $out] offset {0.5 -0.5} {
-            stack $x [expr {$y + $offset}] m1 m2 0.3
-            wire m2 $x [expr {$y + $offset}] $div_lane($net) [expr {$y + $offset}] 0.3
-            stack $div_lane($net) [expr {$y + $offset}] m2 m3 0.4
+    foreach x $div_cols col {0 1} side {1 -1} {
+        place sky130::sky130_fd_pr__nfet_01v8 $x $y w 4 l 4 viagb 100
+        set source [expr {$x - $div_strip}]
+        set drain [expr {$x + $div_strip}]
+        set gate_line [expr {$y + $side * $div_gate}]
+
+        if {$row == 0 || $row == $div_rows - 1} {
+            set ring [expr {$x - $div_ring}]
+            if {$col == 1} {stack $ring $y li m1 0.25}
+            wire m1 $ring $y $source $y 0.3
+            foreach end [list $source $drain] {stack $end $y m1 m2 0.3}
+            wire m2 $source $y $drain $y 0.3
+            stack $x $gate_line m1 m2 0.3
+            wire m2 $x $y $x $gate_line 0.3
+            continue
         }
-        stack $div_x $gate_line m1 m2 0.3
-        wire m2 $div_x $gate_line $div_lane(cg) $gate_line 0.3
+
+        set unit [expr {$row - 1}]
+        set kind [expr {($unit + $col) % 2 ? "n" : "d"}]
+        set out vdd
+        if {$unit == $div_units / 2 - 1} {set out [expr {$kind eq "d" ? "d1" : "n1"}]}
+        foreach end [list $source $drain] net [list s$kind $out] offset [list [expr {$side * 1.5}] [expr {$side * 0.5}]] {
+            set level [expr {$y + $offset}]
+            stack $end $level m1 m2 0.3
+            wire m2 $end $level $div_lane($net) $level 0.3
+            stack $div_lane($net) $level m2 m3 0.4
+        }
+        stack $x $gate_line m1 m2 0.3
+        wire m2 $x $gate_line $div_lane(cg) $gate_line 0.3
         stack $div_lane(cg) $gate_line m2 m3 0.4
     }
-    incr row
-    set y [expr {$y + $div_pitch}]
 }
-set div_top [expr {$y - $div_pitch + 1.5}]
+set div_top [expr {$y + 1.5}]
 foreach net {vdd cg sn sd n1 d1} bottom [list $vdd_low [expr {$ref_y - 0.5}] $sn_level $sd_level $track_n1 $track_d1] {
     wire m3 $div_lane($net) $bottom $div_lane($net) $div_top 0.4
 }
