@@ -1,5 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# a python with the klayout module, for the layout plot
+PYTHON_EXE ?= python3
 
 COSIM_LIB = build/cosim/vanbor_ctrl.so
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh

@@ -6,7 +6,8 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 
 * supply profile
 * 1.45 V after 10 us, then 2 mV/us up to 1.62 V, so the search runs within about 50 mV of the first
-* report on a rising supply. Then up to {vdd}, and from 120 us the ramps of the trip bench.
+* report on a rising supply. Then up to {vdd}, and from 120 us the falling ramp of the trip bench.
+* The way back up is fast, because only the falling threshold is judged here.
 .param tlow=10u
 .param thigh={tlow + 0.17 / 2k}
 .param ttop={thigh + (vdd - 1.62) / 20k}
@@ -15,7 +16,7 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 .param t2={t1 + 0.12 / 2k}
 .param t3={t2 + 0.04 / 20k}
 .param t4={t3 + 0.08 / 20k}
-.param t5={t4 + 0.14 / 2k}
+.param t5={t4 + 0.14 / 20k}
 .param t6={t5 + 0.08 / 20k}
 .param tstop={t6 + 2u}
 .csparam tstop={tstop}

@@ -32,11 +32,6 @@ xstartup vdd 0 en pb_ptat a vref bg_ready vanbor_startup
 xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n preset preset_n
 + miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 rtop
 + vanbor_bandgap
-cwtop vref 0 20f
-cwa a 0 10f
-cwb b 0 10f
-cwn1 n1 0 5f
-cwout oa_out 0 10f
 xrefdiv vref 0 vr vanbor_refdiv
 xvdddiv vdd 0 en sel_fall sel_fall_n vd vanbor_vdddiv
 xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator

@@ -26,14 +26,6 @@ xbandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n 
 + miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 vref
 + vanbor_bandgap
 
-* wire loads of the drawn core's own nets, an estimate for schematic runs; the drawn core is a
-* cell without ideal elements, so they stand here, and an extracted core adds its own on top of them
-cwtop vref vss 20f
-cwa a vss 10f
-cwb b vss 10f
-cwn1 n1 vss 5f
-cwout oa_out vss 10f
-
 * dividers and comparator
 xrefdiv vref vss vr vanbor_refdiv
 xvdddiv vdd vss en sel_fall sel_fall_n vd vanbor_vdddiv
