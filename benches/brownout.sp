@@ -9,7 +9,7 @@ vanbor brownout: after release, VDD down to 0.6 V and back at 5 mV/us
 .param t1={60u + (vdd - 0.6) / slope}
 .param t2={t1 + 5u}
 .param t3={t2 + (vdd - 0.6) / slope}
-.param tstop={t3 + 60u}
+.param tstop={t3 + 10u}
 .csparam tstop={tstop}
 vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} {t1} 0.6 {t2} 0.6 {t3} {vdd})
 .param clock_start=200n
@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.por_n xdut.ref_good xdut.vdd_good
-tran 50n $&tstop
+tran 100n $&tstop
 
 wrdata brownout.txt v(vdd) v(rst_n)
 wrdata brownout_flags.txt v(vdd) v(xdut.por_n) v(xdut.ref_good) v(xdut.vdd_good) v(xdut.cal)

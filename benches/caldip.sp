@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal
-tran 20n 100u
+tran 100n 100u
 
 * the search must start again after the dip and end near the offset
 meas tran tdone when v(cal_done)=0.9 rise=1

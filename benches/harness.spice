@@ -5,8 +5,10 @@ rsupply noisy vdd 2
 cdecouple vdd 0 100p
 
 * the clock runs to the end unless a deck sets clock_pulses after this include
+* Its edges take 20 ns, as from a slow always-on oscillator. Edges of 5 ns cost about a quarter more
+* run time in the ramp10 bench and moved the release by 8 ns.
 .param clock_pulses=1e9
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 5n 5n 245n 500n {clock_pulses})
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 20n 20n 230n 500n {clock_pulses})
 rclock clock_source clk 1k
 ren vdd en 10k
 cen en 0 50f

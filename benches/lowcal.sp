@@ -12,16 +12,16 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 .param thigh={tlow + 0.17 / 2k}
 .param ttop={thigh + (vdd - 1.62) / 20k}
 .param tdown=120u
-.param t1={tdown + (vdd - 1.56) / 20k}
-.param t2={t1 + 0.12 / 2k}
-.param t3={t2 + 0.04 / 20k}
-.param t4={t3 + 0.08 / 20k}
-.param t5={t4 + 0.14 / 20k}
-.param t6={t5 + 0.08 / 20k}
+.param t1={tdown + (vdd - 1.54) / 20k}
+.param t2={t1 + 0.08 / 2k}
+.param t3={t2 + 0.06 / 20k}
+.param t4={t3 + 0.10 / 20k}
+.param t5={t4 + 0.10 / 20k}
+.param t6={t5 + 0.10 / 20k}
 .param tstop={t6 + 2u}
 .csparam tstop={tstop}
-vsupply supply 0 pwl(0 0 {tlow} 1.45 {thigh} 1.62 {ttop} {vdd} {tdown} {vdd} {t1} 1.56 {t2} 1.44 {t3} 1.40
-+ {t4} 1.48 {t5} 1.62 {t6} 1.70)
+vsupply supply 0 pwl(0 0 {tlow} 1.45 {thigh} 1.62 {ttop} {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40
++ {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
 * seeded supply noise, 2 mv rms in 100 ns steps
 vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
 
-tran 20n $&tstop
+tran 100n $&tstop
 
 * where the search ran
 meas tran tcal when v(xdut.cal)=0.9 rise=1

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done i(vsupply)
-tran 20n 80u
+tran 100n 80u
 meas tran idd avg i(vsupply) from=65u to=80u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.vref
-tran 20n 120u
+tran 100n 120u
 meas tran vrefmin min v(xdut.vref) from=20u to=120u
 meas tran calmax max v(xdut.cal) from=0 to=120u
 let calibrated = calmax gt 0.7

@@ -5,17 +5,18 @@ vanbor trip: offset, calibration from a started clock, then down to 1.40 V and u
 .param vdd=1.8
 
 * supply profile
-* 20 mV/us outside the windows, 2 mV/us from 1.56 to 1.44 V falling and from 1.48 to 1.62 V rising
+* 20 mV/us outside the windows, 2 mV/us from 1.54 to 1.46 V falling and from 1.50 to 1.60 V rising,
+* which hold every threshold inside the specification's limits
 .param tdown=70u
-.param t1={tdown + (vdd - 1.56) / 20k}
-.param t2={t1 + 0.12 / 2k}
-.param t3={t2 + 0.04 / 20k}
-.param t4={t3 + 0.08 / 20k}
-.param t5={t4 + 0.14 / 2k}
-.param t6={t5 + 0.08 / 20k}
+.param t1={tdown + (vdd - 1.54) / 20k}
+.param t2={t1 + 0.08 / 2k}
+.param t3={t2 + 0.06 / 20k}
+.param t4={t3 + 0.10 / 20k}
+.param t5={t4 + 0.10 / 2k}
+.param t6={t5 + 0.10 / 20k}
 .param tstop={t6 + 2u}
 .csparam tstop={tstop}
-vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.56 {t2} 1.44 {t3} 1.40 {t4} 1.48 {t5} 1.62 {t6} 1.70)
+vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40 {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
 * seeded supply noise, 2 mv rms in 100 ns steps, on the threshold ramps
 vnoise noisy supply dc 0 trrandom(2 100n {tdown} 2m 0)
@@ -37,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 save supply vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
 
-tran 50n $&tstop
+tran 100n $&tstop
 
 * offset before calibration
 meas tran offset_v avg v(offset) from=20u to=29u

@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was read for faults before any block was drawn. Each finding below is stated in the terms of this design, with the case that fails, its severity, the fix now in the circuit or logic, and the run that covers it. A run marked *to come* has not been made yet. Figures come from schematic simulation at the corner named.
+The plan was read for faults before any block was drawn, and the changed design was read again before the second build. Each finding below is stated in the terms of this design, with the case that fails, its severity, the fix now in the circuit or logic, and the run that covers it. Figures come from simulation at the corner named, and each says whether the schematic or the extracted core was simulated.
+
+First build
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +18,28 @@ The plan was read for faults before any block was drawn. Each finding below is s
    * - R1
      - The search nulls the op-amp at a lower output-stage current than it carries in the run state. The gate of the output pfet then sits about 90 mV apart between the two states, which the first stage refers to its input as up to 0.7 mV, so the residual can pass 0.8 mV at ff_hot.
      - serious
-     - During calibration a switched nfet sink, mirrored from the same PTAT and VREF currents as the calibration source, loads the op-amp output with the core plus divider current. The decision reader compares the op-amp output with the core top.
-     - benches/blocks/opamp_offset.sp at tt, 27 °C: offset 1.53 mV with the 5 µA sink on and 2.37 mV with only 1 µA of it, a shift of 0.84 mV that the sink removes. residual_offset at ff_hot: 474 µV at 85 °C, 1013 µV at −20 °C (not met, listed as pending).
+     - During calibration a switched nfet sink of 13.5 PTAT units and 4 VREF units, fitted to the run current of the output stage, loads the op-amp output. The calibration source into the core top is 17.5 PTAT units only. The decision reader compares the op-amp output with the core top.
+     - benches/blocks/calibration.sp (schematic, tt, ss_cold and ff_hot at −20, 27 and 85 °C): the calibration-state decision flips within 0.11 steps of half a step above the run-state null. residual_offset and residual_offset_mismatch in CI (see the second build, S1).
    * - R2
      - With a large untrimmed offset the first report of a good supply can lie above 1.62 V. At ss_cold the supply then never crosses it, calibration never starts and rst_n is never released.
      - serious
      - The op-amp pair is nfet_01v8_lvt 5 µm by 16 µm and its load pfet_01v8_lvt 4 µm by 20 µm, 80 µm² a side.
-     - *To come*: ramp10 at ss_cold at both temperature ends with the largest positive offset of the 30 seeds.
+     - `make recorded-r2 SEED=n`, ramp10 at ss_cold at −20 and 85 °C with the seed of largest positive offset before calibration; results in the second build, S17.
    * - R3
      - A DAC step that scales with absolute temperature over-corrects a threshold-mismatch offset at 85 °C and under-corrects it at −20 °C, which moves VREF by about 15 mV.
      - serious
      - The first-stage tail takes a PTAT current and the DAC cells take VREF over a res_high_po, so the input-referred step is meant to be flat.
-     - drift bench at tt: 151 ppm/°C (limit 80). The DAC unit current still changes from 1.94 to 1.49 times its design value between −20 and 85 °C, and the step is 1.27 mV instead of 0.45 mV, so this finding is open. The drift run with the largest-offset seed is *to come*.
+     - The DAC is now built from one unit device (second build, S2), and the step varies by less than ±5% from −20 to 85 °C at each corner. drift in CI, and `make recorded-r3 SEED=n` with the largest-offset seed (second build, S17).
    * - R4
      - The threshold budget closes only without core mismatch and noise, and with half the drift.
      - serious
      - Comparator pair nfet_01v8_lvt 10 µm by 8 µm and load 10 µm by 8 µm. Core resistors are one 2 µm wide res_high_po unit repeated.
-     - falling_threshold: 1.504 to 1.517 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.494 to 1.526 V over 30 seeds. The model's error breakdown is *to come*.
+     - falling_threshold: 1.504 to 1.517 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.494 to 1.526 V over 30 seeds. The model's error breakdown comes with the threshold model, which is not built yet and stands in signoff/pending.
    * - R5
      - A binary DAC puts its worst transition, all cells switching, at zero offset.
      - serious
      - The upper two bits drive three thermometer cells of eight units, and a half-LSB cell is on in the run state.
-     - residual_offset_mismatch: 6 of 30 seeds over 800 µV (not met, listed as pending), because the step is 1.27 mV instead of 0.45 mV.
+     - residual_offset_mismatch in CI (second build, S1 and S2).
    * - R6
      - Waiting for the synchroniser after each bit lengthens the search past 40 clocks, and each trial starts from the rail left by the last one.
      - serious
@@ -45,13 +48,13 @@ The plan was read for faults before any block was drawn. Each finding below is s
    * - R7
      - The loop can close from a rail at the hand-over. The calibration source then steps off, the top falls below Vbe and the core may drop to zero current, while cal_done already lets vdd_good through.
      - serious
-     - Preset is held while the loop closes, the source and sink turn off together two clocks after it, the tap select enters the reset state (rising tap) at cal_done, and armed needs four good samples in a row.
-     - loop_phase_margin_handover (stability bench): 118° to 120° over the three corners. stall_1v45 (own row, stall bench). The hand-over transients at ss and ff at both temperature ends are *to come*.
+     - The Miller capacitor is reconnected and preset held for one clock, preset is released one clock before cal drops and the loop closes, and the source and sink turn off together two clocks after that. hold_fall resets high, so the tap select rests on the falling tap during calibration. At cal_done the rising tap is forced for eight clocks, and armed needs four good samples in a row after that.
+     - loop_phase_margin_handover (stability bench, broken at the resistor tops since the second build). stall_1v45 (own row, stall bench). `make recorded-r7`, the hand-over transient at ss and ff at −20 and 85 °C (second build, S17).
    * - R8
      - The zero-TC point of the pnp core is at R2/R1 of about 10 with VREF near 1.234 V. Forcing 1.200 V costs drift.
      - minor
-     - R2/R1 is 20 units over 2, and the reference divider taps 53 of 109 units (0.486).
-     - function_tt at tt, 27 °C (trip bench): 1.507 V. The drift row is not met (151 ppm/°C at tt), for the DAC reasons of R3.
+     - R2/R1 is 20 units over 2, and the reference divider taps 52 of 108 units (0.481), which centres the falling threshold (second build, S4).
+     - function_tt and drift in CI.
    * - R9
      - The release budget left out the first clock edge and the synchroniser.
      - minor
@@ -61,7 +64,7 @@ The plan was read for faults before any block was drawn. Each finding below is s
      - A trip run that sweeps slowly over its whole range lasts about 490 µs of simulated time, which makes CI too long.
      - minor
      - The trip bench ramps at 20 mV/µs and slows to 2 mV/µs only from 1.56 to 1.44 V falling and from 1.48 to 1.62 V rising.
-     - One ff_hot trip run at 85 °C timed on one core: 4 min 20 s, about four times the aim (doc/runtime.rst).
+     - The clock stops after armed and the supply noise starts with the threshold ramps (second build, S13). One tt trip run on one core: 122 s on the schematic and 144 s with the extracted core (doc/runtime.rst).
    * - R11
      - A supply dip to 1.25 V inside the search stays above the POR threshold. The decisions taken meanwhile are meaningless, and a search that ignores vdd_good can end at a code far from the offset, which the release check does not see.
      - serious
@@ -71,4 +74,139 @@ The plan was read for faults before any block was drawn. Each finding below is s
      - At a supply that stalls near 1.45 V, closing the loop while preset still ties the first-stage output to the op-amp output pulls the output pfet gate to VREF. The pfet turns off, VREF collapses for microseconds, and armed can rise while the comparator reads against a low reference.
      - serious
      - Preset is released before the loop switch closes. The Miller capacitor is connected from n1 to the core top one step earlier, so the loop closes from the run state.
-     - stall_1v45 (own row, stall bench): reset must hold for 110 µs at 1.45 V. It holds at all three corners (0 ns). The bench prints whether calibration started during the stall, and at no corner did it, because the first report lies near 1.50 V. The hand-over at 1.45 V is therefore *to come*, with a seed whose first report lies lower.
+     - stall_1v45 (own row, stall bench): reset must hold for 110 µs at 1.45 V. The hand-over on a supply just above the first report runs in the stall152 bench (VDD stalled at 1.52 V, where the search starts at 12.7 µs at tt and ends) and in the lowcal bench (search from 1.46 V on a supply rising at 2 mV/µs), both own rows in CI (second build, S7 and S12).
+
+Second build
+------------
+
+The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S21 were found while the second build was merged and run. Figures marked CI come from the clean-clone run recorded in doc/runtime.rst, on the extracted core. The others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The search landed off the run-state null, by up to a whole step, because the calibration state ran the output stage at another current (5.6 µA of sink against 4.9 µA in the run state) and the core top 21 mV higher.
+     - serious
+     - The calibration sink is fitted to the run current (13.5 PTAT and 4 VREF units), the source is 17.5 PTAT units, and the output stage is built from the mirror unit.
+     - benches/blocks/calibration.sp (schematic), the calibration-state flip minus half a step minus the run-state null: 0.019, 0.016 and 0.008 steps at tt (−20, 27, 85 °C), 0.106, 0.095 and 0.074 at ss_cold, −0.059, −0.057 and −0.066 at ff_hot. residual_offset and residual_offset_mismatch: CI.
+   * - S2
+     - The DAC step was 2.8 times too coarse and moved with temperature, because the reference diodes and the cells differed in size and bias.
+     - serious
+     - Every DAC ratio is a count of one nfet unit with a shared gate (S18 gives the present unit). The step is sized at the pair's real gm.
+     - benches/blocks/calibration.sp (schematic), mean step over codes 8 to 23: 0.376, 0.376 and 0.397 mV at tt (−20, 27, 85 °C), 0.373, 0.371 and 0.394 mV at ss_cold, 0.383, 0.386 and 0.407 mV at ff_hot, within ±5% of the mean at each corner.
+   * - S3
+     - The op-amp's systematic offset moved from −0.82 to −1.67 mV between −20 and 85 °C, because the output pfet ran at another current density and length than the mirror load.
+     - serious
+     - The output stage is ten units of the mirror's 2/5 lvt device, so its gate sits at the mirror's voltage at the run current.
+     - benches/blocks/calibration.sp (schematic), offset at code 16: 0.029, −0.006 and 0.031 mV at tt, 0.072, 0.038 and 0.091 mV at ss_cold, −0.010, −0.048 and −0.025 mV at ff_hot.
+   * - S4
+     - The falling threshold's mean sat at 1.512 V over the seeds, and one unit of the old strings moved it by 1%.
+     - minor
+     - The reference divider taps 52 of 108 units. With the trim DAC settled (S17) the 53 of 109 tap gave 1.5146 V at tt, so one unit moves the threshold by about 0.95%.
+     - trip bench at tt, 27 °C: 1.4975 V on the schematic, 1.4912 V on the extracted core (signoff sim, code 16 instead of 15). falling_threshold_mismatch: CI.
+   * - S5
+     - rst_n chattered at the falling crossing in 5 of 37 trip runs, because the tap switch was the only hysteresis and reaches vd through the divider's RC.
+     - serious
+     - The comparator has about 5 mV of hysteresis of its own, and the VDD taps are half a unit apart (doc/notes/reset-chatter.md).
+     - function and the own row function_mismatch (30 seeds): CI. hysteresis_mismatch (30 seeds, 30 to 60 mV): CI.
+   * - S6
+     - After calibration a dip to 1.2 or 1.0 V released rst_n, because the POR does not trip there, the collapsed reference lets the comparator report a good supply, and bg_ready stays high.
+     - serious
+     - A reference-good block gates rst_n: a window on two output-stage replicas, a bias detector and a loop-balance detector, followed by a timer that holds ref_good low for about 20 µs after the window closes. The reset gate has a release delay of about 2.5 µs.
+     - Own rows reset_low_dip_1v2, reset_low_dip_1v0 (deepdip bench) and reset_low_brownout (brownout bench, 5 mV/µs to 0.6 V and back). At tt on the schematic all read 0 ns. Corners: CI.
+   * - S7
+     - The abort path dropped cal, preset and cal_src in one clock, so the loop closed from a rail, and with the top 21 mV high in calibration a supply stalled near 1.52 V cycled through abort and settle and released rst_n below the rising threshold.
+     - serious
+     - An abort passes through the same preset and loop-closing steps as the normal hand-over, and a search starts, or starts again, only while the reference-good window reads the loop as regulating.
+     - Own row stall_1v52 (stall152 bench, VDD stalled at 1.52 V, between the thresholds). It prints whether the calibration ended and how often it restarted. See S19 for a fault this bench found.
+   * - S8
+     - The dip bench failed at ss_cold by 1 ns. VDD slew through the Miller capacitor sagged the reference.
+     - serious
+     - A MIM of the Miller capacitor's size from d1 to ground balances the slew current (doc/notes/dip-detection-lag.md). The dip extraction no longer counts the power-up ramp (doc/notes/dip-window.md).
+     - reset_low_dip: CI. The dip bench prints its response: at tt on the schematic vd crosses vr with VDD at 1.468 V on the 80 mV/µs edge, and rst_n falls 405 ns later at 1.436 V.
+   * - S9
+     - The calibration-dip bench did not check where its dip landed. At ss_cold it fell before the search.
+     - minor
+     - The clock starts at 20 µs, so cal rises near 21 µs and the dip at 26 µs lands in the search at every corner. The bench prints when cal rose, how often the search restarted and whether it ended.
+     - Own rows calibration_dip, calibration_dip_restart and calibration_dip_completed. At tt on the schematic cal rose at 21.0 µs, the search restarted once and ended at code 15 with 390 µV left.
+   * - S10
+     - Blocks that stay schematic had no wire-load estimates, and the stability and startup benches left the decision reader, the comparator's VDD tap and the reference-good block off the reference.
+     - minor
+     - Estimates are on every schematic block. The drawn core carries its extracted wiring instead. benches/reference.spice (startup and headroom) and the stability bench load the core with the reference divider, the comparator on the VDD divider, the reference-good block and the glue.
+     - startup at tt on the schematic: VREF within 1% 5.4 µs after 1.62 V. Corners: CI.
+   * - S11
+     - At ss, −20 °C and 1.46 V the PTAT core pfet, the comparator tail and the calibration source looked marginal on paper.
+     - minor
+     - The bias core nfets were widened to 16/4 (doc/notes/bias-headroom.md).
+     - `make headroom` (doc/headroom.rst): every device that must be saturated is, the tightest being the comparator tail with 11 mV. The calibration source has 75 to 163 mV of margin in the calibration state (calibration block bench, ss_cold).
+   * - S12
+     - The calibration depended on the supply at which it ran. A 1 ms ramp moved the falling threshold by about 18 mV.
+     - serious
+     - The calibration state reproduces the run state's operating point (S1), and the DAC dividers keep their out units 0.4 V below d1 and n1 at 1.46 V (S20).
+     - benches/blocks/calibration.sp (schematic), flip at the first report against the flip at the corner's supply: at most 0.28 steps at tt and ss_cold, but 1.77 steps at ff_hot, −20 °C (0.38 at 85 °C), where the flip spreads over 1.6 steps between 1.50 and 1.98 V. Own rows lowcal_residual and lowcal_falling_threshold (lowcal bench): CI.
+   * - S13
+     - CI took 35 min and 258 CPU-minutes, four times the aim per trip run.
+     - serious
+     - The trip bench stops the clock after armed, starts its noise with the threshold ramps and reads the thresholds on the ramp source. The lowcal bench rises fast after its falling ramp.
+     - doc/runtime.rst.
+   * - S14
+     - The review table disagreed with the design in R1, R2, R7 and R12.
+     - minor
+     - The rows are rewritten above.
+     - This table.
+   * - S15
+     - The start-up rang although the stability bench reported 118° of margin.
+     - serious
+     - The stability bench broke the Miller loop as well as the main loop (doc/notes/stability-break-point.md). It now breaks the main loop at the resistor tops (new port rtop) and prints a 0.5 µA load step in both switch states. The ring after the 1 µs ramp is large-signal: the source-only output stage drives the top before nb_ptat settles, and only the core resistors pull it down.
+     - stability at tt on the schematic: 69.5° at 155 kHz (run), 65.8° at 130 kHz (hand-over), 35 dB of loop gain, bias loop −57 dB, the load step settles without ringing. loop_phase_margin and loop_phase_margin_handover: CI. The planted fault (Miller capacitor a tenth of its area) gives 32° at tt.
+   * - S16
+     - Long strings of equal units repeated one comment on every line.
+     - minor
+     - Unit strings are small subcircuits with the reason given once.
+     - The netlists in spice/.
+   * - F1
+     - a − b alone is no regulation test. With the top forced, a − b is 0.001 mV at a top of 0.34 V and 0.018 mV at 0.50 V, and at most 28.6, 33.8 and 40.4 mV at 0.80 V (ss at −20 °C, tt, ff at 85 °C).
+     - serious
+     - The window reads the output-stage current on two replicas against a floor and a ceiling, beside the balance pair and the bias detector.
+     - As S6.
+   * - F2
+     - No window on a − b can tell a 1% recovery of the reference, because d(a − b)/dVtop is only about −0.083.
+     - serious
+     - The window only starts the calibration and restarts the timer. ref_good follows it after about 20 µs, longer than the reference takes to settle after a dip.
+     - As S6.
+   * - F3
+     - Eight clocks a bit may be too short once n1 carries more capacitance: 3.95 µs to resolve 3.6 mV with the present load, 6.6 µs with 0.5 pF more and 11.7 µs with 1 pF.
+     - serious
+     - The Miller capacitor's far plate floats during the search and preset starts every bit from the op-amp output, so n1 carries only the output-stage gates and the replicas.
+     - residual_offset and residual_offset_mismatch: CI.
+   * - S17
+     - The trim DAC's reference line charged with 16 nA into about 9 pF of cell gates, so the searches ran with almost no DAC current and ended at codes that mean nothing (code 31 after the caldip dip, code 0 in lowcal).
+     - serious
+     - The cells carry sixteen times the step current and two 1:16 common-gate dividers scale their sums (doc/notes/trim-dac-ref-settling.md).
+     - Block run of the DAC alone: within 0.7% of its final current 20 µs after the supply ramp. caldip at tt on the schematic: code 15 after the restart, as without the dip.
+   * - S18
+     - The reference-good replicas were an eightieth of the old 40/1 output pfet, but a one-eighth copy of the new ten-unit stage, which would have read the window near its ceiling.
+     - serious
+     - Each replica is one 0.5/5 lvt device, a fortieth of the stage. The floor is one eight-unit string and the ceiling two bias units.
+     - headroom run: 98 nA in the replica at ss, −20 °C, 1.46 V, between the floor (23 nA) and the ceiling (0.5 µA).
+   * - S19
+     - With VDD stalled at 1.52 V, rst_n was released 3 µs after cal_done. The rising tap was forced for two clocks only, while the hand-over still pulled VREF down to 1.194 V. The comparator read a good supply on the rising tap, which latched the falling tap.
+     - serious
+     - The rising tap is forced for eight clocks, until the reference has settled after the hand-over.
+     - stall_1v52 at tt on the schematic: 0 ns, against 110 µs of escape before. make cosim-check: force_clocks 8. ramp10 at tt: release 31.7 µs after 1.62 V.
+   * - S20
+     - The DAC dividers' out units had no drain headroom. Their gate sat two diodes up, so the cell sums lay above d1 and n1 at ss, 1.50 V, −20 °C.
+     - serious
+     - The divider gate is one 0.5/8 diode and the divider units are 4/4, which puts the sums near 0.25 V.
+     - headroom run: 0.39 V of margin on both out units at ss, −20 °C, 1.46 V. Calibration block bench: S12.
+   * - S21
+     - The first bandgap layout check failed on ideal wire-load capacitors inside the drawn core's schematic.
+     - minor
+     - The drawn core carries no estimates. Its wiring comes from extraction in every whole-circuit row.
+     - bandgap.toml lvs and pex: CI.

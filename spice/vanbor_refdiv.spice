@@ -1,5 +1,5 @@
 .subckt vanbor_refdiv_eight top bottom vss
-xr1 top m1 vss sky130_fd_pr__res_high_po w=2 l=115 ; equal units, 108 in series carry 0.6 ua from vref
+xr1 top m1 vss sky130_fd_pr__res_high_po w=2 l=115 ; equal units, 108.5 in series carry 0.6 ua from vref
 xr2 m1 m2 vss sky130_fd_pr__res_high_po w=2 l=115
 xr3 m2 m3 vss sky130_fd_pr__res_high_po w=2 l=115
 xr4 m3 m4 vss sky130_fd_pr__res_high_po w=2 l=115
@@ -11,8 +11,9 @@ xr8 m7 bottom vss sky130_fd_pr__res_high_po w=2 l=115
 
 .subckt vanbor_refdiv vref vss vr
 
-* lower leg, 52 units
-* 52 of 108 centres the falling threshold on 1.500 v at tt, where 53 of 109 gave 1.514 v
+* lower leg, 52.5 units
+* 52.5 of 108.5 centres the falling threshold on 1.500 v over the seeds at tt; 52 of 108 gave a mean of
+* 1.4935 v on the extracted core. The half unit is two units in parallel.
 xlow1 l1 vss vss vanbor_refdiv_eight
 xlow2 l2 l1 vss vanbor_refdiv_eight
 xlow3 l3 l2 vss vanbor_refdiv_eight
@@ -22,7 +23,9 @@ xlow6 l6 l5 vss vanbor_refdiv_eight
 xlow7 l7 l6 vss sky130_fd_pr__res_high_po w=2 l=115
 xlow8 l8 l7 vss sky130_fd_pr__res_high_po w=2 l=115
 xlow9 l9 l8 vss sky130_fd_pr__res_high_po w=2 l=115
-xlow10 vr l9 vss sky130_fd_pr__res_high_po w=2 l=115
+xlow10 l10 l9 vss sky130_fd_pr__res_high_po w=2 l=115
+xhalf1 vr l10 vss sky130_fd_pr__res_high_po w=2 l=115
+xhalf2 vr l10 vss sky130_fd_pr__res_high_po w=2 l=115
 
 * upper leg, 56 units
 xup1 u1 vr vss vanbor_refdiv_eight
