@@ -14,6 +14,10 @@ vanbor brownout: after release, VDD down to 0.6 V and back at 5 mV/us
 vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} {t1} 0.6 {t2} 0.6 {t3} {vdd})
 .param clock_start=200n
 .include harness.spice
+* the clock stops when the fall starts, the logic being armed (the extractor checks the release), and
+* runs again from the bottom, where the power-on detector has cleared the logic
+.param clock_pulses={(60u - 200n) / 500n}
+.param clock2_start={t2}
 
 .control
 set num_threads=1

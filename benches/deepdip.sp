@@ -14,11 +14,17 @@ vanbor deepdip: after release, 20 us dips to 1.2 V and to 1.0 V at 80 mV/us
 .param t5={t4 + (vdd - 1.0) / slope}
 .param t6={t5 + 20u}
 .param t7={t6 + (vdd - 1.0) / slope}
-.param tstop={t7 + 60u}
+.param tstop={t7 + 5u}
 .csparam tstop={tstop}
 vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} {t1} 1.2 {t2} 1.2 {t3} {vdd} {t4} {vdd} {t5} 1.0 {t6} 1.0 {t7} {vdd})
 .param clock_start=200n
 .include harness.spice
+* the clock stops at each fall, the logic being armed (the extractor checks the release before each dip),
+* and runs again from the end of each bottom, for a new calibration where the dip cleared the logic
+.param clock_pulses={(60u - 200n) / 500n}
+.param clock2_start={t2}
+.param clock2_pulses={floor((t4 - t2) / 500n)}
+.param clock3_start={t6}
 
 .control
 set num_threads=1

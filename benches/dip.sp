@@ -7,6 +7,9 @@ vanbor dip: after release, a 20 us dip to 1.4 V with 5 us edges
 vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} 65u 1.4 85u 1.4 90u {vdd})
 .param clock_start=200n
 .include harness.spice
+* the clock stops when the dip starts, the logic being armed (the extractor checks the release); a dip
+* to 1.4 V leaves the power-on detector high, so the logic stays armed through it
+.param clock_pulses={(60u - 200n) / 500n}
 
 .control
 set num_threads=1

@@ -1,14 +1,27 @@
 * whole-circuit harness shared by the trip, ramp and dip benches: supply impedance, clock, enable pin, loads
 .model vanbor_ctrl_sim d_cosim simulation="$ROOT/build/cosim/vanbor_ctrl.so" delay=1n
 
+* KLU, the sparse solver, ran the tt trip deck in 70 s of one core instead of 108 s, with the
+* thresholds within the supply noise (falling 1.4995 against 1.4987 V)
+.options klu
+
 rsupply noisy vdd 2
 cdecouple vdd 0 100p
 
-* the clock runs to the end unless a deck sets clock_pulses after this include
+* The clock runs to the end unless a deck sets clock_pulses after this include. A deck may stop it
+* while the logic is armed, which gates its own clock, and start it again with a second and third
+* burst (clock2_*, clock3_*) where a deep dip may have cleared the logic; its extractor then checks
+* that reset_n was released before each dip, so a burst that ends too early fails the bench.
 * Its edges take 20 ns, as from a slow always-on oscillator. Edges of 5 ns cost about a quarter more
 * run time in the ramp10 bench and moved the release by 8 ns.
 .param clock_pulses=1e9
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 20n 20n 230n 500n {clock_pulses})
+.param clock2_start=1
+.param clock2_pulses=1
+.param clock3_start=1
+.param clock3_pulses=1
+vclock clock_first 0 pulse(0 {vdd} {clock_start} 20n 20n 230n 500n {clock_pulses})
+vclock2 clock_second clock_first pulse(0 {vdd} {clock2_start} 20n 20n 230n 500n {clock2_pulses})
+vclock3 clock_source clock_second pulse(0 {vdd} {clock3_start} 20n 20n 230n 500n {clock3_pulses})
 rclock clock_source clk 1k
 ren vdd en 10k
 cen en 0 50f

@@ -28,8 +28,10 @@ vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
 
 .include harness.spice
 
-* the clock runs from the start, so the search begins at the first report
+* the clock runs from the start, so the search begins at the first report, and stops at the falling
+* ramp, the logic being armed (the extractor fails unless reset_n is high when the ramp starts)
 .param clock_start=1u
+.param clock_pulses={(tdown - 1u) / 500n}
 
 * op-amp input voltage, closed loop
 boffset offset 0 v=v(xdut.a)-v(xdut.b)

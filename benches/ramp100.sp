@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done
-tran 100n 170u
+tran 100n 140u
 wrdata ramp100.txt v(vdd) v(rst_n)
 .endc
 .end

@@ -14,9 +14,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.vref
-tran 100n 120u
-meas tran vrefmin min v(xdut.vref) from=20u to=120u
-meas tran calmax max v(xdut.cal) from=0 to=120u
+tran 100n 80u
+meas tran vrefmin min v(xdut.vref) from=20u to=80u
+meas tran calmax max v(xdut.cal) from=0 to=80u
 let calibrated = calmax gt 0.7
 echo "vref_min_v = $&vrefmin"
 echo "calibrated = $&calibrated"

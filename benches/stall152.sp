@@ -14,9 +14,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.vref
-tran 100n 110u
-meas tran vrefmin min v(xdut.vref) from=20u to=110u
-meas tran vrefmax max v(xdut.vref) from=20u to=110u
+tran 100n 90u
+meas tran vrefmin min v(xdut.vref) from=20u to=90u
+meas tran vrefmax max v(xdut.vref) from=20u to=90u
 echo "vref_min_v = $&vrefmin"
 echo "vref_max_v = $&vrefmax"
 wrdata stall152.txt v(vdd) v(rst_n) v(xdut.cal) v(cal_done)

@@ -316,3 +316,49 @@ def test_stall_prints_escape_and_sequence(tmp_path, capsys):
 
 def test_stall_without_cal_column_fails(tmp_path):
     assert extract.main(["stall", table(tmp_path, *ramp(1.0)), "--high", "1.53"]) == 1
+
+
+def test_dip_without_release_fails(tmp_path):
+    # reset_n never released before the dip: 0 ns would say nothing of the armed state
+    time = np.linspace(0, 60e-6, 6001)
+    vdd = np.interp(time, [0, 10e-6, 15e-6, 35e-6, 40e-6, 60e-6], [1.8, 1.8, 1.4, 1.4, 1.8, 1.8])
+    held = np.zeros_like(time)
+    with pytest.raises(WaveformError):
+        extract.dip_escape(extract.load(table(tmp_path, time, vdd, held)))
+    assert extract.main(["dip", table(tmp_path, time, vdd, held)]) == 1
+
+
+def test_dips_needs_release_before_each_dip(tmp_path):
+    # released before the first dip, never again before the second
+    time, vdd, rst = two_dips(False)
+    rst[time > 45e-6] = 0.0
+    with pytest.raises(WaveformError):
+        extract.dips(extract.load(table(tmp_path, time, vdd, rst)), [1.2, 1.0])
+
+
+def brownout(released):
+    # 1.8 V, down to 0.6 V and back at 5 mV/us; reset_n follows an ideal 1.5 V threshold once released
+    time = np.linspace(0, 600e-6, 60001)
+    vdd = np.interp(time, [0, 10e-6, 60e-6, 300e-6, 305e-6, 545e-6, 600e-6], [0, 1.8, 1.8, 0.6, 0.6, 1.8, 1.8])
+    high = (vdd > 1.5) & (time > 40e-6) & released
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_escape_armed(tmp_path):
+    wave = extract.load(table(tmp_path, *brownout(True)))
+    assert extract.escape(wave, armed=True)["escape_ns"] == 0
+    # never released: the armed escape fails, the plain one reads 0
+    wave = extract.load(table(tmp_path, *brownout(False)))
+    assert extract.escape(wave)["escape_ns"] == 0
+    with pytest.raises(WaveformError):
+        extract.escape(wave, armed=True)
+    assert extract.main(["escape", "--armed", table(tmp_path, *brownout(False))]) == 1
+
+
+def test_escape_armed_counts_a_late_fall(tmp_path):
+    # reset_n still high down to 1.40 V on the way down: 60 mV at 5 mV/us is 12 us
+    time, vdd, rst = brownout(True)
+    late = (time > 60e-6) & (time < 300e-6) & (vdd > 1.40)
+    rst = np.where(late, vdd, rst)
+    wave = extract.load(table(tmp_path, time, vdd, rst))
+    assert extract.escape(wave, armed=True)["escape_ns"] == pytest.approx(12000, abs=20)

@@ -99,9 +99,15 @@ def trip(wave, start, supply="v(vdd)"):
     }
 
 
-def escape(wave, low=0.9, high=1.46):
-    """Time reset_n is high while low <= VDD < high."""
+def escape(wave, low=0.9, high=1.46, armed=False):
+    """Time reset_n is high while low <= VDD < high.
+
+    With armed, reset_n must be released before VDD first falls below high after power-up.
+    """
     time, vdd, rst = resample(wave)
+    if armed:
+        start, _ = dip_window(vdd, 0, high - 0.01, high)
+        released_before(vdd, rst, start, "the supply falls")
     inside = (vdd >= low) & (vdd < high) & reset_high(vdd, rst)
     return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
 
@@ -125,10 +131,26 @@ def dip_window(vdd, start, level, back):
     return first, first + after[0]
 
 
+def released_before(vdd, rst, index, what="the dip"):
+    """Fail unless reset_n is high on the supply's plateau just before index.
+
+    A dip or brown-out bench judges the reset from the armed state; a bench that never
+    released reset_n would read 0 ns however the reset behaves, so it must fail instead.
+    The plateau is the last sample before index within 10 mV of the highest supply so far.
+    """
+    if index <= 0:
+        raise WaveformError(f"no supply before {what}")
+    top = vdd[:index].max()
+    plateau = np.nonzero(vdd[:index] >= top - 0.01)[0][-1]
+    if not reset_high(vdd[plateau], rst[plateau]):
+        raise WaveformError(f"reset_n is not released before {what}")
+
+
 def dip_escape(wave, first=1.41, back=1.46):
     """Time reset_n is high from VDD first at or below first until VDD is back at back."""
     time, vdd, rst = resample(wave)
     start, stop = dip_window(vdd, 0, first, back)
+    released_before(vdd, rst, start)
     inside = reset_high(vdd[start:stop], rst[start:stop])
     return {"escape_ns": float(np.count_nonzero(inside) * STEP * 1e9)}
 
@@ -140,6 +162,7 @@ def dips(wave, levels, back=1.46):
     stop = 0
     for level in levels:
         start, stop = dip_window(vdd, stop, level + 0.01, back)
+        released_before(vdd, rst, start, f"the dip to {level} V")
         inside = reset_high(vdd[start:stop], rst[start:stop])
         name = f"escape_{level:.1f}".replace(".", "v") + "_ns"
         figures[name] = float(np.count_nonzero(inside) * STEP * 1e9)
@@ -203,6 +226,8 @@ def main(argv=None):
     parser.add_argument("--supply", default="v(vdd)", help="column the trip thresholds are read on")
     parser.add_argument("--levels", type=float, nargs="+", default=[1.2, 1.0], help="bottoms of the dips, V")
     parser.add_argument("--high", type=float, default=1.46, help="top of the escape window, V")
+    parser.add_argument("--armed", action="store_true",
+                        help="escape: reset_n must be released before the supply first falls below --high")
     args = parser.parse_args(argv)
 
     tables = [
@@ -224,7 +249,7 @@ def main(argv=None):
             wave = load(tables[0])
             figures = {**escape(wave), **release(wave)}
         elif args.kind == "escape":
-            figures = escape(load(tables[0]), high=args.high)
+            figures = escape(load(tables[0]), high=args.high, armed=args.armed)
         elif args.kind == "dips":
             figures = dips(load(tables[0]), args.levels)
         elif args.kind == "sequence":
