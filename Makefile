@@ -50,6 +50,9 @@ signoff: $(COSIM_LIB) $(LAYOUT_GDS)
 test: cosim cosim-check pytest signoff
 
 # design review runs at a chosen corner and seed, results in build/recorded/
+# R2, R3 and R7 run with the extracted core that `signoff run signoff/vanbor.toml` writes
+CORE ?= build/signoff/vanbor/netlists/vanbor_bandgap.spice
+CORE_READY = test -f $(CORE) || { echo "no extracted core $(CORE): run signoff/vanbor.toml first"; exit 1; }
 RECORDED = $(PYTHON) benches/recorded.py
 SS_COLD = --process ss --res high --cap high --vdd 1.62
 FF_HOT = --process ff --res low --cap low --vdd 1.98
@@ -58,9 +61,10 @@ TT = --process tt --vdd 1.8
 # R2: first report with the largest positive offset, SEED from the offset_before_cal_sigma samples
 recorded-r2: $(COSIM_LIB)
 	test -n "$(SEED)" || { echo "recorded-r2 needs SEED=n"; exit 1; }
+	$(CORE_READY)
 	mkdir -p build/recorded && rm -f build/recorded/r2.txt
 	for temp in -20 85; do \
-	  $(RECORDED) benches/ramp10.sp $(SS_COLD) --temp $$temp --seed $(SEED) --out build/recorded/r2_ss_$$temp \
+	  $(RECORDED) benches/ramp10.sp --core $(CORE) $(SS_COLD) --temp $$temp --seed $(SEED) --out build/recorded/r2_ss_$$temp \
 	    --post "$(PYTHON) -m vanbor.extract ramp ramp10.txt" --label "r2 ss $$temp C seed $(SEED)" \
 	    >> build/recorded/r2.txt || exit 1; \
 	done; cat build/recorded/r2.txt
@@ -68,22 +72,24 @@ recorded-r2: $(COSIM_LIB)
 # R3: drift with the largest-offset seed at each corner
 recorded-r3: $(COSIM_LIB)
 	test -n "$(SEED)" || { echo "recorded-r3 needs SEED=n"; exit 1; }
+	$(CORE_READY)
 	mkdir -p build/recorded && rm -f build/recorded/r3.txt
-	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(TT) --temp 27 --seed $(SEED) \
+	$(RECORDED) "$(PYTHON) benches/drift.py" --core $(CORE) --command $(TT) --temp 27 --seed $(SEED) \
 	  --out build/recorded/r3_tt --label "r3 tt seed $(SEED)" >> build/recorded/r3.txt
-	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(SS_COLD) --temp -20 --seed $(SEED) \
+	$(RECORDED) "$(PYTHON) benches/drift.py" --core $(CORE) --command $(SS_COLD) --temp -20 --seed $(SEED) \
 	  --out build/recorded/r3_ss_cold --label "r3 ss_cold seed $(SEED)" >> build/recorded/r3.txt
-	$(RECORDED) "$(PYTHON) benches/drift.py" --command $(FF_HOT) --temp 85 --seed $(SEED) \
+	$(RECORDED) "$(PYTHON) benches/drift.py" --core $(CORE) --command $(FF_HOT) --temp 85 --seed $(SEED) \
 	  --out build/recorded/r3_ff_hot --label "r3 ff_hot seed $(SEED)" >> build/recorded/r3.txt
 	cat build/recorded/r3.txt
 
 # R7: the hand-over transient at ss and ff at both temperature ends
 recorded-r7: $(COSIM_LIB)
+	$(CORE_READY)
 	mkdir -p build/recorded && rm -f build/recorded/r7.txt
 	for temp in -20 85; do \
-	  $(RECORDED) benches/handover.sp $(SS_COLD) --temp $$temp --out build/recorded/r7_ss_$$temp \
+	  $(RECORDED) benches/handover.sp --core $(CORE) $(SS_COLD) --temp $$temp --out build/recorded/r7_ss_$$temp \
 	    --label "r7 ss $$temp C" >> build/recorded/r7.txt || exit 1; \
-	  $(RECORDED) benches/handover.sp $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
+	  $(RECORDED) benches/handover.sp --core $(CORE) $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
 	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
 	done; cat build/recorded/r7.txt
 

@@ -15,6 +15,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+# the standard cells of the glue and the comparator's output, which signoff/vanbor.toml adds to its header
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ("por", "schmitt", "bias", "startup", "opamp", "trimdac", "bandgap", "refdiv", "vdddiv",
          "comparator", "glue", "refgood")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -86,9 +88,41 @@ def body(deck):
     return "\n".join(out) + "\n"
 
 
-def cells():
-    return "".join((ROOT / f"spice/vanbor_{name}.spice").read_text()
-                   for name in CELLS if (ROOT / f"spice/vanbor_{name}.spice").is_file())
+def core_text(core):
+    """The bandgap core netlist given by --core, which must define vanbor_bandgap."""
+    try:
+        text = Path(core).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {core}: {error.strerror}")
+    if not re.search(r"^\.subckt\s+vanbor_bandgap\s", text, re.M | re.I):
+        raise RunError(f"{core} does not define vanbor_bandgap")
+    return text
+
+
+def cells(core=None):
+    """The block netlists, with the bandgap core taken from core where given."""
+    texts = []
+    for name in CELLS:
+        path = ROOT / f"spice/vanbor_{name}.spice"
+        if name == "bandgap" and core:
+            texts.append(core_text(core))
+        elif path.is_file():
+            texts.append(path.read_text())
+    return "".join(texts)
+
+
+def spice_copy(folder, core):
+    """A copy of spice/ in the run folder with the core replaced, for a deck that includes the top."""
+    text = core_text(core)
+    copy = folder / "spice"
+    copy.mkdir(exist_ok=True)
+    for path in (ROOT / "spice").glob("*.spice"):
+        (copy / path.name).write_text(text if path.name == "vanbor_bandgap.spice" else path.read_text())
+    # the top level includes the controller wrapper as ../cosim/
+    cosim = folder / "cosim"
+    if not cosim.exists():
+        cosim.symlink_to(ROOT / "cosim")
+    return copy / "vanbor.spice"
 
 
 def show(text, label):
@@ -109,6 +143,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="mismatch seed; none runs without mismatch")
     parser.add_argument("--post", help="command run in the folder after the deck")
     parser.add_argument("--label", default="", help="text put before each printed figure")
+    parser.add_argument("--core", help="netlist of vanbor_bandgap to run instead of spice/vanbor_bandgap.spice, "
+                        "such as the extracted core that signoff writes")
     parser.add_argument("--command", action="store_true", help="the bench is a command given "
                         "SIGNOFF_HEADER and SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
@@ -118,8 +154,10 @@ def main(argv=None):
     try:
         head = header(args.process, args.res, args.cap, args.temp, args.vdd, args.seed)
         if args.command:
-            (folder / "header.spice").write_text(head)
-            (folder / "cells.spice").write_text(cells())
+            if not STDCELLS.is_file():
+                raise RunError(f"the kit has no {STDCELLS}")
+            (folder / "header.spice").write_text(head + f".include {STDCELLS}\n")
+            (folder / "cells.spice").write_text(cells(args.core))
             env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_VDD=f"{args.vdd:g}", SIGNOFF_TEMP=f"{args.temp:g}",
@@ -129,6 +167,11 @@ def main(argv=None):
             show(result.stdout, args.label)
             return result.returncode
         text = body(args.bench)
+        if args.core:
+            top = str(ROOT / "spice/vanbor.spice")
+            if top not in text:
+                raise RunError(f"{args.bench} does not include spice/vanbor.spice, so --core has nothing to replace")
+            text = text.replace(top, str(spice_copy(folder, args.core)))
         title, rest = text.split("\n", 1)
         (folder / "run.sp").write_text(title + "\n" + head + rest)
     except RunError as error:

@@ -1,20 +1,98 @@
 Run times
 =========
 
-The trip bench is most of a CI run, because each of its 37 runs (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds) simulates about 200 µs of the whole circuit with the controller in d_cosim. Its profile is set for run time as follows.
+CI runs `signoff run` on signoff/bandgap.toml and signoff/vanbor.toml. The whole-circuit benches of vanbor.toml are most of it: 67 ngspice runs, 37 of them the trip bench (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds), each with the extracted bandgap core and the controller in d_cosim, one thread a run.
 
-- VDD ramps at 20 mV/µs and slows to 2 mV/µs only from 1.56 to 1.44 V falling and from 1.48 to 1.62 V rising.
-- The clock starts at 30 µs and stops after 80 cycles, at 70 µs, about 12 µs after armed. The logic gates its own clock once armed, so the external edges after that only cost time steps.
-- The seeded supply noise (2 mV rms in 100 ns steps) starts with the threshold ramps at 70 µs, and the residual offset is averaged from 60 to 68 µs.
-- The time step is limited to 50 ns.
-- The thresholds are read on the noise-free ramp source, v(supply), at the instants where rst_n changes. Reset itself is judged against the pin.
+What sets the run time
+----------------------
 
-The ramp, dip, stall and calibration-dip benches keep the clock running to their end. A dip in them can restart the search or reset the logic, and the clock must be there when it does.
+Each clock edge passes through a transistor-level input buffer into d_cosim and out through thirteen output buffers, and each edge is a breakpoint after which ngspice restarts with a small step. A microsecond of simulated time with the clock running costs about 3.5 times a microsecond without it (trip bench, first build: 188 s with the clock running to the end, 95 s with it stopped after 120 cycles, out of about 200 µs).
+
+The logic gates its own clock once armed, and ARMED is left only through por_n or en, so external edges while armed change nothing but the run time. The benches therefore stop the clock as follows.
+
+- trip: the clock starts at 30 µs and stops after 80 cycles, at 70 µs, about 12 µs after armed. The extractor fails unless reset_n is high when the threshold ramp starts.
+- lowcal: the clock runs from 1 µs to the falling ramp at 120 µs. The same check applies.
+- dip: the clock stops when the dip starts at 60 µs. A dip to 1.4 V leaves the power-on detector high, so the logic stays armed through it.
+- deepdip: the clock stops at each fall and runs again from the end of each bottom, where the power-on detector may have cleared the logic, for the new calibration.
+- brownout: the clock stops when the fall starts and runs again from the bottom at 0.6 V.
+- ramp10, ramp100, stall, stall152 and caldip keep the clock running to their end: the logic is not yet armed for most of these runs, or is searching, and ramp10 measures the supply current with the clock pin toggling, as in use.
+
+In every bench that stops the clock, the extractor fails unless reset_n was released before each dip or fall, so a clock burst that ends too early makes the bench fail rather than read 0 ns.
+
+Other settings that cost or save time:
+
+- The time step is limited to 100 ns in every whole-circuit bench except dip (20 ns, for the response it prints) and deepdip (50 ns). The clock edges take 20 ns. In the ramp10 bench at tt on the schematic these took the run from 158 s to 132 s (100 ns step) and 112 s (with 20 ns edges instead of 5 ns); the release moved by 8 ns.
+- The harness sets `.options klu`. The tt trip deck with the extracted core ran in 70 s of one core with KLU and in 108 s without, the falling threshold at 1.4995 V against 1.4987 V and the hysteresis at 41.3 against 42.8 mV, within the 2 mV rms supply noise sampled at other instants.
+- The trip ramps run at 20 mV/µs and slow to 2 mV/µs from 1.54 to 1.46 V falling and from 1.50 to 1.60 V rising, which hold every threshold that meets the limits. Seeded supply noise (2 mV rms in 100 ns steps) starts with the ramps, and the thresholds are read on the noise-free ramp source, v(supply), at the instants where rst_n changes. Reset itself is judged against the pin.
+- stall runs 80 µs, stall152 90 µs and ramp100 140 µs: at least twice a whole calibration after the supply settles, and past the 40 µs release limit of ramp100.
+
+Per bench
+---------
+
+From `signoff run signoff/vanbor.toml` on this machine (8 cores, runs in parallel, extracted core), the time of each ngspice run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck: 88 s here against 70 s alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Minutes in all
+   * - trip
+     - 37
+     - 75 to 144
+     - 60.9
+   * - lowcal
+     - 3
+     - 159 to 179
+     - 8.6
+   * - ramp10
+     - 3
+     - 111 to 130
+     - 6.2
+   * - deepdip
+     - 3
+     - 115 to 128
+     - 6.1
+   * - ramp100
+     - 3
+     - 107 to 142
+     - 6.1
+   * - stall152
+     - 3
+     - 103 to 106
+     - 5.2
+   * - dip
+     - 3
+     - 90 to 109
+     - 4.9
+   * - stall
+     - 3
+     - 86 to 118
+     - 4.9
+   * - caldip
+     - 3
+     - 83 to 87
+     - 4.2
+   * - brownout
+     - 3
+     - 71 to 90
+     - 4.1
+   * - stability
+     - 3
+     - 39 to 46
+     - 2.1
+   * - startup
+     - 3
+     - 23 to 39
+     - 1.5
+
+The drift command bench, the extraction of the core and the planted fault take the rest. The whole run took 17.9 min and 132 CPU-minutes (user and system time of signoff and its children). Before the clock bursts, KLU and the shorter stalls, the same run took 47.7 min and 312 CPU-minutes, with the trip bench at 98.6 CPU-minutes and brownout at 45.
 
 Clock and noise
 ---------------
 
-The runs below are variants of benches/trip.sp at tt and 27 °C on the schematic, one ngspice thread each, made while other simulations loaded the machine, so their wall times are only indicative. Thresholds read on the pin carry the noise sample at the trip instant, which is uncorrelated with the comparator's decision over its delay of about 0.5 µs.
+The runs below are variants of benches/trip.sp of the first build at tt and 27 °C on the schematic, one ngspice thread each, made while other simulations loaded the machine, so their wall times are only indicative. Thresholds read on the pin carry the noise sample at the trip instant, which is uncorrelated with the comparator's decision over its delay of about 0.5 µs.
 
 .. list-table::
    :header-rows: 1
@@ -49,23 +127,13 @@ The runs below are variants of benches/trip.sp at tt and 27 °C on the schematic
      - 1.5043 V
      - 1.5570 V
      - 52.7 mV
-   * - as above with a 50 ns step
-     - 132 s
-     - 1.5042 V
-     - 1.5570 V
-     - 52.8 mV
-   * - the bench as committed (tdown 70 µs, 80 cycles, 50 ns step), 49,463 iterations
-     - 74 s
-     - 1.5040 V
-     - 1.5578 V
-     - 53.8 mV
 
 The running clock does not couple into the thresholds: without noise, stopping it moves them by 0.03 and 0.18 mV. The shift of −2.6 mV seen earlier came from reading the thresholds on the noisy pin, where a single sample of the noise also widens the hysteresis (63.0 mV in the fourth run).
 
 CI
 --
 
-The whole of CI on a clean clone with an empty HOME is recorded here after each change to the benches.
+The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /usr/bin/time (CPU time is user and system time of all its children).
 
 .. list-table::
    :header-rows: 1

@@ -7,6 +7,14 @@ xunit3 mid2 mid3 vss sky130_fd_pr__res_high_po_2p85 l=111
 xunit4 mid3 bottom vss sky130_fd_pr__res_high_po_2p85 l=111
 .ends
 
+* four equal res_high_po units of the VREF resistor
+.subckt vanbor_bias_vref_segment top bottom vss
+xunit1 top mid1 vss sky130_fd_pr__res_high_po w=2 l=1920
+xunit2 mid1 mid2 vss sky130_fd_pr__res_high_po w=2 l=1920
+xunit3 mid2 mid3 vss sky130_fd_pr__res_high_po w=2 l=1920
+xunit4 mid3 bottom vss sky130_fd_pr__res_high_po w=2 l=1920
+.ends
+
 .subckt vanbor_bias vdd vss en vref pb_ptat nb_ptat pb_vref nb_vref
 
 * enable
@@ -62,22 +70,10 @@ xmpvrefdiode pb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=
 xmppass rv pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy feeds the resistor
 xmpvrefline nb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
 xmnvrefline nb_vref nb_vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit diode
-xrvref1 rv rv1 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref2 rv1 rv2 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref3 rv2 rv3 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref4 rv3 rv4 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref5 rv4 rv5 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref6 rv5 rv6 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref7 rv6 rv7 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref8 rv7 rv8 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref9 rv8 rv9 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref10 rv9 rv10 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref11 rv10 rv11 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref12 rv11 rv12 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref13 rv12 rv13 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref14 rv13 rv14 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref15 rv14 rv15 vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
-xrvref16 rv15 vss vss sky130_fd_pr__res_high_po w=2 l=1920 ; 1.234 V over 4.94 Mohm gives 0.25 uA
+xrvref1 rv rv1 vss vanbor_bias_vref_segment ; sixteen units in all, 1.234 V over 4.94 Mohm gives 0.25 ua
+xrvref2 rv1 rv2 vss vanbor_bias_vref_segment
+xrvref3 rv2 rv3 vss vanbor_bias_vref_segment
+xrvref4 rv3 vss vss vanbor_bias_vref_segment
 xccomp gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole below the resistor pole, small enough to start in a few us
 
 * power-down

@@ -62,3 +62,24 @@ def test_headroom_reads_printed_values():
     import headroom
     values = headroom.margins("@m.x.xm1.mfet[vds] = 2.0e-01\n@m.x.xm1.mfet[vdsat] = -5e-02\ngarbage\n")
     assert values == {"m.x.xm1.mfet": {"vds": 0.2, "vdsat": -0.05}}
+
+
+def test_core_replaces_the_bandgap_netlist(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt vanbor_bandgap vdd vss\n* drawn\n.ends vanbor_bandgap\n")
+    text = recorded.cells(core)
+    assert "* drawn" in text
+    assert text.count(".subckt vanbor_bandgap ") == 1
+    top = recorded.spice_copy(tmp_path, core)
+    assert "* drawn" in (top.parent / "vanbor_bandgap.spice").read_text()
+    assert (top.parent / "vanbor_opamp.spice").read_text() == (recorded.ROOT / "spice/vanbor_opamp.spice").read_text()
+    assert (tmp_path / "cosim" / "vanbor_ctrl_cosim.spice").is_file()
+
+
+def test_core_without_the_bandgap_or_file_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt vanbor_opamp a b\n.ends\n")
+    with pytest.raises(recorded.RunError):
+        recorded.cells(other)
+    with pytest.raises(recorded.RunError):
+        recorded.cells(tmp_path / "missing.spice")

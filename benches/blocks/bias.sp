@@ -1,13 +1,14 @@
 vanbor_bias block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/vanbor_bias.spice
+.param vdd=1.8
 
-.param supply=1.8 ramp=10u
+.param ramp=10u
 .option method=gear reltol=1e-4 abstol=1e-14
 
-vdd vdd 0 pwl 0 0 {ramp} {supply}
+vdd vdd 0 pwl 0 0 {ramp} {vdd}
 vblock vdd vddblock 0
-ven en 0 pwl 0 0 {ramp} {supply}
+ven en 0 pwl 0 0 {ramp} {vdd}
 vref vref 0 1.234
 xbias vddblock 0 en vref pb_ptat nb_ptat pb_vref nb_vref vanbor_bias
 

@@ -2,10 +2,12 @@ vanbor comparator block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/vanbor_comparator.spice
-.option temp=27
+.param vdd=1.8
+* the supply as a vector for the control section
+.csparam vs={vdd}
 
 * supply and bias
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 ibias 0 nb_ptat 0.25u
 xdiode nb_ptat nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -18,13 +20,14 @@ cload out 0 5f
 
 .control
 set num_threads=1
-let vsupply = 1.8
+let vsupply = vs
+let halfs = vs/2
 
 * offset, swept both ways
 dc vinp 0.58 0.62 10u
-meas dc vup find v(inp) when v(out)=0.9 rise=1
+meas dc vup find v(inp) when v(out)=$&halfs rise=1
 dc vinp 0.62 0.58 -10u
-meas dc vdown find v(inp) when v(out)=0.9 fall=1
+meas dc vdown find v(inp) when v(out)=$&halfs fall=1
 let offset_mv = (dc1.vup + vdown)/2*1000 - 600
 let hysteresis_mv = (dc1.vup - vdown)*1000
 echo "offset_mv = $&offset_mv"
@@ -53,7 +56,7 @@ foreach supply 1.62 1.8 1.98
   echo "delay_rise_ns_$supply = $&delay_rise_ns"
   echo "delay_fall_ns_$supply = $&delay_fall_ns"
 end
-alter vdd dc=1.8
+alter vdd dc=$&vs
 
 * inputs below range, bias on
 alter vinp dc=0.02

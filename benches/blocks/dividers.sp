@@ -2,16 +2,18 @@ vanbor reference and vdd dividers
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/vanbor_refdiv.spice
 .include ../../spice/vanbor_vdddiv.spice
-.option temp=27
+.param vdd=1.8
+* the supply as a vector for the control section
+.csparam vs={vdd}
 
 * reference divider
 vref vref 0 1.234
 xref vref 0 vr vanbor_refdiv
 
 * vdd divider
-vdd vdd 0 1.8
-ven en 0 1.8
-vsel sel_fall 0 1.8
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsel sel_fall 0 {vdd}
 vseln sel_fall_n 0 0
 xvdd vdd 0 en sel_fall sel_fall_n vd vanbor_vdddiv
 cw_vd vd 0 1p
@@ -33,7 +35,7 @@ echo "fall_threshold_v = $&vfall"
 echo "vdd_current_ua = $&vdd_ua"
 
 alter vsel dc=0
-alter vseln dc=1.8
+alter vseln dc=$&vs
 op
 let rise_ratio = v(vd)/v(vdd)
 let vrise = 0.6/rise_ratio

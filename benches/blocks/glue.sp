@@ -2,10 +2,12 @@ vanbor glue block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/vanbor_glue.spice
-.option temp=27
+.param vdd=1.8
+* the supply as a vector for the control section
+.csparam vs={vdd}
 
 * supply and bias
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 ibias 0 nb_ptat 0.25u
 xdiode nb_ptat nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -29,7 +31,7 @@ vc3 code_i3 0 0
 vc4 code_i4 0 0
 
 * reader inputs, oa_out steps across top at 5 us
-vcal cal 0 dc 0 pwl(0 0 1u 0 1.001u 1.8)
+vcal cal 0 dc 0 pwl(0 0 1u 0 1.001u {vdd})
 vtop top 0 1.25
 vstep oa_out 0 dc 1.248 pwl(0 1.248 5u 1.248 5.001u 1.252)
 
@@ -39,6 +41,7 @@ xdut vdd 0 en por_n bg_ready ref_good vdd_good oa_out top nb_ptat
 + code_n0 code_n1 code_n2 code_n3 code_n4 vanbor_glue
 
 .control
+let halfs = vs/2
 set num_threads=1
 let errors = 0
 
@@ -51,19 +54,19 @@ while k < 64
   let b3 = floor(k/8) % 2
   let b4 = floor(k/16) % 2
   let b5 = floor(k/32) % 2
-  alter vpor dc=$&b0*1.8
-  alter ven dc=$&b1*1.8
-  alter vbg dc=$&b2*1.8
-  alter varmed dc=$&b3*1.8
-  alter vgood dc=$&b4*1.8
-  alter vrefgood dc=$&b5*1.8
+  alter vpor dc=$&b0*$&vs
+  alter ven dc=$&b1*$&vs
+  alter vbg dc=$&b2*$&vs
+  alter varmed dc=$&b3*$&vs
+  alter vgood dc=$&b4*$&vs
+  alter vrefgood dc=$&b5*$&vs
   op
   let want_rst = b0*b1*b2*b3*b4*b5
   let want_clear = b0*b1
-  if abs(v(rst_n)/1.8 - want_rst) > 0.1
+  if abs(v(rst_n)/vs - want_rst) > 0.1
     let errors = errors + 1
   end
-  if abs(v(clear_n)/1.8 - want_clear) > 0.1
+  if abs(v(clear_n)/vs - want_clear) > 0.1
     let errors = errors + 1
   end
   let k = k + 1
@@ -75,22 +78,22 @@ while k < 8
   let b0 = k % 2
   let b1 = floor(k/2) % 2
   let b2 = floor(k/4) % 2
-  alter vforce dc=$&b0*1.8
-  alter vhold dc=$&b1*1.8
-  alter vgood dc=$&b2*1.8
+  alter vforce dc=$&b0*$&vs
+  alter vhold dc=$&b1*$&vs
+  alter vgood dc=$&b2*$&vs
   op
   let want_sel = (1 - b0)*(1 - (1 - b1)*(1 - b2))
-  if abs(v(sel_fall)/1.8 - want_sel) > 0.1
+  if abs(v(sel_fall)/vs - want_sel) > 0.1
     let errors = errors + 1
   end
-  if abs(v(sel_fall_n)/1.8 - (1 - want_sel)) > 0.1
+  if abs(v(sel_fall_n)/vs - (1 - want_sel)) > 0.1
     let errors = errors + 1
   end
   let k = k + 1
 end
 
 * complements and buffers, both levels
-foreach level 0 1.8
+foreach level 0 $&vs
   alter vcal dc=$level
   alter vpreset dc=$level
   alter vmiller dc=$level
@@ -102,12 +105,12 @@ foreach level 0 1.8
   alter vc3 dc=$level
   alter vc4 dc=$level
   op
-  let high = $level/1.8
+  let high = $level/vs
   let low = 1 - high
   let checks = vector(0)
-  let checks = abs(v(cal_n)/1.8 - low) + abs(v(preset_n)/1.8 - low) + abs(v(miller_n)/1.8 - low) + abs(v(calsrc_n)/1.8 - low)
-  let checks = checks + abs(v(code_n0)/1.8 - low) + abs(v(code_n1)/1.8 - low) + abs(v(code_n2)/1.8 - low) + abs(v(code_n3)/1.8 - low) + abs(v(code_n4)/1.8 - low)
-  let checks = checks + abs(v(cal_done)/1.8 - high) + abs(v(code0)/1.8 - high) + abs(v(code1)/1.8 - high) + abs(v(code2)/1.8 - high) + abs(v(code3)/1.8 - high) + abs(v(code4)/1.8 - high)
+  let checks = abs(v(cal_n)/vs - low) + abs(v(preset_n)/vs - low) + abs(v(miller_n)/vs - low) + abs(v(calsrc_n)/vs - low)
+  let checks = checks + abs(v(code_n0)/vs - low) + abs(v(code_n1)/vs - low) + abs(v(code_n2)/vs - low) + abs(v(code_n3)/vs - low) + abs(v(code_n4)/vs - low)
+  let checks = checks + abs(v(cal_done)/vs - high) + abs(v(code0)/vs - high) + abs(v(code1)/vs - high) + abs(v(code2)/vs - high) + abs(v(code3)/vs - high) + abs(v(code4)/vs - high)
   if checks > 0.1
     let errors = errors + 1
   end
@@ -116,17 +119,17 @@ echo "truth_errors = $&errors"
 
 * static current, cal low and logic idle
 alter vcal dc=0
-alter vpor dc=1.8
-alter ven dc=1.8
-alter vbg dc=1.8
-alter varmed dc=1.8
-alter vgood dc=1.8
-alter vrefgood dc=1.8
+alter vpor dc=$&vs
+alter ven dc=$&vs
+alter vbg dc=$&vs
+alter varmed dc=$&vs
+alter vgood dc=$&vs
+alter vrefgood dc=$&vs
 op
 let idle_na = -i(vdd)*1e9
 echo "static_current_na = $&idle_na"
 echo "decision_cal_low_v = $&v(decision)"
-alter vcal dc=1.8
+alter vcal dc=$&vs
 op
 let read_ua = -i(vdd)*1e6
 echo "current_cal_high_ua = $&read_ua"
@@ -136,22 +139,22 @@ alter vdd dc=0.9
 alter vpor dc=0
 op
 echo "rst_n_at_0v9_v = $&v(rst_n)"
-alter vdd dc=1.8
+alter vdd dc=$&vs
 
 * release delay and assertion delay
-alter vpor dc=1.8
-alter vgood pwl = [ 0 0 1u 0 1.001u 1.8 6u 1.8 6.001u 0 ]
+alter vpor dc=$&vs
+alter vgood pwl = [ 0 0 1u 0 1.001u $&vs 6u $&vs 6.001u 0 ]
 tran 5n 8u
-meas tran t_release when v(rst_n)=0.9 rise=1
-meas tran t_assert when v(rst_n)=0.9 fall=1 from=6u
+meas tran t_release when v(rst_n)=$&halfs rise=1
+meas tran t_assert when v(rst_n)=$&halfs fall=1 from=6u
 let release_delay_us = (t_release - 1u)*1e6
 let assert_delay_ns = (t_assert - 6u)*1e9
 echo "release_delay_us = $&release_delay_us"
 echo "assert_delay_ns = $&assert_delay_ns"
-alter vgood dc=1.8
+alter vgood dc=$&vs
 
 * reader, small and large steps both ways
-alter vcal pwl = [ 0 0 1u 0 1.001u 1.8 ]
+alter vcal pwl = [ 0 0 1u 0 1.001u $&vs ]
 foreach delta 0.002 0.2 -0.002 -0.2
   let start = 1.25 - $delta
   let finish = 1.25 + $delta
@@ -159,7 +162,7 @@ foreach delta 0.002 0.2 -0.002 -0.2
   tran 5n 10u
   meas tran before find v(decision) at=4.9u
   meas tran after find v(decision) at=8u
-  meas tran t_cross when v(decision)=0.9 cross=1 from=5u
+  meas tran t_cross when v(decision)=$&halfs cross=1 from=5u
   let settle_ns = (t_cross - 5u)*1e9
   echo "decision_before_$delta = $&before"
   echo "decision_after_$delta = $&after"

@@ -1,8 +1,9 @@
 op-amp offset at the decision point, calibration sink on and off
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/vanbor_opamp.spice
+.param vdd=1.8
 
-vdd vdd 0 1.8
+vdd vdd 0 {vdd}
 inb vdd nb_ptat 0.25u
 xnb nb_ptat nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -34,7 +35,7 @@ xsink14 ck nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 p
 xsink15 ck nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink16 ck nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xswitch out sw ck 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-vsw sw 0 1.8
+vsw sw 0 {vdd}
 vcc cc 0 1.24
 
 .control

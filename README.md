@@ -1,8 +1,8 @@
 # vanbor
 
-vanbor is a brown-out and power-on reset macro for an always-on 1.8 V domain on SKY130. It holds rst_n low until VDD is good and then trips at 1.50 V falling, with 45 mV of hysteresis set by a resistor ratio. A Kuijk bandgap sets a reference of about 1.24 V, two res_high_po dividers bring the reference and VDD to 0.600 V at the trip point, and a continuous-time comparator decides. The op-amp offset of the bandgap, which the core multiplies by about 11, is measured and cancelled on every power-up by a five-bit successive-approximation search in a current DAC of the op-amp load, so the macro needs no production trim. A MOS-only detector holds reset while VDD is too low for any of this to work.
+vanbor is a brown-out and power-on reset macro for an always-on 1.8 V domain on SKY130. It holds rst_n low until VDD is good and then trips at 1.50 V falling, with about 42 mV of hysteresis set by two taps of the VDD divider and a few millivolts inside the comparator. A Kuijk bandgap sets a reference of about 1.25 V, two res_high_po dividers bring the reference and VDD to about 0.60 V at the trip point, and a continuous-time comparator decides. The op-amp offset of the bandgap, which the core multiplies by about 11, is measured and cancelled on every power-up by a five-bit successive-approximation search in a current DAC of the op-amp load, so the macro needs no production trim. A MOS-only detector holds reset while VDD is too low for any of this to work, and a reference-good flag holds it while the reference is out of regulation.
 
-The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the sequencer is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator.
+The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the sequencer is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The bandgap core (op-amp, trim DAC, core resistors, pnp array, switches and Miller capacitor) is drawn in Magic by a short script, layout/vanbor_bandgap.tcl, and every whole-circuit row runs with its extracted netlist.
 
 ## Block diagram
 
@@ -14,8 +14,8 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
    [bias] ── PTAT and VREF currents ──┬── [startup] ── bg_ready            │
        │                              │                   │               │
        │            [bandgap: opamp + trimdac + core + switches] ── vref  │
-       │               ▲ cal, preset, code       │ decision     │         │
-       │               │                         │          [refdiv]      │
+       │               ▲ cal, preset, code  │ n1, a, b  │ decision  │     │
+       │               │               [refgood] ── ref_good   [refdiv]   │
        │               │                         │              │ vr      │
    [vdddiv] ── falling / rising tap ── vd ──▶ [comparator] ◀────┘         │
        │               │    ▲ sel_fall             │ vdd_good             │
@@ -36,54 +36,65 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no layout has been drawn yet), made by `signoff run signoff/vanbor.toml` with the bench and corner named. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet are listed with their reasons in signoff/pending.
+The figures below come from `signoff run signoff/vanbor.toml` on this machine, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet, and rows with no bench yet, are listed with their reasons in signoff/pending; no figure here comes from a model, because the threshold model is not built yet.
 
 | Row | Limit | Figure | Bench, where |
 |---|---|---|---|
-| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.507 V | trip, tt |
-| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.504 to 1.517 V | trip, 6 runs |
-| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.494 to 1.526 V | trip, tt |
-| rising threshold | at most 1.60 V | 1.559 to 1.572 V | trip, 6 runs |
-| hysteresis | 30 to 60 mV | 53.6 to 57.6 mV | trip, 6 runs |
-| reset_n transitions over the slow ramp | 2 | 4 at tt, 85 °C, else 2 (not met) | trip, 6 runs |
-| op-amp offset left after calibration | at most 800 µV | 249 to 1013 µV (not met) | trip, 6 runs |
-| same, 30 mismatch seeds | at most 800 µV | 28 to 1108 µV (not met) | trip, tt |
-| op-amp offset before calibration (printed) | none | −3.90 to −0.57 mV, σ 1.04 mV over 30 seeds | trip |
-| reference drift | at most 80 ppm/°C | 77 to 295 ppm/°C (not met at tt and ff_hot) | drift, 3 corners |
+| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4987 V | trip, tt |
+| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4931 to 1.5055 V | trip, 6 runs |
+| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4910 to 1.5074 V, mean 1.5002 V | trip, tt |
+| rising threshold | at most 1.60 V | 1.534 to 1.548 V | trip, 6 runs |
+| hysteresis | 30 to 60 mV | 40.9 to 43.4 mV | trip, 6 runs |
+| hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 40.2 to 43.8 mV | trip, tt |
+| reset_n transitions over the slow ramp with 2 mV rms noise | 2 | 2 in every run, corners and 30 seeds | trip |
+| op-amp offset left after calibration | at most 800 µV | 13 to 344 µV | trip, 6 runs |
+| same, 30 mismatch seeds | at most 800 µV | 30 to 559 µV | trip, tt |
+| op-amp offset before calibration (printed) | none | −16 to 219 µV at the corners, σ 823 µV over 30 seeds | trip |
+| reference drift, −20 to 85 °C | at most 80 ppm/°C | 37.3 to 39.2 ppm/°C | drift, 3 corners |
 | reset held low, 10 µs and 100 µs ramps | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
-| release after 1.62 V, 10 µs ramp | at most 40 µs | 31.0 to 33.2 µs | ramp10, 3 corners |
-| release after 1.62 V, 100 µs ramp | at most 40 µs | 23.2 to 26.4 µs | ramp100, 3 corners |
-| supply current after calibration | at most 16 µA | 11.3 µA | ramp10, tt |
-| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns, 1 ns at ss_cold (not met) | dip, 3 corners |
-| loop phase margin, run and hand-over | at least 45° | 118° to 121° | stability, 3 corners |
-| VREF within 1% after 1.62 V | at most 10 µs | 4.6 to 6.6 µs | startup, 3 corners |
-| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 47 to 556 µV | caldip, 3 corners |
+| release after 1.62 V, 10 µs ramp | at most 40 µs | 31.5 to 33.2 µs | ramp10, 3 corners |
+| release after 1.62 V, 100 µs ramp | at most 40 µs | 26.8 to 27.9 µs | ramp100, 3 corners |
+| supply current after calibration | at most 16 µA | 12.9 µA (9.9 at ss_cold, 17.5 at ff_hot, printed) | ramp10, tt |
+| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns; rst_n falls at 1.455, 1.441 and 1.415 V (ss_cold, tt, ff_hot), 530, 400 and 327 ns after vd crosses vr | dip, 3 corners |
+| reset held low, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
+| reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
 | reset held at a supply stalled at 1.45 V (own row) | 0 ns | 0 ns | stall, 3 corners |
+| reset held at a supply stalled at 1.52 V, between the thresholds (own row) | 0 ns | 0 ns, calibration ended without a restart | stall152, 3 corners |
+| loop phase margin, run and hand-over | at least 45° | 64.3° to 69.2° run, 62.3° to 66.6° hand-over | stability, 3 corners |
+| VREF within 1% after 1.62 V, 1 µs and 1 ms ramps | at most 10 µs | 3.9 to 7.5 µs | startup, 3 corners |
+| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 8 to 305 µV, 2 to 6 restarts, search ended | caldip, 3 corners |
+| residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 379 to 678 µV | lowcal, 3 corners |
+| falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.5040 to 1.5061 V | lowcal, 3 corners |
 
-The ss_cold figures of ramp10, ramp100 and startup come from single runs made after the extractor learnt to accept a supply that settles a few µV under 1.62 V (signoff sim, ss_cold). The model, the logic bench and the flow rows have no bench yet.
+The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, drift of 37.9 to 39.2 ppm/°C with the code trimmed at 27 °C. doc/bandgap_layout.png is drawn from the built GDS.
+
+The model, the logic bench and the flow rows have no bench yet; they and the datasheet stand in signoff/pending. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss, −20 °C, 1.46 V in doc/headroom.rst.
 
 ## Use
 
-The project needs ngspice 45 with its vlnggen script, Verilator, Python 3 with NumPy, the SKY130 PDK in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+The project needs ngspice 45 with its vlnggen script, Verilator, Magic and Netgen, Python 3 with NumPy and pytest, the SKY130 PDK in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 
 The main job, the whole circuit at the typical corner with its figures printed:
 
     make sim
 
-The tests, which build the Verilator library, run the controller check and the Python tests, and then `signoff run` on every configuration in signoff/:
+The tests, which build the Verilator library and the bandgap layout, run the controller check and the Python tests, and then `signoff run` on every configuration in signoff/:
 
     make test
+
+Runs outside CI, recorded in doc/: `make headroom`, `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
 | spice/ | one block a file; vanbor.spice is the top level |
+| layout/ | the Magic script that draws the bandgap core, and the plot script |
 | rtl/ | vanbor_ctrl.sv, the sequencer and SAR |
 | cosim/ | the d_cosim wrapper and its build script |
-| benches/ | ngspice decks of the whole circuit, the drift command bench, and block benches in benches/blocks/ |
+| benches/ | ngspice decks of the whole circuit, the drift command benches, the run helper for recorded runs, and block benches in benches/blocks/ |
 | tb/ | the controller run in ngspice and its check |
 | vanbor/ | the threshold extractor |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | pytest, own cases and planted faults |
-| doc/ | design review table, run times, design notes |
+| doc/ | design review table, run times, headroom and crossing records, design notes, layout plot |
