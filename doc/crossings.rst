@@ -1,0 +1,116 @@
+Block benches at the corner crossings
+=====================================
+
+`make crossings` ran each block's own bench in benches/blocks/ once, outside CI, on the schematic, at the crossings that the specification's ranges allow beside the three sign-off corners:
+
+- ss, −20 °C, 1.62 V, typical resistors and capacitors (slow and cold at the low supply)
+- ff, 85 °C, 1.62 V, typical (fast and hot at the low supply)
+- ss, −20 °C, 1.62 V, low resistors and capacitors
+- ff, 85 °C, 1.98 V, high resistors and capacitors
+- sf, 27 °C, 1.8 V, typical
+- fs, 27 °C, 1.8 V, typical
+
+The runs are in build/recorded/crossings/ and their figures in build/recorded/crossings.txt. The bias and start-up benches sweep −20, 27 and 85 °C themselves at the crossing's process and supply; the comparator bench measures its delay at 1.62, 1.8 and 1.98 V itself. The calibration block bench is not run here (64 operating points a run, about 12 minutes); the op-amp offset bench is the shorter bench of the same block. The first pass of this table ran the comparator, dividers, glue and op-amp benches at 1.8 V and 27 °C whatever the crossing named, because the benches set both themselves (design review, S23); the benches were mended and every figure below comes from the second pass.
+
+Bias (benches/blocks/bias.sp)
+-----------------------------
+
+Unit currents 300 µs after a 10 µs supply ramp, at −20, 27 and 85 °C, in µA (PTAT pfet unit; VREF pfet unit). Design values: PTAT 0.25 µA at 27 °C rising with temperature, VREF 0.25 µA flat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PTAT unit
+     - VREF unit
+     - VREF unit settled to 1% after a 1 µs ramp
+   * - ss, −20 °C, 1.62 V
+     - 0.228, 0.271, 0.320
+     - 0.256, 0.250, 0.243
+     - 38 µs
+   * - ff, 85 °C, 1.62 V
+     - 0.227, 0.270, 0.318
+     - 0.253, 0.198, 0.241
+     - 58 µs
+   * - ss, −20 °C, 1.62 V, low R and C
+     - 0.267, 0.317, 0.374
+     - 0.300, 0.294, 0.426
+     - 59 µs
+   * - ff, 85 °C, 1.98 V, high R and C
+     - 0.213, 0.249, 0.292
+     - 0.222, 0.218, 0.212
+     - 31 µs
+   * - sf, 27 °C, 1.8 V
+     - 0.233, 0.275, 0.323
+     - 0.254, 0.249, 0.242
+     - 75 µs
+   * - fs, 27 °C, 1.8 V
+     - 0.237, 0.280, 0.332
+     - 0.255, 0.193, 0.124
+     - 2497 µs
+
+The PTAT currents hold at every crossing. The VREF-current loop does not settle in its block bench: where the VREF unit reads far from 0.25 µA (ff at 27 °C, ss low R and C at 85 °C, fs at 27 and 85 °C) the loop is still ringing at 300 µs, and at fs it has not settled within 2.5 ms. Its operating point at fs is right (0.249 µA at 27 °C, 0.241 µA at 85 °C, every amplifier device saturated). An AC run of the loop broken at the amplifier input, with the bench's 0.5 pF line loads at tt, gives 61 dB of gain at low frequency and a crossover at 562 kHz with about 0° of phase margin; with 0.05 pF on pb_vref the margin is about 15°. **Listed, not mended** (doc/notes/bias-vref-loop-ring.md, and the open item bias_vref_loop in signoff/pending). In the whole circuit the same loop carries two pfet units and the extracted wiring on pb_vref and does not ring: in ramp10 runs at tt, ff, sf and fs, 27 °C, with the extracted core, pb_vref is flat within 0.07 mV from 45 µs on, but it still moves by 50 to 100 mV between 12 and 20 µs and by 8 to 17 mV between 20 and 30 µs, while the search runs. The release after 1.62 V in those runs is 32.2 µs at sf and 31.7 µs at fs, within the 40 µs limit.
+
+The disabled current is at most 0.65 nA (ff, 85 °C).
+
+Comparator (benches/blocks/comparator.sp)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset, hysteresis
+     - Current, output high and low
+     - Delay at 10 mV overdrive, rising and falling, 1.62 to 1.98 V
+   * - ss, −20 °C, 1.62 V
+     - 1.69 mV, 3.73 mV
+     - 1.54, 1.01 µA
+     - 589 to 599 ns, 325 to 445 ns
+   * - ff, 85 °C, 1.62 V
+     - 1.79 mV, 3.80 mV
+     - 1.63, 1.11 µA
+     - 639 to 649 ns, 381 to 510 ns
+   * - ss, −20 °C, 1.62 V, low R and C
+     - 1.69 mV, 3.73 mV
+     - 1.54, 1.01 µA
+     - as above
+   * - ff, 85 °C, 1.98 V, high R and C
+     - 1.84 mV, 3.86 mV
+     - 1.73, 1.19 µA
+     - 639 to 649 ns, 381 to 510 ns
+   * - sf, 27 °C, 1.8 V
+     - 1.68 mV, 3.74 mV
+     - 1.65, 1.12 µA
+     - 589 to 604 ns, 319 to 440 ns
+   * - fs, 27 °C, 1.8 V
+     - 1.75 mV, 3.91 mV
+     - 1.63, 1.10 µA
+     - 624 to 634 ns, 380 to 505 ns
+
+The offset is the systematic offset of the block without mismatch, about half the hysteresis, as designed. With the inputs below range, at zero, and with the bias off, the output reads low (at most 0.12 µV) at every crossing, so a dead comparator reports a bad supply.
+
+Dividers (benches/blocks/dividers.sp)
+-------------------------------------
+
+The ratios do not move: the reference tap is 0.4839 of VREF, and with an ideal 0.600 V at the comparator the falling and rising taps give 1.500 and 1.522 V at every crossing. The reference divider draws 0.51 to 0.73 µA and the VDD divider 1.51 to 1.91 µA (ff, 85 °C, 1.62 V at the low end; ss with low R at the high end). Disabled, the VDD divider draws at most 0.06 nA.
+
+Glue (benches/blocks/glue.sp)
+-----------------------------
+
+The truth table of the reset gate and tap select has no error at any crossing, rst_n is low at VDD 0.9 V with por_n low, the release delay is 2.1 to 3.1 µs (design about 2.5 µs) and the assertion delay 2.1 to 4.4 ns. The static current is at most 55 nA (ff, 85 °C, 1.98 V). The decision reader resolves 2 mV in 245 to 316 ns one way and 163 to 195 ns the other, inside the 0.5 µs clock phase it is read in.
+
+Op-amp offset (benches/blocks/opamp_offset.sp)
+----------------------------------------------
+
+With the calibration sink on, the offset at the decision point is −7 to 28 µV (without mismatch). With the sink off it moves by 0.95 to 1.62 mV, which is the operating-point shift that the sink is there to remove (design review, R1 and S1).
+
+Start-up (benches/blocks/startup_block.sp)
+------------------------------------------
+
+The injection is 1.7 to 3.1 µA while the core is dead, and bg_ready rises with the core's node a between 0.30 and 0.46 V over every crossing and temperature; with the injection off the node sits at the same voltage within 0.1 mV, so the core holds itself. The static current after start-up is 0.11 to 0.27 µA.
+
+Whole circuit at sf and fs
+--------------------------
+
+The sign-off corners do not include sf and fs. One ramp10 run at each, 27 °C, with the extracted core and pb_vref saved (benches/recorded.py, schematic elsewhere): reset held (0 ns), release 32.2 µs (sf) and 31.7 µs (fs) after 1.62 V, supply current 12.8 and 13.0 µA.
