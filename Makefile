@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
 COSIM_LIB = build/cosim/vanbor_ctrl.so
+LAYOUT_GDS = build/layout/vanbor_bandgap.gds
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
 .PHONY: all cosim sim cosim-check pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom
@@ -16,7 +17,7 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	sh cosim/build.sh
 
 # whole circuit at the typical corner
-sim: $(COSIM_LIB)
+sim: $(COSIM_LIB) $(LAYOUT_GDS)
 	$(SIGNOFF) sim signoff/vanbor.toml trip --corner tt --samples 0 --at temp=27
 
 # controller alone in ngspice: bit length, search length and the supply dip
@@ -27,8 +28,6 @@ cosim-check: $(COSIM_LIB)
 	$(PYTHON) tb/check_cosim.py build/tb/ctrl_cosim.log
 
 # bandgap core layout, gds and mag in build/layout
-LAYOUT_GDS = build/layout/vanbor_bandgap.gds
-
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/vanbor_bandgap.tcl

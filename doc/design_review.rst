@@ -79,7 +79,7 @@ First build
 Second build
 ------------
 
-The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S21 were found while the second build was merged and run. Figures marked CI come from the clean-clone run recorded in doc/runtime.rst, on the extracted core. The others name their run.
+The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S24 were found while the second build was merged and run. Figures marked CI come from `signoff run signoff/vanbor.toml` with the extracted core, the run whose times are in doc/runtime.rst. The others name their run.
 
 .. list-table::
    :header-rows: 1
