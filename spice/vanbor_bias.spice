@@ -9,10 +9,49 @@ xunit4 mid3 bottom vss sky130_fd_pr__res_high_po_2p85 l=111
 
 * four equal res_high_po units of the VREF resistor
 .subckt vanbor_bias_vref_segment top bottom vss
-xunit1 top mid1 vss sky130_fd_pr__res_high_po w=2 l=1920
-xunit2 mid1 mid2 vss sky130_fd_pr__res_high_po w=2 l=1920
-xunit3 mid2 mid3 vss sky130_fd_pr__res_high_po w=2 l=1920
-xunit4 mid3 bottom vss sky130_fd_pr__res_high_po w=2 l=1920
+xunit1 top mid1 vss sky130_fd_pr__res_high_po_0p69 l=656 ; narrow for little substrate capacitance, 0.8 pF in all, so the string charges in about 2 us
+xunit2 mid1 mid2 vss sky130_fd_pr__res_high_po_0p69 l=656
+xunit3 mid2 mid3 vss sky130_fd_pr__res_high_po_0p69 l=656
+xunit4 mid3 bottom vss sky130_fd_pr__res_high_po_0p69 l=656
+.ends
+
+* sense is the amplifier input and rv the resistor top. They are separate ports so that the loop can be
+* broken at the amplifier input, and vanbor_bias joins them.
+.subckt vanbor_bias_vref vdd vss en en_n vref sense rv pb_ptat nb_ptat pb_vref nb_vref
+
+* amplifier
+xmntail1 tail nb_ptat tailmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 uA
+xmntail2 tailmid nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit
+xmninput1 gate sense tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; narrow and long for a high vgs, so the tail sits low
+xmninput2 load vref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; same as mninput1
+xmpload1 gate load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt so the load node stays above the tail at 1.62 V
+xmpload2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as mpload1
+
+* compensation
+* The capacitor returns to a copy of the gate voltage instead of vss. It then holds almost no charge in
+* regulation, so the tail need not charge it at start-up, and 1/gm of the copy is the resistor of the zero.
+xccomp gate hold sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, dominant pole near 1 kHz at tt
+xmphold hold pb_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
+xmnhold hold hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as mnvref, about 0.45 Mohm with 1.8 pF puts the zero near 200 kHz
+
+* pb_vref and nb_vref
+xmnvref pb_vref gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; high vgs keeps the amplifier output above its tail
+xmpvrefdiode pb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit diode
+xmpvrefline nb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
+xmnvrefline nb_vref nb_vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit diode
+
+* resistor
+xmppass rv pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy feeds the resistor
+xrvref1 rv rv1 vss vanbor_bias_vref_segment ; sixteen units in all, about 4.96 Mohm, which centres the unit current between ss cold and ff hot
+xrvref2 rv1 rv2 vss vanbor_bias_vref_segment
+xrvref3 rv2 rv3 vss vanbor_bias_vref_segment
+xrvref4 rv3 vss vss vanbor_bias_vref_segment
+
+* power-down
+xmnoffgate gate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffhold hold en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmpoffvref pb_vref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xmnoffvref nb_vref en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 .ends
 
 .subckt vanbor_bias vdd vss en vref pb_ptat nb_ptat pb_vref nb_vref
@@ -59,31 +98,13 @@ xmnkick pb_ptat kick kickfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 a
 xmnkickenable kickfoot en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; no kick while disabled
 
 * vref over resistor
-xmntail1 tail nb_ptat tailmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for about 0.12 uA
-xmntail2 tailmid nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit
-xmninput1 gate rv tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; narrow and long for a high vgs, so the tail sits low
-xmninput2 load vref tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; same as mninput1
-xmpload1 gate load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt so the load node stays above the tail at 1.62 V
-xmpload2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; same as mpload1
-xmnvref pb_vref gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; high vgs keeps the amplifier output above its tail
-xmpvrefdiode pb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit diode
-xmppass rv pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy feeds the resistor
-xmpvrefline nb_vref pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; unit copy
-xmnvrefline nb_vref nb_vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit diode
-xrvref1 rv rv1 vss vanbor_bias_vref_segment ; sixteen units in all, 1.234 V over 4.94 Mohm gives 0.25 ua
-xrvref2 rv1 rv2 vss vanbor_bias_vref_segment
-xrvref3 rv2 rv3 vss vanbor_bias_vref_segment
-xrvref4 rv3 vss vss vanbor_bias_vref_segment
-xccomp gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole below the resistor pole, small enough to start in a few us
+xvref vdd vss en en_n vref rv rv pb_ptat nb_ptat pb_vref nb_vref vanbor_bias_vref
 
 * power-down
 xmpoffptat pb_ptat en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 xmnoffptat nb_ptat en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 xmnoffx1 x1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 xmnoffy y en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
-xmpoffvref pb_vref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
-xmnoffvref nb_vref en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
-xmnoffgate gate en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
 
 cwptat pb_ptat vss 5f ; wire load estimate
 cwvref pb_vref vss 5f ; wire load estimate

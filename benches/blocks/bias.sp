@@ -25,8 +25,17 @@ vvrefn dvrefn 0 0.9
 * line loads of the other blocks
 cline1 pb_ptat vdd 0.5p
 cline2 nb_ptat 0 0.5p
-cline3 pb_vref vdd 0.5p
-cline4 nb_vref 0 0.5p
+
+* next stages of the vref lines as in the core, two trim dac units and four calibration sink units
+* The copies above stand for one unit of each.
+xdaccg daccg pb_vref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+vdaccg daccg 0 0.7
+xsink2 sink nb_vref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsink3 sink nb_vref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsink4 sink nb_vref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+vsink sink 0 0.9
+cwirep pb_vref vdd 20f
+cwiren nb_vref 0 20f
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ vprobe probe n1 0
 * from the regulating state reaches neither, so the run state at those codes is read at the end of a
 * transient that steps the code from 16.
 .nodeset v(vref)=1.22 v(a)=0.697 v(b)=0.695 v(oa_out)=1.22 v(n1)=1.12 v(xbandgap.d1)=1.10
-+ v(xbandgap.xoa.tail)=0.18 v(pb_vref)=0.70 v(xbias.gate)=0.75 v(xstartup.dead)=0 v(bg_ready)=1.6
++ v(xbandgap.xoa.tail)=0.18 v(pb_vref)=0.70 v(xbias.xvref.gate)=0.75 v(xstartup.dead)=0 v(bg_ready)=1.6
 
 .control
 set num_threads=1
