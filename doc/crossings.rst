@@ -12,10 +12,10 @@ Block benches at the corner crossings
 
 The runs are in build/recorded/crossings/ and their figures in build/recorded/crossings.txt. The bias and start-up benches sweep −20, 27 and 85 °C themselves at the crossing's process and supply; the comparator bench measures its delay at 1.62, 1.8 and 1.98 V itself. The calibration block bench is not run here (64 operating points a run, about 12 minutes); the op-amp offset bench is the shorter bench of the same block. The first pass of this table ran the comparator, dividers, glue and op-amp benches at 1.8 V and 27 °C whatever the crossing named, because the benches set both themselves (design review, S23); the benches were mended and every figure below comes from the second pass.
 
-Bias (benches/blocks/bias.sp)
------------------------------
+Bias (benches/blocks/bias.sp and bias_loop.sp)
+----------------------------------------------
 
-Unit currents 300 µs after a 10 µs supply ramp, at −20, 27 and 85 °C, in µA (PTAT pfet unit; VREF pfet unit). Design values: PTAT 0.25 µA at 27 °C rising with temperature, VREF 0.25 µA flat.
+Unit currents 300 µs after a 10 µs supply ramp, at −20, 27 and 85 °C, in µA (PTAT pfet unit; VREF pfet unit), and the VREF-current loop broken at its amplifier input at the crossing's own temperature. Design values: PTAT 0.25 µA at 27 °C rising with temperature, VREF 0.25 µA flat.
 
 .. list-table::
    :header-rows: 1
@@ -24,34 +24,39 @@ Unit currents 300 µs after a 10 µs supply ramp, at −20, 27 and 85 °C, in µ
      - PTAT unit
      - VREF unit
      - VREF unit settled to 1% after a 1 µs ramp
+     - Loop gain, crossover, phase margin
    * - ss, −20 °C, 1.62 V
      - 0.228, 0.271, 0.320
-     - 0.256, 0.250, 0.243
-     - 38 µs
+     - 0.260, 0.255, 0.247
+     - 2.9 µs
+     - 62.4 dB, 750 kHz, 94.6°
    * - ff, 85 °C, 1.62 V
      - 0.227, 0.270, 0.318
-     - 0.253, 0.198, 0.241
-     - 58 µs
+     - 0.252, 0.247, 0.240
+     - 2.3 µs
+     - 43.0 dB, 623 kHz, 92.4°
    * - ss, −20 °C, 1.62 V, low R and C
-     - 0.267, 0.317, 0.374
-     - 0.300, 0.294, 0.426
-     - 59 µs
+     - 0.266, 0.317, 0.374
+     - 0.305, 0.299, 0.290
+     - 2.1 µs
+     - 61.8 dB, 925 kHz, 91.3°
    * - ff, 85 °C, 1.98 V, high R and C
-     - 0.213, 0.249, 0.292
-     - 0.222, 0.218, 0.212
-     - 31 µs
+     - 0.212, 0.249, 0.292
+     - 0.222, 0.217, 0.211
+     - 3.2 µs
+     - 38.7 dB, 491 kHz, 95.3°
    * - sf, 27 °C, 1.8 V
-     - 0.233, 0.275, 0.323
-     - 0.254, 0.249, 0.242
-     - 75 µs
+     - 0.233, 0.275, 0.322
+     - 0.256, 0.251, 0.244
+     - 2.7 µs
+     - 52.6 dB, 722 kHz, 93.1°
    * - fs, 27 °C, 1.8 V
      - 0.237, 0.280, 0.332
-     - 0.255, 0.193, 0.124
-     - 2497 µs
+     - 0.256, 0.251, 0.243
+     - 2.6 µs
+     - 63.6 dB, 745 kHz, 91.5°
 
-The PTAT currents hold at every crossing. The VREF-current loop does not settle in its block bench: where the VREF unit reads far from 0.25 µA (ff at 27 °C, ss low R and C at 85 °C, fs at 27 and 85 °C) the loop is still ringing at 300 µs, and at fs it has not settled within 2.5 ms. Its operating point at fs is right (0.249 µA at 27 °C, 0.241 µA at 85 °C, every amplifier device saturated). An AC run of the loop broken at the amplifier input, with the bench's 0.5 pF line loads at tt, gives 61 dB of gain at low frequency and a crossover at 562 kHz with about 0° of phase margin; with 0.05 pF on pb_vref the margin is about 15°. **Listed, not mended** (doc/notes/bias-vref-loop-ring.md, and the open item bias_vref_loop in signoff/pending). In the whole circuit the same loop carries two pfet units and the extracted wiring on pb_vref and does not ring: in ramp10 runs at tt, ff, sf and fs, 27 °C, with the extracted core, pb_vref is flat within 0.07 mV from 45 µs on, but it still moves by 50 to 100 mV between 12 and 20 µs and by 8 to 17 mV between 20 and 30 µs, while the search runs. The release after 1.62 V in those runs is 32.2 µs at sf and 31.7 µs at fs, within the 40 µs limit.
-
-The disabled current is at most 0.65 nA (ff, 85 °C).
+The VREF unit follows VREF over the resistor, so it moves with the resistor corner (0.29 to 0.31 µA with low R, 0.21 to 0.22 µA with high R) and is flat within 5% at typical R. The first pass of this table found the VREF-current loop ringing in this bench for hundreds of microseconds, with about 0° of phase margin, and at fs it took 2.5 ms to settle. The loop was mended with a narrower VREF string and a compensation capacitor returned to a copy of the gate voltage (design review, S24; doc/notes/bias-vref-loop-ring.md), and the figures above come from the mended bias, run again at every crossing. The disabled current is at most 0.65 nA (ff, 85 °C).
 
 Comparator (benches/blocks/comparator.sp)
 -----------------------------------------
@@ -113,4 +118,4 @@ The injection is 1.7 to 3.1 µA while the core is dead, and bg_ready rises with 
 Whole circuit at sf and fs
 --------------------------
 
-The sign-off corners do not include sf and fs. One ramp10 run at each, 27 °C, with the extracted core and pb_vref saved (benches/recorded.py, schematic elsewhere): reset held (0 ns), release 32.2 µs (sf) and 31.7 µs (fs) after 1.62 V, supply current 12.8 and 13.0 µA.
+The sign-off corners do not include sf and fs. One ramp10 run at each, 27 °C, with the extracted core (benches/recorded.py, the rest from the schematic, before the bias loop was mended): reset held (0 ns), release 32.2 µs (sf) and 31.7 µs (fs) after 1.62 V, supply current 12.8 and 13.0 µA.

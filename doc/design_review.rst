@@ -144,7 +144,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - At ss, −20 °C and 1.46 V the PTAT core pfet, the comparator tail and the calibration source looked marginal on paper.
      - minor
      - The bias core nfets were widened to 16/4 (doc/notes/bias-headroom.md).
-     - `make headroom` (doc/headroom.rst): every device that must be saturated is, the tightest being the comparator tail with 11 mV. The calibration source has 75 to 163 mV of margin in the calibration state (calibration block bench, ss_cold).
+     - `make headroom` (doc/headroom.rst): every device that must be saturated is, the tightest being the comparator tail with 13 mV. The calibration source has 75 to 163 mV of margin in the calibration state (calibration block bench, ss_cold).
    * - S12
      - The calibration depended on the supply at which it ran. A 1 ms ramp moved the falling threshold by about 18 mV.
      - serious
@@ -220,3 +220,8 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - minor
      - The block benches take the supply from .param vdd and the temperature from the run's header; the bias and start-up benches still sweep −20, 27 and 85 °C themselves.
      - `make crossings`, doc/crossings.rst.
+   * - S24
+     - The VREF-current loop of the bias had about 0° of phase margin in its block bench (61 dB of loop gain, crossover 562 kHz at tt with 0.5 pF line loads; 20° with the real next stages) and rang there for hundreds of microseconds, 2.5 ms to settle at fs. Two low poles, the 2 µm VREF string (6.5 pF on 5 MΩ) and the amplifier output, left no margin. In the whole circuit pb_vref moved 50 to 100 mV while the first bits of the search ran on the DAC current it sets. Found by the crossings runs.
+     - serious
+     - The VREF string is sixteen res_high_po_0p69 units (0.8 pF), and a 1.8 pF MIM returns the amplifier output to a diode copy of its own voltage, whose 1/gm makes a zero near 200 kHz and which keeps the capacitor nearly uncharged in regulation (doc/notes/bias-vref-loop-ring.md). The bias block bench loads the VREF lines with their real next stages.
+     - benches/blocks/bias_loop.sp (schematic) at tt, ss, ff, sf and fs, −20 to 85 °C, 1.62 to 1.98 V: 90.3 to 95.0° of margin, crossover 527 to 903 kHz; 87.9 to 97.6° at the R and C extremes. Bias bench: VREF unit within 5% of 0.25 µA and settled to 1% 2.5 to 2.8 µs after a 1 µs ramp at every process. `make crossings` (doc/crossings.rst). Calibration block bench at tt after the change: step 0.379, 0.379 and 0.400 mV, match 0.014, 0.011 and 0.003 steps, mid-code offset 0.030, −0.005 and 0.032 mV (−20, 27, 85 °C). Whole-circuit rows: CI.

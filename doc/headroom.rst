@@ -1,7 +1,7 @@
 Headroom
 ========
 
-The saturation margin of every analog transistor was read at the slow corner (ss, res and cap high) at −20 °C with VDD at 1.46 V, just under the falling threshold, where the supply is lowest while reset must still be decided correctly. The run is `make headroom` (benches/headroom.sp through benches/headroom.py) on the schematic: the reference with its next stages, sequencer outputs held in the run state at code 10000, a 10 µs ramp and 50 µs of settling, with the operating point read at the end of the transient. The margin is Vds − Vdsat as ngspice reports it. Switches of minimum length and devices under 1 nA are left out.
+The saturation margin of every analog transistor was read at the slow corner (ss, res and cap high) at −20 °C with VDD at 1.46 V, just under the falling threshold, where the supply is lowest while reset must still be decided correctly. The run is `make headroom` (benches/headroom.sp through benches/headroom.py) on the schematic: the reference with its next stages, sequencer outputs held in the run state at code 10000, a 10 µs ramp and 50 µs of settling, with the operating point read at the end of the transient. The table is from the run made after the VREF-current loop of the bias was changed (design review, S24). The margin is Vds − Vdsat as ngspice reports it. Switches of minimum length and devices under 1 nA are left out.
 
 Devices that must be saturated
 ------------------------------
@@ -15,9 +15,9 @@ Devices that must be saturated
      - Margin (mV)
      - Current
    * - comparator tail unit (xcomparator.xtail1 to 4)
-     - 0.093
+     - 0.094
      - 0.081
-     - 11
+     - 13
      - 0.17 µA each
    * - op-amp output stage unit (xoa.xm5a to j)
      - 0.211
@@ -29,16 +29,16 @@ Devices that must be saturated
      - 0.100
      - 79
      - 0.19 µA
-   * - VREF-over-resistor nfet of the bias (xbias.xmnvref)
-     - 0.286
-     - 0.179
-     - 106
+   * - VREF-over-resistor nfet of the bias (xbias.xvref.xmnvref)
+     - 0.284
+     - 0.181
+     - 103
      - 0.23 µA
    * - comparator input (xcomparator.xinm)
-     - 0.185
-     - 0.052
-     - 133
-     - 0.37 µA
+     - 0.182
+     - 0.053
+     - 129
+     - 0.39 µA
    * - op-amp tail (xoa.xmt1)
      - 0.222
      - 0.081

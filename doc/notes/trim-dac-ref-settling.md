@@ -5,3 +5,5 @@ With the DAC built from one unit stack (two nfets of 1 µm by 20 µm in series a
 A block run of the DAC alone (bias and DAC, ideal VREF, 10 µs supply ramp, tt, 27 °C) gave a time constant of about 22 µs near the end, and about 150 µs to charge from zero. A weak-inversion stack at 1 nA with 40 µm² of gate cannot be much faster.
 
 The cells now carry sixteen times the current of one step, one pb_vref unit into the sixteen diode stacks, and the stack is one nfet of 1 µm by 10 µm. Two common-gate dividers of sixteen equal units pass one sixteenth of the cell sums to d1 and n1 and dump the rest to VDD. Every ratio is still a count of one unit. In the same block run the DAC current at code 16 is within 0.7% of its final value 20 µs after the end of the supply ramp, and what is left follows the bias's pb_vref line, which settles with a time constant of about 4 µs.
+
+The pb_vref line itself was later found to ring in the bias block bench and to move by tens of millivolts during the first bits of the search in the whole circuit. Its loop was mended (doc/notes/bias-vref-loop-ring.md), and the line now settles within 1% about 2.5 µs after a 1 µs supply ramp.
