@@ -79,7 +79,7 @@ First build
 Second build
 ------------
 
-The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S24 were found while the second build was merged and run. Figures marked CI come from `signoff run signoff/vanbor.toml` with the extracted core, the run whose times are in doc/runtime.rst. The others name their run.
+The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S25 were found while the second build was merged and run. Figures marked CI come from `signoff run signoff/vanbor.toml` with the extracted core, the run whose times are in doc/runtime.rst. The others name their run.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,8 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - serious
      - The VREF string is sixteen res_high_po_0p69 units (0.8 pF), and a 1.8 pF MIM returns the amplifier output to a diode copy of its own voltage, whose 1/gm makes a zero near 200 kHz and which keeps the capacitor nearly uncharged in regulation (doc/notes/bias-vref-loop-ring.md). The bias block bench loads the VREF lines with their real next stages.
      - benches/blocks/bias_loop.sp (schematic) at tt, ss, ff, sf and fs, −20 to 85 °C, 1.62 to 1.98 V: 90.3 to 95.0° of margin, crossover 527 to 903 kHz; 87.9 to 97.6° at the R and C extremes. Bias bench: VREF unit within 5% of 0.25 µA and settled to 1% 2.5 to 2.8 µs after a 1 µs ramp at every process. `make crossings` (doc/crossings.rst). Calibration block bench at tt after the change: step 0.379, 0.379 and 0.400 mV, match 0.014, 0.011 and 0.003 steps, mid-code offset 0.030, −0.005 and 0.032 mV (−20, 27, 85 °C). Whole-circuit rows: CI.
+   * - S25
+     - A calibration on a low supply ended two codes off at ff_hot: the CI run after S24 read 803.9 µV in the lowcal bench (code 14 against 16), and VDD held at 1.52 V gave the same. The decision reader compared the op-amp output with the core top, but preset starts the output at VDD minus the output stage's Vsg, 265 mV below the top at 1.52 V and 136 mV above it at 1.98 V, so near the null the start point decided the bit.
+     - serious
+     - The reader compares the op-amp output with n1, which preset ties to it at the start of every bit (doc/notes/calibration-reader-threshold.md).
+     - Whole-circuit runs with the extracted core: ff, 85 °C, VDD held at 1.52 V: code 16, 8 µV; tt lowcal: code 16, 3 µV; ss_cold lowcal: code 15, 306 µV. lowcal_residual and the other residual rows: CI.

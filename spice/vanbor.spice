@@ -35,7 +35,7 @@ xcomparator vdd vss nb_ptat vd vr vdd_good vanbor_comparator
 xrefgood vdd vss n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood
 
 * reset gate, tap select, decision reader, buffers
-xglue vdd vss en por_n bg_ready ref_good vdd_good oa_out vref nb_ptat
+xglue vdd vss en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4

@@ -1,4 +1,4 @@
-.subckt vanbor_glue vdd vss en por_n bg_ready ref_good vdd_good oa_out top nb_ptat
+.subckt vanbor_glue vdd vss en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4
@@ -43,10 +43,13 @@ xcode3 code_i3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
 xcode4 code_i4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_1
 
 * decision reader, pair
+* The reader compares the op-amp output with n1, which preset ties to it at the start of every bit, so
+* it reads which way the output has moved from there. Against the core top it read from a start point
+* that moves with VDD, 0.27 V below the top at ff, 85 C and 1.52 V, which cost two codes.
 xread_out mirror oa_out common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; small, its offset is divided by the op-amp gain
-xread_top first top common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xread_out
+xread_n1 first n1 common vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xread_out
 xload_out mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt for headroom with inputs at 1.4 v
-xload_top first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches xload_out
+xload_n1 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches xload_out
 
 * reader tail, 0.5 ua while cal is high
 xtail1 common nb_ptat foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit

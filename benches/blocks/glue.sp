@@ -30,12 +30,12 @@ vc2 code_i2 0 0
 vc3 code_i3 0 0
 vc4 code_i4 0 0
 
-* reader inputs, oa_out steps across top at 5 us
+* reader inputs, oa_out steps across n1 at 5 us
 vcal cal 0 dc 0 pwl(0 0 1u 0 1.001u {vdd})
-vtop top 0 1.25
+vn1 n1 0 1.25
 vstep oa_out 0 dc 1.248 pwl(0 1.248 5u 1.248 5.001u 1.252)
 
-xdut vdd 0 en por_n bg_ready ref_good vdd_good oa_out top nb_ptat
+xdut vdd 0 en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4 vanbor_glue
