@@ -7,7 +7,7 @@ from drift import (CAL_TEMP, LOOP_ERROR_MAX, ROOT, SPICEINIT, SWEEP_TEMPS, SWEEP
                    DriftError, box_drift, deck, run, table)
 
 BITS = 5
-PROBES = ["v(vref)", "v(a)", "v(b)", "v(oa_out)"]
+PROBES = ["v(vref)", "v(a)", "v(b)", "v(oa_out)", "v(n1)"]
 
 # The bias, start-up and reference divider around the core are not drawn, so they come from their
 # schematics. The core itself is the one signoff hands over, extracted.
@@ -65,12 +65,12 @@ def operating_point(folder, header, netlist, vdd, state, code, name):
 
 def search(folder, header, netlist, vdd):
     """Successive approximation as the controller runs it: each bit is tried high and kept
-    while the op-amp output ends above the core top."""
+    while the op-amp output ends above n1, as the decision reader compares them."""
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
         point = operating_point(folder, header, netlist, vdd, SEARCH, trial, f"trial{bit}")
-        if point["v(oa_out)"] > point["v(vref)"]:
+        if point["v(oa_out)"] > point["v(n1)"]:
             code = trial
     return code
 
