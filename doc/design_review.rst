@@ -19,27 +19,27 @@ First build
      - The search nulls the op-amp at a lower output-stage current than it carries in the run state. The gate of the output pfet then sits about 90 mV apart between the two states, which the first stage refers to its input as up to 0.7 mV, so the residual can pass 0.8 mV at ff_hot.
      - serious
      - During calibration a switched nfet sink of 13.5 PTAT units and 4 VREF units, fitted to the run current of the output stage, loads the op-amp output. The calibration source into the core top is 17.5 PTAT units only. The decision reader compares the op-amp output with the core top.
-     - benches/blocks/calibration.sp (schematic, tt, ss_cold and ff_hot at −20, 27 and 85 °C): the calibration-state decision flips within 0.11 steps of half a step above the run-state null. residual_offset: 13 to 344 µV, residual_offset_mismatch: 30 to 559 µV (CI).
+     - benches/blocks/calibration.sp (schematic, tt, ss_cold and ff_hot at −20, 27 and 85 °C): the calibration-state decision flips within 0.11 steps of half a step above the run-state null. residual_offset: 5 to 119 µV, residual_offset_mismatch: 6 to 299 µV (CI).
    * - R2
      - With a large untrimmed offset the first report of a good supply can lie above 1.62 V. At ss_cold the supply then never crosses it, calibration never starts and rst_n is never released.
      - serious
      - The op-amp pair is nfet_01v8_lvt 5 µm by 16 µm and its load pfet_01v8_lvt 4 µm by 20 µm, 80 µm² a side.
-     - `make recorded-r2 SEED=17`, ramp10 at ss_cold (1.62 V, high R and C) at −20 and 85 °C with the extracted core. Seed 17 had the largest positive offset before calibration of the 30 seeds in the CI trip run (+2.33 mV). Reset held (0 ns at both temperatures), release 33.2 µs at −20 °C and 31.7 µs at 85 °C after 1.62 V, supply current 9.6 and 11.6 µA.
+     - `make recorded-r2 SEED=11`, ramp10 at ss_cold (1.62 V, high R and C) at −20 and 85 °C with the extracted core. Seed 11 had the largest positive offset before calibration of the 30 seeds in the CI trip run (+1.70 mV). Reset held (0 ns at both temperatures), release 33.2 µs at −20 °C and 31.7 µs at 85 °C after 1.62 V, supply current 10.2 and 12.4 µA.
    * - R3
      - A DAC step that scales with absolute temperature over-corrects a threshold-mismatch offset at 85 °C and under-corrects it at −20 °C, which moves VREF by about 15 mV.
      - serious
      - The first-stage tail takes a PTAT current and the DAC cells take VREF over a res_high_po, so the input-referred step is meant to be flat.
-     - The DAC is now built from one unit device (second build, S2), and the step varies by less than ±5% from −20 to 85 °C at each corner. drift: 37.3 to 39.2 ppm/°C (CI). `make recorded-r3 SEED=17` with the extracted core: the search ends at code 9 at tt and ss_cold and code 10 at ff_hot, and the drift is 38.3, 40.6 and 37.1 ppm/°C (tt, ss_cold at −20 °C, ff_hot at 85 °C), against 37.3 to 39.2 ppm/°C without mismatch.
+     - The DAC is now built from one unit device (second build, S2), and the step varies by less than ±5% from −20 to 85 °C at each corner. drift: 37.9 to 39.2 ppm/°C (CI). `make recorded-r3 SEED=11` with the extracted core: the search ends at code 12 at tt, ss_cold and ff_hot, and the drift is 30.6, 29.9 and 31.5 ppm/°C (tt, ss_cold at −20 °C, ff_hot at 85 °C), against 37.9 to 39.2 ppm/°C without mismatch.
    * - R4
      - The threshold budget closes only without core mismatch and noise, and with half the drift.
      - serious
      - Comparator pair nfet_01v8_lvt 10 µm by 8 µm and load 10 µm by 8 µm. Core resistors are one 2 µm wide res_high_po unit repeated.
-     - falling_threshold: 1.4931 to 1.5055 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.4910 to 1.5074 V over 30 seeds, mean 1.5002 V (CI, extracted core). The model's error breakdown comes with the threshold model, which is not built yet and stands in signoff/pending.
+     - falling_threshold: 1.4938 to 1.4990 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.4892 to 1.5056 V over 30 seeds, mean 1.4982 V (CI, extracted core). The model's error breakdown comes with the threshold model, which is not built yet and stands in signoff/pending.
    * - R5
      - A binary DAC puts its worst transition, all cells switching, at zero offset.
      - serious
      - The upper two bits drive three thermometer cells of eight units, and a half-LSB cell is on in the run state.
-     - residual_offset_mismatch: 30 to 559 µV over 30 seeds (CI).
+     - residual_offset_mismatch: 6 to 299 µV over 30 seeds (CI).
    * - R6
      - Waiting for the synchroniser after each bit lengthens the search past 40 clocks, and each trial starts from the rail left by the last one.
      - serious
@@ -49,12 +49,12 @@ First build
      - The loop can close from a rail at the hand-over. The calibration source then steps off, the top falls below Vbe and the core may drop to zero current, while cal_done already lets vdd_good through.
      - serious
      - The Miller capacitor is reconnected and preset held for one clock, preset is released one clock before cal drops and the loop closes, and the source and sink turn off together two clocks after that. hold_fall resets high, so the tap select rests on the falling tap during calibration. At cal_done the rising tap is forced for eight clocks, and armed needs four good samples in a row after that.
-     - loop_phase_margin_handover: 62.3 to 66.6° (CI, stability bench, broken at the resistor tops since the second build). stall_1v45 (own row, stall bench): 0 ns. `make recorded-r7`, the hand-over transient with the extracted core (ss at 1.62 V with high R and C, ff at 1.98 V with low R and C): after the loop closes VREF dips 86, 50, 47 and 57 mV below its final value and overshoots by 22, 13, 30 and 69 mV (ss −20 °C, ss 85 °C, ff −20 °C, ff 85 °C); at the release of rst_n, 7 µs after the loop closes, VREF is within 0.86, 0.98, 0.07 and 0.08 mV of its final value.
+     - loop_phase_margin_handover: 66.2 to 69.7° (CI, stability bench, broken at the resistor tops since the second build). stall_1v45 (own row, stall bench): 0 ns. `make recorded-r7`, the hand-over transient with the extracted core (ss at 1.62 V with high R and C, ff at 1.98 V with low R and C): after the loop closes VREF dips 91, 56, 51 and 59 mV below its final value and overshoots by 22, 12, 28 and 48 mV (ss −20 °C, ss 85 °C, ff −20 °C, ff 85 °C); at the release of rst_n, 7 µs after the loop closes, VREF is within 0.60, 0.43, 0.13 and 0.59 mV of its final value.
    * - R8
      - The zero-TC point of the pnp core is at R2/R1 of about 10 with VREF near 1.234 V. Forcing 1.200 V costs drift.
      - minor
      - R2/R1 is 20 units over 2, and the reference divider taps 52.5 of 108.5 units (0.484), which centres the falling threshold (second build, S4).
-     - function_tt: 1.4987 V. drift: 37.3 to 39.2 ppm/°C (CI).
+     - function_tt: 1.4990 V. drift: 37.9 to 39.2 ppm/°C (CI).
    * - R9
      - The release budget left out the first clock edge and the synchroniser.
      - minor
@@ -69,7 +69,7 @@ First build
      - A supply dip to 1.25 V inside the search stays above the POR threshold. The decisions taken meanwhile are meaningless, and a search that ignores vdd_good can end at a code far from the offset, which the release check does not see.
      - serious
      - The sequencer abandons the search when the synchronised vdd_good or bg_ready goes low between cal and cal_done, and starts it again once both are good.
-     - make cosim-check: the search restarts and ends at the same code. calibration_dip (own row, caldip bench on the whole circuit): the search restarts after the dip and leaves 8 µV at tt, 305 µV at ss_cold and 15 µV at ff_hot (CI).
+     - make cosim-check: the search restarts and ends at the same code. calibration_dip (own row, caldip bench on the whole circuit): the search restarts after the dip and leaves 5 µV at tt, 309 µV at ss_cold and 6 µV at ff_hot (CI).
    * - R12
      - At a supply that stalls near 1.45 V, closing the loop while preset still ties the first-stage output to the op-amp output pulls the output pfet gate to VREF. The pfet turns off, VREF collapses for microseconds, and armed can rise while the comparator reads against a low reference.
      - serious
@@ -79,7 +79,7 @@ First build
 Second build
 ------------
 
-The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S25 were found while the second build was merged and run. Figures marked CI come from `signoff run signoff/vanbor.toml` with the extracted core, the run whose times are in doc/runtime.rst. The others name their run.
+The first build was reviewed from its netlists, benches, logic and trip logs, one failing waveform and a clean-clone CI run. Items S1 to S16 are that review's findings. The changed design (trim DAC, calibration state, comparator hysteresis, reference-good flag, POR response, abort sequence) was then written down and read against the specification before it was built, which gave F1 to F3. S17 to S25 were found while the second build was merged and run. Figures marked CI come from the clean-clone `.ci/run` of the second build recorded in doc/runtime.rst, with the extracted core. The others name their run.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The search landed off the run-state null, by up to a whole step, because the calibration state ran the output stage at another current (5.6 µA of sink against 4.9 µA in the run state) and the core top 21 mV higher.
      - serious
      - The calibration sink is fitted to the run current (13.5 PTAT and 4 VREF units), the source is 17.5 PTAT units, and the output stage is built from the mirror unit.
-     - benches/blocks/calibration.sp (schematic), the calibration-state flip minus half a step minus the run-state null: 0.019, 0.016 and 0.008 steps at tt (−20, 27, 85 °C), 0.106, 0.095 and 0.074 at ss_cold, −0.059, −0.057 and −0.066 at ff_hot. residual_offset: 13 to 344 µV; residual_offset_mismatch: 30 to 559 µV (CI).
+     - benches/blocks/calibration.sp (schematic), the calibration-state flip minus half a step minus the run-state null: 0.019, 0.016 and 0.008 steps at tt (−20, 27, 85 °C), 0.106, 0.095 and 0.074 at ss_cold, −0.059, −0.057 and −0.066 at ff_hot. residual_offset: 5 to 119 µV; residual_offset_mismatch: 6 to 299 µV (CI).
    * - S2
      - The DAC step was 2.8 times too coarse and moved with temperature, because the reference diodes and the cells differed in size and bias.
      - serious
@@ -109,12 +109,12 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The falling threshold's mean sat at 1.512 V over the seeds, and one unit of the old strings moved it by 1%.
      - minor
      - The reference divider taps 52.5 of 108.5 units, the half unit being two units in parallel. With the trim DAC settled (S17) the 53 of 109 tap gave 1.5146 V at tt, so one unit moves the threshold by about 0.95%; 52 of 108 then gave 1.4975 V at tt on the schematic and a mean of 1.4935 V over the seeds with the extracted core.
-     - function_tt: 1.4987 V; falling_threshold_mismatch: 1.4910 to 1.5074 V, mean 1.5002 V over 30 seeds (CI).
+     - function_tt: 1.4990 V; falling_threshold_mismatch: 1.4892 to 1.5056 V, mean 1.4982 V over 30 seeds (CI).
    * - S5
      - rst_n chattered at the falling crossing in 5 of 37 trip runs, because the tap switch was the only hysteresis and reaches vd through the divider's RC.
      - serious
      - The comparator has about 5 mV of hysteresis of its own, and the VDD taps are half a unit apart (doc/notes/reset-chatter.md).
-     - function and the own row function_mismatch (30 seeds): 2 toggles in every run. hysteresis: 40.9 to 43.4 mV at the corners; hysteresis_mismatch: 40.2 to 43.8 mV over 30 seeds (CI).
+     - function and the own row function_mismatch (30 seeds): 2 toggles in every run. hysteresis: 39.9 to 43.8 mV at the corners; hysteresis_mismatch: 40.4 to 44.5 mV over 30 seeds (CI).
    * - S6
      - After calibration a dip to 1.2 or 1.0 V released rst_n, because the POR does not trip there, the collapsed reference lets the comparator report a good supply, and bg_ready stays high.
      - serious
@@ -124,22 +124,22 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The abort path dropped cal, preset and cal_src in one clock, so the loop closed from a rail, and with the top 21 mV high in calibration a supply stalled near 1.52 V cycled through abort and settle and released rst_n below the rising threshold.
      - serious
      - An abort passes through the same preset and loop-closing steps as the normal hand-over, and a search starts, or starts again, only while the reference-good window reads the loop as regulating.
-     - Own row stall_1v52 (stall152 bench, VDD stalled at 1.52 V, between the thresholds). It prints whether the calibration ended and how often it restarted: 0 ns at every corner, the search ended without a restart, cal rose at 12.7, 20.7 and 11.7 µs (tt, ss_cold, ff_hot; CI). See S19 for a fault this bench found.
+     - Own row stall_1v52 (stall152 bench, VDD stalled at 1.52 V, between the thresholds). It prints whether the calibration ended and how often it restarted: 0 ns at every corner, the search ended without a restart, cal rose at 12.7, 18.7 and 11.7 µs (tt, ss_cold, ff_hot; CI). See S19 for a fault this bench found.
    * - S8
      - The dip bench failed at ss_cold by 1 ns. VDD slew through the Miller capacitor sagged the reference.
      - serious
      - A MIM of the Miller capacitor's size from d1 to ground balances the slew current (doc/notes/dip-detection-lag.md). The dip extraction no longer counts the power-up ramp (doc/notes/dip-window.md).
-     - reset_low_dip: 0 ns at every corner (CI). The dip bench prints its response: vd crosses vr with VDD at 1.479, 1.473 and 1.453 V on the 80 mV/µs edge, and rst_n falls 529, 400 and 327 ns later at 1.455, 1.441 and 1.415 V (ss_cold, tt, ff_hot; CI). At ff_hot the margin to the 1.40 V bottom is 15 mV; with the 52-unit tap, before S4, it fell 42 ns too late there.
+     - reset_low_dip: 0 ns at every corner (CI). The dip bench prints its response: vd crosses vr with VDD at 1.473, 1.465 and 1.450 V on the 80 mV/µs edge, and rst_n falls 533, 402 and 330 ns later at 1.449, 1.433 and 1.411 V (ss_cold, tt, ff_hot; CI). At ff_hot rst_n falls only 14 ns before VDD reaches 1.41 V, where the row starts counting; with the 52-unit tap, before S4, it fell 42 ns too late there.
    * - S9
      - The calibration-dip bench did not check where its dip landed. At ss_cold it fell before the search.
      - minor
      - The clock starts at 20 µs, so cal rises near 21 µs and the dip at 26 µs lands in the search at every corner. The bench prints when cal rose, how often the search restarted and whether it ended.
-     - Own rows calibration_dip, calibration_dip_restart and calibration_dip_completed. In CI cal rose at 21.0 µs at every corner, the search restarted 2, 6 and 2 times (tt, ss_cold, ff_hot) and ended at codes 16, 15 and 16 with 8, 305 and 15 µV left.
+     - Own rows calibration_dip, calibration_dip_restart and calibration_dip_completed. In CI cal rose at 21.0 µs at every corner, the search restarted 2, 6 and 2 times (tt, ss_cold, ff_hot) and ended at codes 16, 15 and 16 with 5, 309 and 6 µV left.
    * - S10
      - Blocks that stay schematic had no wire-load estimates, and the stability and startup benches left the decision reader, the comparator's VDD tap and the reference-good block off the reference.
      - minor
      - Estimates are on every schematic block. The drawn core carries its extracted wiring instead. benches/reference.spice (startup and headroom) and the stability bench load the core with the reference divider, the comparator on the VDD divider, the reference-good block and the glue.
-     - startup: VREF within 1% 3.9 to 7.5 µs after 1.62 V over the three corners (CI).
+     - startup: VREF within 1% 3.8 to 5.4 µs after 1.62 V over the three corners (CI).
    * - S11
      - At ss, −20 °C and 1.46 V the PTAT core pfet, the comparator tail and the calibration source looked marginal on paper.
      - minor
@@ -149,12 +149,12 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The calibration depended on the supply at which it ran. A 1 ms ramp moved the falling threshold by about 18 mV.
      - serious
      - The calibration state reproduces the run state's operating point (S1), and the DAC dividers keep their out units 0.4 V below d1 and n1 at 1.46 V (S20).
-     - benches/blocks/calibration.sp (schematic), flip at the first report against the flip at the corner's supply: at most 0.28 steps at tt and ss_cold, but 1.77 steps at ff_hot, −20 °C (0.38 at 85 °C), where the flip spreads over 1.6 steps between 1.50 and 1.98 V. Own rows lowcal_residual and lowcal_falling_threshold (lowcal bench): 379, 678 and 392 µV left and a falling threshold of 1.5061, 1.5040 and 1.5043 V (tt, ss_cold, ff_hot; CI). The search started at VDD 1.459, 1.511 and 1.450 V and ended at 1.515, 1.558 and 1.565 V.
+     - benches/blocks/calibration.sp (schematic), flip at the first report against the flip at the corner's supply: at most 0.28 steps at tt and ss_cold, but 1.77 steps at ff_hot, −20 °C (0.38 at 85 °C), where the flip spreads over 1.6 steps between 1.50 and 1.98 V. That bench runs at fixed operating points; the supply dependence that remained in the whole circuit came from the decision reader (S25). Own rows lowcal_residual and lowcal_falling_threshold (lowcal bench): 8, 311 and 4 µV left and a falling threshold of 1.5001, 1.5021 and 1.4957 V (tt, ss_cold, ff_hot; CI). The search started at VDD 1.456, 1.511 and 1.455 V and ended at 1.523, 1.561 and 1.536 V.
    * - S13
      - CI took 35 min and 258 CPU-minutes, four times the aim per trip run.
      - serious
      - The trip bench stops the clock after armed, starts its noise with the threshold ramps and reads the thresholds on the ramp source. Every bench whose logic is armed or cleared for long stops the clock there (lowcal, dip, deepdip, brownout), the harness uses the KLU solver, and the time step is limited to 100 ns where the bench allows.
-     - doc/runtime.rst: `signoff run signoff/vanbor.toml` took 17.9 min and 132 CPU-minutes, against 47.7 min and 312 CPU-minutes before these changes; the clean-clone CI run is recorded there.
+     - doc/runtime.rst: `signoff run signoff/vanbor.toml` took 17.9 min and 132 CPU-minutes, against 47.7 min and 312 CPU-minutes before these changes, and the whole clean-clone `.ci/run` 18.0 min and 119.5 CPU-minutes.
    * - S14
      - The review table disagreed with the design in R1, R2, R7 and R12.
      - minor
@@ -164,7 +164,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The start-up rang although the stability bench reported 118° of margin.
      - serious
      - The stability bench broke the Miller loop as well as the main loop (doc/notes/stability-break-point.md). It now breaks the main loop at the resistor tops (new port rtop) and prints a 0.5 µA load step in both switch states. The ring after the 1 µs ramp is large-signal: the source-only output stage drives the top before nb_ptat settles, and only the core resistors pull it down.
-     - stability at tt on the schematic: 69.5° at 155 kHz (run), 65.8° at 130 kHz (hand-over), 35 dB of loop gain, bias loop −57 dB, the load step settles without ringing. loop_phase_margin: 64.3 to 69.2°; loop_phase_margin_handover: 62.3 to 66.6° (CI). The planted fault (Miller capacitor a tenth of its area, in the schematic and the layout script alike) gives 33.5 to 39.6° over the three corners with the extracted core (CI, faults).
+     - stability at tt on the schematic: 69.5° at 155 kHz (run), 65.8° at 130 kHz (hand-over), 35 dB of loop gain, bias loop −57 dB, the load step settles without ringing. loop_phase_margin: 66.0 to 70.0°; loop_phase_margin_handover: 66.2 to 69.7° (CI). The planted fault (Miller capacitor a tenth of its area, in the schematic and the layout script alike) gives 44.1 to 48.5° over the three corners with the extracted core and is caught at ss_cold only, by 0.9° (CI, faults); before S24 and S25 it gave 33.5 to 39.6°.
    * - S16
      - Long strings of equal units repeated one comment on every line.
      - minor
@@ -184,7 +184,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - Eight clocks a bit may be too short once n1 carries more capacitance: 3.95 µs to resolve 3.6 mV with the present load, 6.6 µs with 0.5 pF more and 11.7 µs with 1 pF.
      - serious
      - The Miller capacitor's far plate floats during the search and preset starts every bit from the op-amp output, so n1 carries only the output-stage gates and the replicas.
-     - residual_offset: 13 to 344 µV; residual_offset_mismatch: 30 to 559 µV (CI).
+     - residual_offset: 5 to 119 µV; residual_offset_mismatch: 6 to 299 µV (CI).
    * - S17
      - The trim DAC's reference line charged with 16 nA into about 9 pF of cell gates, so the searches ran with almost no DAC current and ended at codes that mean nothing (code 31 after the caldip dip, code 0 in lowcal).
      - serious
@@ -224,9 +224,9 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The VREF-current loop of the bias had about 0° of phase margin in its block bench (61 dB of loop gain, crossover 562 kHz at tt with 0.5 pF line loads; 20° with the real next stages) and rang there for hundreds of microseconds, 2.5 ms to settle at fs. Two low poles, the 2 µm VREF string (6.5 pF on 5 MΩ) and the amplifier output, left no margin. In the whole circuit pb_vref moved 50 to 100 mV while the first bits of the search ran on the DAC current it sets. Found by the crossings runs.
      - serious
      - The VREF string is sixteen res_high_po_0p69 units (0.8 pF), and a 1.8 pF MIM returns the amplifier output to a diode copy of its own voltage, whose 1/gm makes a zero near 200 kHz and which keeps the capacitor nearly uncharged in regulation (doc/notes/bias-vref-loop-ring.md). The bias block bench loads the VREF lines with their real next stages.
-     - benches/blocks/bias_loop.sp (schematic) at tt, ss, ff, sf and fs, −20 to 85 °C, 1.62 to 1.98 V: 90.3 to 95.0° of margin, crossover 527 to 903 kHz; 87.9 to 97.6° at the R and C extremes. Bias bench: VREF unit within 5% of 0.25 µA and settled to 1% 2.5 to 2.8 µs after a 1 µs ramp at every process. `make crossings` (doc/crossings.rst). Calibration block bench at tt after the change: step 0.379, 0.379 and 0.400 mV, match 0.014, 0.011 and 0.003 steps, mid-code offset 0.030, −0.005 and 0.032 mV (−20, 27, 85 °C). Whole-circuit rows: CI.
+     - benches/blocks/bias_loop.sp (schematic) at tt, ss, ff, sf and fs, −20 to 85 °C, 1.62 to 1.98 V: 90.3 to 95.0° of margin, crossover 527 to 903 kHz; 87.9 to 97.6° at the R and C extremes. Bias bench: VREF unit within 5% of 0.25 µA and settled to 1% 2.5 to 2.8 µs after a 1 µs ramp at every process. `make crossings` (doc/crossings.rst). Calibration block bench at tt after the change: step 0.379, 0.379 and 0.400 mV, match 0.014, 0.011 and 0.003 steps, mid-code offset 0.030, −0.005 and 0.032 mV (−20, 27, 85 °C). Whole-circuit rows, with S25 also in: startup 3.8 to 5.4 µs, supply current 13.2 µA at tt, every other row met (CI).
    * - S25
      - A calibration on a low supply ended two codes off at ff_hot: the CI run after S24 read 803.9 µV in the lowcal bench (code 14 against 16), and VDD held at 1.52 V gave the same. The decision reader compared the op-amp output with the core top, but preset starts the output at VDD minus the output stage's Vsg, 265 mV below the top at 1.52 V and 136 mV above it at 1.98 V, so near the null the start point decided the bit.
      - serious
      - The reader compares the op-amp output with n1, which preset ties to it at the start of every bit (doc/notes/calibration-reader-threshold.md).
-     - Whole-circuit runs with the extracted core: ff, 85 °C, VDD held at 1.52 V: code 16, 8 µV; tt lowcal: code 16, 3 µV; ss_cold lowcal: code 15, 306 µV. lowcal_residual and the other residual rows: CI.
+     - Whole-circuit runs with the extracted core: ff, 85 °C, VDD held at 1.52 V: code 16, 8 µV; tt lowcal: code 16, 3 µV; ss_cold lowcal: code 15, 306 µV. In CI lowcal_residual reads 8, 311 and 4 µV (tt, ss_cold, ff_hot), residual_offset 5 to 119 µV and residual_offset_mismatch 6 to 299 µV, against 344 and 559 µV before.

@@ -29,7 +29,7 @@ Other settings that cost or save time:
 Per bench
 ---------
 
-From `signoff run signoff/vanbor.toml` on this machine (8 cores, runs in parallel, extracted core), the time of each ngspice run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck: 88 s here against 70 s alone).
+From the clean-clone CI run below (8 cores, runs in parallel, extracted core), the time of each ngspice run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck took 70 s alone).
 
 .. list-table::
    :header-rows: 1
@@ -40,54 +40,54 @@ From `signoff run signoff/vanbor.toml` on this machine (8 cores, runs in paralle
      - Minutes in all
    * - trip
      - 37
-     - 75 to 144
-     - 60.9
+     - 74 to 104
+     - 54.7
    * - lowcal
      - 3
-     - 159 to 179
-     - 8.6
-   * - ramp10
-     - 3
-     - 111 to 130
-     - 6.2
+     - 175 to 193
+     - 9.2
    * - deepdip
      - 3
-     - 115 to 128
-     - 6.1
-   * - ramp100
-     - 3
-     - 107 to 142
-     - 6.1
+     - 110 to 152
+     - 6.7
    * - stall152
      - 3
-     - 103 to 106
-     - 5.2
-   * - dip
-     - 3
-     - 90 to 109
-     - 4.9
-   * - stall
-     - 3
-     - 86 to 118
-     - 4.9
-   * - caldip
-     - 3
-     - 83 to 87
-     - 4.2
+     - 100 to 117
+     - 5.3
    * - brownout
      - 3
-     - 71 to 90
+     - 85 to 105
+     - 4.7
+   * - stall
+     - 3
+     - 89 to 98
+     - 4.6
+   * - ramp100
+     - 3
+     - 78 to 96
+     - 4.4
+   * - caldip
+     - 3
+     - 78 to 87
      - 4.1
+   * - ramp10
+     - 3
+     - 68 to 89
+     - 3.9
+   * - dip
+     - 3
+     - 63 to 76
+     - 3.4
    * - stability
      - 3
-     - 39 to 46
-     - 2.1
+     - 34 to 37
+     - 1.8
    * - startup
      - 3
-     - 23 to 39
+     - 25 to 33
      - 1.5
 
-The drift command bench, the extraction of the core and the planted fault take the rest. The whole run took 17.9 min and 132 CPU-minutes (user and system time of signoff and its children). Before the clock bursts, KLU and the shorter stalls, the same run took 47.7 min and 312 CPU-minutes, with the trip bench at 98.6 CPU-minutes and brownout at 45.
+The drift command bench, the layout build, the extraction of the core, signoff/bandgap.toml and the planted faults take the rest. Before the clock bursts, KLU and the shorter stalls, `signoff run signoff/vanbor.toml` alone took 47.7 min and 312 CPU-minutes, with the trip bench at 98.6 CPU-minutes and brownout at 45.
 
 Clock and noise
 ---------------
@@ -144,3 +144,8 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - .ci/run, first build, 8 cores
      - 35 min
      - 258 CPU-min
+   * - .ci/run, second build, 8 cores, empty HOME (commit "Startup bench runs 0.3 ms past the slow ramp ...")
+     - 18.0 min
+     - 119.5 CPU-min
+
+The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit with room to spare (about 60 minutes there). The second build's run started about 30 s after an aborted start of the same command on a clone that was deleted under it, which used at most one core for those seconds.

@@ -36,35 +36,35 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 
 ## Results
 
-The figures below come from `signoff run signoff/vanbor.toml` on this machine, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet, and rows with no bench yet, are listed with their reasons in signoff/pending; no figure here comes from a model, because the threshold model is not built yet.
+The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone CI run recorded in doc/runtime.rst, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet, and rows with no bench yet, are listed with their reasons in signoff/pending; no figure here comes from a model, because the threshold model is not built yet.
 
 | Row | Limit | Figure | Bench, where |
 |---|---|---|---|
-| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4987 V | trip, tt |
-| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4931 to 1.5055 V | trip, 6 runs |
-| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4910 to 1.5074 V, mean 1.5002 V | trip, tt |
-| rising threshold | at most 1.60 V | 1.534 to 1.548 V | trip, 6 runs |
-| hysteresis | 30 to 60 mV | 40.9 to 43.4 mV | trip, 6 runs |
-| hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 40.2 to 43.8 mV | trip, tt |
+| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4990 V | trip, tt |
+| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4938 to 1.4990 V | trip, 6 runs |
+| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4892 to 1.5056 V, mean 1.4982 V | trip, tt |
+| rising threshold | at most 1.60 V | 1.534 to 1.543 V | trip, 6 runs |
+| hysteresis | 30 to 60 mV | 39.9 to 43.8 mV | trip, 6 runs |
+| hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 40.4 to 44.5 mV | trip, tt |
 | reset_n transitions over the slow ramp with 2 mV rms noise | 2 | 2 in every run, corners and 30 seeds | trip |
-| op-amp offset left after calibration | at most 800 µV | 13 to 344 µV | trip, 6 runs |
-| same, 30 mismatch seeds | at most 800 µV | 30 to 559 µV | trip, tt |
-| op-amp offset before calibration (printed) | none | −16 to 219 µV at the corners, σ 823 µV over 30 seeds | trip |
-| reference drift, −20 to 85 °C | at most 80 ppm/°C | 37.3 to 39.2 ppm/°C | drift, 3 corners |
+| op-amp offset left after calibration | at most 800 µV | 5 to 119 µV | trip, 6 runs |
+| same, 30 mismatch seeds | at most 800 µV | 6 to 299 µV | trip, tt |
+| op-amp offset before calibration (printed) | none | −23 to 120 µV at the corners, σ 1.21 mV over 30 seeds | trip |
+| reference drift, −20 to 85 °C | at most 80 ppm/°C | 37.9 to 39.2 ppm/°C | drift, 3 corners |
 | reset held low, 10 µs and 100 µs ramps | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
 | release after 1.62 V, 10 µs ramp | at most 40 µs | 31.5 to 33.2 µs | ramp10, 3 corners |
-| release after 1.62 V, 100 µs ramp | at most 40 µs | 26.8 to 27.9 µs | ramp100, 3 corners |
-| supply current after calibration | at most 16 µA | 12.9 µA (9.9 at ss_cold, 17.5 at ff_hot, printed) | ramp10, tt |
-| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns; rst_n falls at 1.455, 1.441 and 1.415 V (ss_cold, tt, ff_hot), 530, 400 and 327 ns after vd crosses vr | dip, 3 corners |
+| release after 1.62 V, 100 µs ramp | at most 40 µs | 26.8 to 28.4 µs | ramp100, 3 corners |
+| supply current after calibration | at most 16 µA | 13.2 µA (10.1 at ss_cold, 17.9 at ff_hot, printed) | ramp10, tt |
+| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns; rst_n falls at 1.449, 1.433 and 1.411 V (ss_cold, tt, ff_hot), 533, 402 and 330 ns after vd crosses vr | dip, 3 corners |
 | reset held low, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
 | reset held at a supply stalled at 1.45 V (own row) | 0 ns | 0 ns | stall, 3 corners |
 | reset held at a supply stalled at 1.52 V, between the thresholds (own row) | 0 ns | 0 ns, calibration ended without a restart | stall152, 3 corners |
-| loop phase margin, run and hand-over | at least 45° | 64.3° to 69.2° run, 62.3° to 66.6° hand-over | stability, 3 corners |
-| VREF within 1% after 1.62 V, 1 µs and 1 ms ramps | at most 10 µs | 3.9 to 7.5 µs | startup, 3 corners |
-| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 8 to 305 µV, 2 to 6 restarts, search ended | caldip, 3 corners |
-| residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 379 to 678 µV | lowcal, 3 corners |
-| falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.5040 to 1.5061 V | lowcal, 3 corners |
+| loop phase margin, run and hand-over | at least 45° | 66.0° to 70.0° run, 66.2° to 69.7° hand-over | stability, 3 corners |
+| VREF within 1% after 1.62 V, 1 µs and 1 ms ramps | at most 10 µs | 3.8 to 5.4 µs | startup, 3 corners |
+| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 5 to 309 µV, 2 to 6 restarts, search ended | caldip, 3 corners |
+| residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 4 to 311 µV | lowcal, 3 corners |
+| falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.4957 to 1.5021 V | lowcal, 3 corners |
 
 The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, drift of 37.9 to 39.2 ppm/°C with the code trimmed at 27 °C. doc/bandgap_layout.png is drawn from the built GDS.
 
