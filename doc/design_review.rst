@@ -154,7 +154,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - CI took 35 min and 258 CPU-minutes, four times the aim per trip run.
      - serious
      - The trip bench stops the clock after armed, starts its noise with the threshold ramps and reads the thresholds on the ramp source. Every bench whose logic is armed or cleared for long stops the clock there (lowcal, dip, deepdip, brownout), the harness uses the KLU solver, and the time step is limited to 100 ns where the bench allows.
-     - doc/runtime.rst: `signoff run signoff/vanbor.toml` took 17.9 min and 132 CPU-minutes, against 47.7 min and 312 CPU-minutes before these changes, and the whole clean-clone `.ci/run` 18.0 min and 119.5 CPU-minutes.
+     - doc/runtime.rst: `signoff run signoff/vanbor.toml` took 17.9 min and 132 CPU-minutes, against 47.7 min and 312 CPU-minutes before these changes, and the whole clean-clone `.ci/run` 18.0 and 15.0 min and 119.5 and 101.1 CPU-minutes in two runs.
    * - S14
      - The review table disagreed with the design in R1, R2, R7 and R12.
      - minor
