@@ -147,9 +147,8 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - .ci/run, second build, 8 cores, empty HOME (commit "Startup bench runs 0.3 ms past the slow ramp ...")
      - 18.0 min
      - 119.5 CPU-min
-
    * - bash .ci/run, same design, 8 cores, clone in a temporary folder, empty HOME (commit "Final CI figures in README, review and run-time record ...", which changes documents only)
      - 15.0 min
      - 101.1 CPU-min
 
-Both runs of the second build ended in SIGNOFF PASS for bandgap and SIGNOFF OPEN for vanbor, with only the pending rows failing. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit with room to spare (about 60 minutes there). The second build's run started about 30 s after an aborted start of the same command on a clone that was deleted under it, which used at most one core for those seconds.
+Both runs of the second build ended in SIGNOFF PASS for bandgap and SIGNOFF OPEN for vanbor, with only the pending rows failing. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit with room to spare (about 60 minutes there). The first of them started about 30 s after an aborted start of the same command on a clone that was deleted under it, which used at most one core for those seconds.
