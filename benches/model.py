@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from drift import DriftError, SPICEINIT, controller, read, run, table, top_level  # noqa: E402
+from vanbor import extract, model  # noqa: E402
+
+# the thresholds sit near 1.50 and 1.54 V, so the reference side is read there
+TRIP_SUPPLY = 1.50
+SWEEP = (-20, 85, 5)
+SEEDS = 12
+VREF_WINDOW = (1.15, 1.35)
+LOOP_ERROR_MAX = 10e-3
+
+# divider supply ramps at 2 mV/us as on the trip bench: down through the falling threshold on the
+# falling tap, then up through the rising threshold on the rising tap
+DIVIDER_RAMP = "0 1.54 5u 1.54 45u 1.46 46u 1.46 106u 1.58"
+TAP_SWITCH = 45.5e-6
+RAMP_STOP = 106e-6
+
+# a seed's reference at code 16 can lie 40 mV off, so its falling ramp is wider
+SEED_RAMP = "0 1.60 5u 1.60 105u 1.40"
+SEED_STOP = 106e-6
+
+
+def block_deck(title, header, netlist, supply, ramp):
+    return f"""{title}
+.include {header}
+.include {netlist}
+
+* supply through the harness impedance
+vsupply supply 0 dc {supply} ac 1
+rsupply supply vdd 2
+cdecouple vdd 0 100p
+ren vdd en 10k
+cen en 0 50f
+
+* switches held in the run state
+bon on 0 v=v(vdd)
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 {supply}
+vcode_n0 code_n0 0 {supply}
+vcode_n1 code_n1 0 {supply}
+vcode_n2 code_n2 0 {supply}
+vcode_n3 code_n3 0 {supply}
+vcode_n4 code_n4 0 0
+
+* bias, start-up, core and the loads on its nodes
+xbias vdd 0 en vref pb_ptat nb_ptat pb_vref nb_vref vanbor_bias
+xstartup vdd 0 en pb_ptat a vref bg_ready vanbor_startup
+xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out 0 on 0 on
++ on 0 0 on code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 vref
++ vanbor_bandgap
+xrefgood vdd 0 n1 a b nb_ptat pb_ptat 0 bg_ready ref_good ready vanbor_refgood
+
+* dividers and comparator, the vdd divider on a supply of its own that ramps
+xrefdiv vref 0 vr vanbor_refdiv
+vdivider divider 0 pwl({ramp})
+vsel sel_fall 0 pwl(0 {supply} {TAP_SWITCH:g} {supply} {TAP_SWITCH + 20e-9:g} 0)
+vsel_n sel_fall_n 0 pwl(0 0 {TAP_SWITCH:g} 0 {TAP_SWITCH + 20e-9:g} {supply})
+xvdddiv divider 0 en sel_fall sel_fall_n vd vanbor_vdddiv
+xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
+* the glue's input gate
+cgood vdd_good 0 5f
+"""
+
+
+def code_lines(code, supply):
+    lines = []
+    for bit in range(5):
+        high = (code >> bit) & 1
+        lines.append(f"alter vcode{bit} dc={supply if high else 0}")
+        lines.append(f"alter vcode_n{bit} dc={0 if high else supply}")
+    return lines
+
+
+def offsets_control(name, codes, supply):
+    lines = [f"alter vsupply dc={supply}"]
+    for code in codes:
+        lines += code_lines(code, supply)
+        lines += ["op", f'echo "block {name} {code} $&v(a) $&v(b) $&v(vref) $&v(xbandgap.e2) $&v(vr)"']
+    return lines
+
+
+def sweep_control():
+    low, high, step = SWEEP
+    return code_lines(16, TRIP_SUPPLY) + [
+        f"dc temp {low} {high} {step}",
+        "wrdata sweep.txt v(a) v(b) v(xbandgap.e2) v(vref) v(vr) v(divider) v(xvdddiv.tap_fall) "
+        "v(xvdddiv.tap_rise)",
+    ]
+
+
+def ramp_control(stop):
+    return code_lines(16, TRIP_SUPPLY) + [
+        f"tran 50n {stop:g}",
+        "wrdata ramp.txt v(divider) v(vd) v(vr) v(vdd_good) v(vdd) v(xvdddiv.tap_rise)",
+    ]
+
+
+def noise_control():
+    return [
+        "noise v(vr) vsupply dec 10 1 1meg",
+        "setplot noise2",
+        'echo "block noise 0 $&onoise_total"',
+    ]
+
+
+def make(header, netlist, supply, control, name, ramp=DIVIDER_RAMP):
+    body = block_deck(f"vanbor model: {name} block runs", header, netlist, supply, ramp)
+    return "\n".join([body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *control, ".endc", ".end", ""])
+
+
+def echoed(lines, name):
+    rows = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 3 and fields[0] == "block" and fields[1] == name:
+            try:
+                rows[int(fields[2])] = [float(value) for value in fields[3:]]
+            except ValueError:
+                raise DriftError(f"block line not read: {line.strip()}")
+    if not rows:
+        raise DriftError(f"the run printed no {name} lines")
+    return rows
+
+
+def operating(rows, name):
+    """Offset a - b at each code, after checking that the loop regulates."""
+    offsets = {}
+    for code, values in rows.items():
+        if len(values) != 5:
+            raise DriftError(f"{name} line for code {code} holds {len(values)} values")
+        a, b, vref, _, _ = values
+        if not VREF_WINDOW[0] <= vref <= VREF_WINDOW[1]:
+            raise DriftError(f"{name}: vref is {vref:.4f} V at code {code}")
+        if abs(a - b) > LOOP_ERROR_MAX:
+            raise DriftError(f"{name}: the loop is open at code {code}, a - b is {(a - b) * 1e3:.2f} mV")
+        offsets[code] = a - b
+    return offsets
+
+
+def crossing(time, values, target, falling, after, before):
+    for index in range(1, len(time)):
+        if time[index] <= after or time[index - 1] >= before:
+            continue
+        low, high = values[index - 1], values[index]
+        if (falling and low > target >= high) or (not falling and low < target <= high):
+            return time[index - 1] + (time[index] - time[index - 1]) * (target - low) / (high - low)
+    raise DriftError("vdd_good did not cross half the supply in its window")
+
+
+def comparator_offsets(folder, falling_only, stop=TAP_SWITCH):
+    """Comparator offset at each flip on the ramp, as the divider's dc tap at the flip less the settled vr.
+
+    The comparator kicks vd and vr as it flips, so neither is read at the flip itself. The divider's
+    lag behind the ramp and the comparator's delay are both in the offset read this way.
+    """
+    names = ["time", "v(divider)", "v(vd)", "v(vr)", "v(vdd_good)", "v(vdd)", "v(xvdddiv.tap_rise)"]
+    wave = table(folder / "ramp.txt", names)
+    time = wave["time"]
+    good = [g / s for g, s in zip(wave["v(vdd_good)"], wave["v(vdd)"])]
+    if good[0] < 0.9:
+        raise DriftError("vdd_good is not high at the start of the ramp")
+    divider, vr = wave["v(divider)"][0], wave["v(vr)"][0]
+    k_fall, k_rise = wave["v(vd)"][0] / divider, wave["v(xvdddiv.tap_rise)"][0] / divider
+
+    fall = extract_at(time, wave["v(divider)"], crossing(time, good, 0.5, True, 0, stop))
+    result = {"comparator_fall": k_fall * fall - vr, "flip_fall_v": fall}
+    if not falling_only:
+        rise = extract_at(time, wave["v(divider)"], crossing(time, good, 0.5, False, TAP_SWITCH + 1e-6, RAMP_STOP))
+        result["comparator_rise"] = k_rise * rise - vr
+        result["flip_rise_v"] = rise
+    return result
+
+
+def extract_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            t0, t1 = time[index - 1], time[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+    raise DriftError("moment past the end of the waveform")
+
+
+def sweep_columns(folder):
+    names = ["v(a)", "v(b)", "v(xbandgap.e2)", "v(vref)", "v(vr)", "v(divider)",
+             "v(xvdddiv.tap_fall)", "v(xvdddiv.tap_rise)"]
+    wave = table(folder / "sweep.txt", ["temp-sweep"] + names)
+    low, high, step = SWEEP
+    temps = [round(t, 6) for t in wave["temp-sweep"]]
+    if temps != [float(t) for t in range(low, high + 1, step)]:
+        raise DriftError("the temperature sweep stopped or skipped points")
+    columns = {key: [] for key in model.SWEEP_KEYS}
+    for index, temp in enumerate(temps):
+        a, b, e2, vref, vr, divider, fall, rise = (wave[name][index] for name in names)
+        if not VREF_WINDOW[0] <= vref <= VREF_WINDOW[1] or abs(a - b) > LOOP_ERROR_MAX:
+            raise DriftError(f"the loop is out of regulation at {temp:g} C")
+        columns["temp"].append(temp)
+        columns["vbe"].append(a)
+        columns["dvbe"].append(a - e2)
+        columns["ratio"].append((vref - b) / (b - e2))
+        columns["k_ref"].append(vr / vref)
+        columns["k_fall"].append(fall / divider)
+        columns["k_rise"].append(rise / divider)
+    return columns
+
+
+def nominal(folder, header, netlist, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    codes = range(model.CODES)
+    # the temperature sweep starts from the code 16 operating point, and the ramp follows it
+    control = (offsets_control("cal", codes, vdd) + offsets_control("run", list(codes) + [16], TRIP_SUPPLY)
+               + sweep_control() + ramp_control(RAMP_STOP))
+    lines = run(folder, "blocks", make(header, netlist, TRIP_SUPPLY, control, "nominal"))
+    cal = operating(echoed(lines, "cal"), "cal")
+    trip_side = operating(echoed(lines, "run"), "run")
+    if sorted(cal) != list(codes) or sorted(trip_side) != list(codes):
+        raise DriftError("the offset tables miss codes")
+    result = {
+        "offset_cal": [cal[code] for code in codes],
+        "offset_run": [trip_side[code] for code in codes],
+        "sweep": sweep_columns(folder),
+        **comparator_offsets(folder, False),
+    }
+
+    # .noise needs the default solver and a run of its own
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(exist_ok=True)
+    (noise_folder / ".spiceinit").write_text(SPICEINIT)
+    lines = run(noise_folder, "noise", make(header, netlist, TRIP_SUPPLY,
+                                            offsets_control("noise_op", [16], TRIP_SUPPLY) + noise_control(),
+                                            "noise"))
+    noise = echoed(lines, "noise")[0]
+    if len(noise) != 1 or not 0 < noise[0] < 1e-2:
+        raise DriftError("the integrated reference noise is missing or out of range")
+    result["noise_vr"] = noise[0]
+    return result
+
+
+def seeded_header(header, folder, seed):
+    text = read(header)
+    if ".param MC_MM_SWITCH=0" not in text or not re.search(r"^\.option seed=\d+", text, re.M):
+        raise DriftError("the corner header has no mismatch switch or seed line to set")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def mismatch(folder, header, netlist, vdd, seed):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    seeded = seeded_header(header, folder, seed)
+    control = (offsets_control("cal", [15, 16], vdd) + offsets_control("run", [16], TRIP_SUPPLY)
+               + ramp_control(SEED_STOP))
+    lines = run(folder, "blocks", make(seeded, netlist, TRIP_SUPPLY, control, f"seed {seed}", SEED_RAMP))
+    cal = operating(echoed(lines, "cal"), "cal")
+    rows = echoed(lines, "run")
+    operating(rows, "run")
+    a, b, vref, e2, vr = rows[16]
+    wave = table(folder / "ramp.txt", ["time", "v(divider)", "v(vd)"])
+    divider, vd = wave["v(divider)"][0], wave["v(vd)"][0]
+    return {
+        "offset": cal[16],
+        "carry": cal[16] - cal[15],
+        "vbe": a,
+        "dvbe": a - e2,
+        "ratio": (vref - b) / (b - e2),
+        "k_ref": vr / vref,
+        "k_fall": vd / divider,
+        **{key: value for key, value in comparator_offsets(folder, True, SEED_STOP).items() if key == "comparator_fall"},
+    }
+
+
+# the transistor trip run, the trip bench's own deck with this corner's models
+
+def trip(folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    kept = []
+    for line in read(ROOT / "benches/trip.sp").splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".lib" or (word == ".param" and line.split()[1].startswith("vdd=")):
+            continue
+        if word == ".include":
+            target = line.split()[1]
+            if target == "harness.spice":
+                kept.append(read(ROOT / "benches/harness.spice").replace("$ROOT", str(ROOT)))
+            elif target.endswith("vanbor.spice"):
+                kept += [controller(), top_level()]
+            elif "sky130_fd_sc_hd" not in target:
+                raise DriftError(f"the trip deck includes {target}, which this bench does not know")
+            continue
+        kept.append(line)
+    text = "\n".join([kept[0], f".include {header}", f".include {netlist}", *kept[1:], ""])
+    run(folder, "trip", text)
+    wave = extract.load(folder / "trip.txt", ("time", "v(supply)", "v(vdd)", "v(rst_n)"))
+    return extract.trip(wave, 70e-6, "v(supply)")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        print(f"model: environment incomplete ({error})", file=sys.stderr)
+        return 1
+
+    try:
+        if not (ROOT / "build/cosim/vanbor_ctrl.so").is_file():
+            raise DriftError("build/cosim/vanbor_ctrl.so is missing, run sh cosim/build.sh")
+        blocks = {"corner": corner, "temp": temp, "vdd": vdd, **nominal(folder / "nominal", header, netlist, vdd)}
+        blocks["seeds"] = [mismatch(folder / f"seed_{seed}", header, netlist, vdd, seed)
+                           for seed in range(1, SEEDS + 1)]
+        transistors = trip(folder / "trip", header, netlist)
+        blocks["trip"] = transistors
+        (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
+
+        params = model.parameters(blocks)
+        vfall, vrise = model.thresholds(params, temp)
+        samples = model.sample(params, model.sigmas(blocks))
+        spread = model.spread_3sigma(samples)
+    except (DriftError, model.ModelError, extract.WaveformError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"vfall_v = {vfall:.6f}")
+    print(f"vrise_v = {vrise:.6f}")
+    print(f"hyst_mv = {(vrise - vfall) * 1e3:.3f}")
+    print(f"code = {params['code']}")
+    print(f"residual_uv = {params['residual'] * 1e6:.2f}")
+    print(f"noise_uv = {params['noise_vr'] / params['k_fall']['value0'] * 1e6:.2f}")
+    print(f"trip_vfall_v = {transistors['vfall_v']:.6f}")
+    print(f"agreement_uv = {abs(vfall - transistors['vfall_v']) * 1e6:.1f}")
+    print(f"spread_3sigma_mv = {spread * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
