@@ -7,7 +7,7 @@ COSIM_LIB = build/cosim/vanbor_ctrl.so
 LAYOUT_GDS = build/layout/vanbor_bandgap.gds
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom
+.PHONY: all cosim sim cosim-check logic pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom
 
 all: cosim
 
@@ -26,6 +26,10 @@ cosim-check: $(COSIM_LIB)
 	sed 's#\$$ROOT#$(CURDIR)#g' tb/ctrl_cosim.sp > build/tb/ctrl_cosim.sp
 	cd build/tb && ngspice -b ctrl_cosim.sp > ctrl_cosim.log 2>&1
 	$(PYTHON) tb/check_cosim.py build/tb/ctrl_cosim.log
+
+# controller alone in Icarus: self-checking bench and reset test
+logic:
+	sh tb/run.sh
 
 # bandgap core layout, gds and mag in build/layout
 layout: $(LAYOUT_GDS)
