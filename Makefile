@@ -7,7 +7,7 @@ COSIM_LIB = build/cosim/vanbor_ctrl.so
 LAYOUT_GDS = build/layout/vanbor_bandgap.gds
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check logic pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom
+.PHONY: all cosim sim cosim-check logic pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom model-records
 
 all: cosim
 
@@ -124,3 +124,16 @@ crossings:
 
 clean:
 	rm -rf build
+
+# threshold model records from the block runs of the last `signoff run signoff/vanbor.toml`:
+# the thresholds over temperature in 1 C steps, the search, and 2000 samples at every corner
+MODEL_RUNS ?= build/signoff/vanbor/spec/model
+MODEL_BLOCKS = $(foreach corner,tt ss_cold ff_hot,$(MODEL_RUNS)/$(corner)/blocks.json)
+
+model-records:
+	for blocks in $(MODEL_BLOCKS); do test -f $$blocks || { echo "no $$blocks: run signoff/vanbor.toml first"; exit 1; }; done
+	mkdir -p build/recorded
+	$(PYTHON) -m vanbor.model curve $(MODEL_BLOCKS) --step 1 > build/recorded/model_curve.txt
+	$(PYTHON) -m vanbor.model search $(MODEL_BLOCKS) > build/recorded/model_spread.txt
+	$(PYTHON) -m vanbor.model spread $(MODEL_BLOCKS) --samples 2000 >> build/recorded/model_spread.txt
+	cat build/recorded/model_spread.txt

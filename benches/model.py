@@ -26,12 +26,13 @@ DIVIDER_RAMP = "0 1.54 5u 1.54 45u 1.46 46u 1.46 106u 1.58"
 TAP_SWITCH = 45.5e-6
 RAMP_STOP = 106e-6
 
-# a seed's reference at code 16 can lie 40 mV off, so its falling ramp is wider
+# a seed's reference at code 16 can lie 40 mV off, so its falling ramp is wider and stays on the
+# falling tap throughout
 SEED_RAMP = "0 1.60 5u 1.60 105u 1.40"
 SEED_STOP = 106e-6
 
 
-def block_deck(title, header, netlist, supply, ramp):
+def block_deck(title, header, netlist, supply, ramp, tap_switch):
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -67,8 +68,8 @@ xrefgood vdd 0 n1 a b nb_ptat pb_ptat 0 bg_ready ref_good ready vanbor_refgood
 * dividers and comparator, the vdd divider on a supply of its own that ramps
 xrefdiv vref 0 vr vanbor_refdiv
 vdivider divider 0 pwl({ramp})
-vsel sel_fall 0 pwl(0 {supply} {TAP_SWITCH:g} {supply} {TAP_SWITCH + 20e-9:g} 0)
-vsel_n sel_fall_n 0 pwl(0 0 {TAP_SWITCH:g} 0 {TAP_SWITCH + 20e-9:g} {supply})
+vsel sel_fall 0 pwl(0 {supply} {tap_switch:g} {supply} {tap_switch + 20e-9:g} 0)
+vsel_n sel_fall_n 0 pwl(0 0 {tap_switch:g} 0 {tap_switch + 20e-9:g} {supply})
 xvdddiv divider 0 en sel_fall sel_fall_n vd vanbor_vdddiv
 xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
 * the glue's input gate
@@ -117,8 +118,8 @@ def noise_control():
     ]
 
 
-def make(header, netlist, supply, control, name, ramp=DIVIDER_RAMP):
-    body = block_deck(f"vanbor model: {name} block runs", header, netlist, supply, ramp)
+def make(header, netlist, supply, control, name, ramp=DIVIDER_RAMP, tap_switch=TAP_SWITCH):
+    body = block_deck(f"vanbor model: {name} block runs", header, netlist, supply, ramp, tap_switch)
     return "\n".join([body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       *control, ".endc", ".end", ""])
 
@@ -267,7 +268,8 @@ def mismatch(folder, header, netlist, vdd, seed):
     seeded = seeded_header(header, folder, seed)
     control = (offsets_control("cal", [15, 16], vdd) + offsets_control("run", [16], TRIP_SUPPLY)
                + ramp_control(SEED_STOP))
-    lines = run(folder, "blocks", make(seeded, netlist, TRIP_SUPPLY, control, f"seed {seed}", SEED_RAMP))
+    lines = run(folder, "blocks", make(seeded, netlist, TRIP_SUPPLY, control, f"seed {seed}", SEED_RAMP,
+                                       SEED_STOP + 1e-6))
     cal = operating(echoed(lines, "cal"), "cal")
     rows = echoed(lines, "run")
     operating(rows, "run")

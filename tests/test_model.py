@@ -117,7 +117,7 @@ def test_spread_of_a_known_normal():
 def test_samples_follow_the_comparator_sigma():
     blocks = synthetic_blocks()
     params = model.parameters(blocks)
-    spread = {key: 0.0 for key in model.SEED_KEYS}
+    spread = {key: 0.0 for key in model.SEED_KEYS + ("core",)}
     same = model.sample(params, spread, count=50)
     assert np.allclose(same, model.thresholds(params, 27)[0])
     spread["comparator_fall"] = 1e-3
@@ -129,6 +129,15 @@ def test_sigmas_of_the_seeds():
     spread = model.sigmas(synthetic_blocks())
     assert spread["offset"] == pytest.approx(1e-3)
     assert spread["vbe"] == pytest.approx(0, abs=1e-12)
+    assert spread["core"] == pytest.approx(0, abs=1e-12)
+
+
+def test_core_sigma_keeps_the_ratio_on_dvbe():
+    blocks = synthetic_blocks()
+    for seed, ratio in zip(blocks["seeds"], (9.9, 10.0, 10.1)):
+        seed["ratio"] = ratio
+    # 0.1 on the ratio moves the core by 0.1 * 54 mV
+    assert model.sigmas(blocks)["core"] == pytest.approx(5.4e-3, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage", [
@@ -171,3 +180,10 @@ def test_command_prints_a_curve(tmp_path, capsys):
     assert model.main(["curve", str(path), "--step", "35"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 4
+
+
+def test_search_steps_end_at_the_search_code():
+    offsets = [0.45e-3 * (10.3 - code) for code in range(32)]
+    steps = model.search_steps(offsets)
+    assert [trial for trial, _ in steps] == [16, 8, 12, 10, 11]
+    assert steps[-1][1] == model.search(offsets) == 10

@@ -99,6 +99,19 @@ def search(offsets):
     return code
 
 
+def search_steps(offsets):
+    """Trial code of each bit and the code kept after it, most significant bit first."""
+    offsets = np.asarray(offsets, dtype=float)
+    final = search(offsets)
+    steps = []
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        code = trial if final & (1 << bit) else code
+        steps.append((trial, code))
+    return steps
+
+
 # thresholds
 
 def reference(vbe1, dvbe, ratio, offset):
@@ -176,7 +189,11 @@ def parameters(blocks):
 
 
 def sigmas(blocks):
-    """Mismatch sigma of each term from the seeded block runs."""
+    """Mismatch sigma of each term from the seeded block runs.
+
+    The core's own part, Vbe1 + (R2/R1) dVbe, is taken as one term, because a
+    pnp or resistor draw moves Vbe1, dVbe and the ratio together.
+    """
     seeds = field(blocks, "seeds")
     if not isinstance(seeds, list) or len(seeds) < 3:
         raise ModelError("the block runs hold under three mismatch seeds")
@@ -184,6 +201,7 @@ def sigmas(blocks):
         if not isinstance(seed, dict):
             raise ModelError(f"seed {index} is not a table")
     values = {key: numbers([field(seed, key) for seed in seeds], f"seeds {key}") for key in SEED_KEYS}
+    values["core"] = values["vbe"] + values["ratio"] * values["dvbe"]
     return {key: float(np.std(column, ddof=1)) for key, column in values.items()}
 
 
@@ -208,10 +226,8 @@ def sample(params, spread, count=SAMPLES, seed=SAMPLE_SEED):
         code = search(params["offsets_cal"] + shift + carry)
         residual = params["offsets_run"][code] + shift + carry[code]
 
-        vref = reference(vbe(temp, params["vbe"]) + generator.normal(0, spread["vbe"]),
-                         vt * params["ln_n"] + generator.normal(0, spread["dvbe"]),
-                         line(temp, params["ratio"]) + generator.normal(0, spread["ratio"]),
-                         residual)
+        vref = reference(vbe(temp, params["vbe"]), vt * params["ln_n"], line(temp, params["ratio"]), residual)
+        vref += generator.normal(0, spread["core"])
         tap = (line(temp, params["k_ref"]) + generator.normal(0, spread["k_ref"])) * vref
         tap += params["comparator_fall"] + generator.normal(0, spread["comparator_fall"])
         tap += generator.normal(0, params["noise_vr"])
@@ -240,7 +256,7 @@ def read(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["curve", "spread"])
+    parser.add_argument("kind", choices=["curve", "spread", "search"])
     parser.add_argument("blocks", nargs="+", help="blocks.json written by the model bench, one a corner")
     parser.add_argument("--step", type=float, default=1.0, help="curve: temperature step, C")
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -257,6 +273,9 @@ def main(argv=None):
                 for temp in np.arange(-20, 85 + args.step / 2, args.step):
                     vfall, vrise = thresholds(params, temp)
                     print(f"{corner} {temp:6.1f} C  fall {vfall:.5f} V  rise {vrise:.5f} V")
+            elif args.kind == "search":
+                steps = " ".join(f"{trial:05b}>{kept:05b}" for trial, kept in search_steps(params["offsets_cal"]))
+                print(f"{corner}  trials {steps}  code {params['code']}  residual {params['residual'] * 1e6:.1f} uV")
             else:
                 values = sample(params, sigmas(blocks), args.samples)
                 print(f"{corner}  mean {values.mean():.5f} V  3 sigma {spread_3sigma(values) * 1e3:.2f} mV"
