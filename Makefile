@@ -39,6 +39,19 @@ $(LAYOUT_GDS): layout/vanbor_bandgap.tcl
 layout-plot: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/bandgap_layout.png 900
 
+# controller through the stock OpenROAD flow, slack at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
+# routed controller plot for doc/, from the gds that make flow leaves
+FLOW_GDS = build/flow/orfs/results/sky130hd/vanbor_ctrl/base/6_final.gds
+
+.PHONY: flow-plot
+flow-plot:
+	test -f $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) doc/vanbor_ctrl_layout.png 700
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
