@@ -150,3 +150,11 @@ model-records:
 	$(PYTHON) -m vanbor.model search $(MODEL_BLOCKS) > build/recorded/model_spread.txt
 	$(PYTHON) -m vanbor.model spread $(MODEL_BLOCKS) --samples 2000 >> build/recorded/model_spread.txt
 	cat build/recorded/model_spread.txt
+
+# datasheet figures in doc/ from the values and model block runs of the last `signoff run signoff/vanbor.toml`;
+# the only target that needs matplotlib
+VALUES ?= build/signoff/vanbor/spec/values.csv
+
+.PHONY: figures
+figures:
+	$(PYTHON) doc/figures.py $(VALUES) $(MODEL_RUNS)
