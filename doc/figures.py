@@ -82,17 +82,29 @@ def value(table, row, where, unit="V"):
     return number
 
 
-def source(table, keys):
-    """Legend text for the transistor rows, from their netlist column."""
+def extracted_cells(values_path):
+    """Cells that the run simulated from their extracted layout, by the netlists it kept beside spec/."""
+    folder = Path(values_path).resolve().parent.parent / "netlists"
+    return {path.name[:-len(".spice")] for path in folder.glob("*.spice")
+            if path.is_file() and not path.name.endswith(".schematic.spice")}
+
+
+def source(table, keys, extracted=()):
+    """Legend text for the transistor rows, from their netlist column.
+
+    signoff marks a row schematic when any block of it is, so a run with only
+    the bandgap core extracted is told apart by the netlists of the run.
+    """
     netlists = sorted({table[key]["netlist"] for key in keys})
-    names = {"extracted": "extracted core", "schematic": "schematic"}
     for netlist in netlists:
-        if netlist not in names:
+        if netlist not in ("extracted", "schematic"):
             raise FigureError(f"values.csv names an unknown netlist {netlist!r}")
-    return "transistors, " + " and ".join(names[netlist] for netlist in netlists)
+    if netlists == ["extracted"] or "vanbor_bandgap" in extracted:
+        return "transistors, extracted core"
+    return "transistors, schematic"
 
 
-def transistor_thresholds(table):
+def transistor_thresholds(table, extracted=()):
     """Falling and rising thresholds at both temperature ends of each corner, and function_tt."""
     points = {}
     for corner in CORNERS:
@@ -103,10 +115,10 @@ def transistor_thresholds(table):
     keys = [(f"{kind}_threshold", f"{corner} temp={temp}")
             for corner in CORNERS for kind in ("falling", "rising") for temp in TEMP_ENDS]
     function_tt = value(table, "function_tt", "tt")
-    return points, function_tt, source(table, keys + [("function_tt", "tt")])
+    return points, function_tt, source(table, keys + [("function_tt", "tt")], extracted)
 
 
-def mismatch_thresholds(table):
+def mismatch_thresholds(table, extracted=()):
     """Falling threshold of each transistor mismatch seed at tt, seeds 1 to 30 and no others."""
     wanted = [f"tt sample {seed}" for seed in range(1, MISMATCH_SEEDS + 1)]
     found = {where for row, where in table if row == "falling_threshold_mismatch"}
@@ -115,7 +127,7 @@ def mismatch_thresholds(table):
         raise FigureError(f"values.csv has falling_threshold_mismatch rows outside tt seeds 1 to "
                           f"{MISMATCH_SEEDS}: {', '.join(extra)}")
     keys = [("falling_threshold_mismatch", where) for where in wanted]
-    return np.array([value(table, *key) for key in keys]), source(table, keys)
+    return np.array([value(table, *key) for key in keys]), source(table, keys, extracted)
 
 
 # model
@@ -270,10 +282,10 @@ def histogram_figure(plt, worst, spread, samples, seeds, transistors):
     axes.plot([], [], color="tab:blue", linewidth=1.0, linestyle="--", label=f"model 3σ, ±{spread * 1e3:.1f} mV")
 
     # headroom above the bars keeps the legend clear of them
-    axes.set_ylim(0, 1.5 * max(model_counts.max(), seed_counts.max()))
+    axes.set_ylim(0, 1.25 * max(model_counts.max(), seed_counts.max()))
     axes.set_xlabel("falling threshold (V)")
     axes.set_ylabel("share of dies per 1 mV bin (%)")
-    axes.legend(fontsize=8, loc="upper left", ncol=2)
+    axes.legend(fontsize=8, loc="upper left")
     axes.set_title(f"Falling threshold over mismatch, model at {worst} (widest model spread)", fontsize=10)
     return figure
 
@@ -288,8 +300,9 @@ def main(argv=None):
     # every input is read and every figure computed before the first file is written
     try:
         table = read_values(args.values)
-        points, function_tt, transistors = transistor_thresholds(table)
-        seeds, seed_source = mismatch_thresholds(table)
+        extracted = extracted_cells(args.values)
+        points, function_tt, transistors = transistor_thresholds(table, extracted)
+        seeds, seed_source = mismatch_thresholds(table, extracted)
         runs = model_runs(args.model_runs)
         curves = reference_curves(runs)
         times, codes, steps = search_transient(runs["tt"]["params"]["offsets_cal"])

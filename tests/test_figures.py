@@ -31,6 +31,21 @@ def test_rows_of_a_known_table():
     assert seed_source == "transistors, extracted core"
 
 
+def test_core_extracted_in_a_schematic_run(tmp_path):
+    (tmp_path / "spec").mkdir()
+    path = tmp_path / "spec" / "values.csv"
+    path.write_text(CASE.read_text().replace(",extracted", ",schematic"))
+    table = figures.read_values(path)
+    assert figures.transistor_thresholds(table, figures.extracted_cells(path))[2] == "transistors, schematic"
+
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "vanbor_bias.schematic.spice").write_text("")
+    assert figures.transistor_thresholds(table, figures.extracted_cells(path))[2] == "transistors, schematic"
+    (tmp_path / "netlists" / "vanbor_bandgap.spice").write_text("")
+    assert figures.extracted_cells(path) == {"vanbor_bandgap"}
+    assert figures.mismatch_thresholds(table, figures.extracted_cells(path))[1] == "transistors, extracted core"
+
+
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("falling_threshold,ss_cold temp=85,1.5050,V,extracted\n", ""),
     lambda text: text.replace("1.5050", "1.5O50"),
