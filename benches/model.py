@@ -72,8 +72,15 @@ vsel sel_fall 0 pwl(0 {supply} {tap_switch:g} {supply} {tap_switch + 20e-9:g} 0)
 vsel_n sel_fall_n 0 pwl(0 0 {tap_switch:g} 0 {tap_switch + 20e-9:g} {supply})
 xvdddiv divider 0 en sel_fall sel_fall_n vd vanbor_vdddiv
 xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
-* the glue's input gate
-cgood vdd_good 0 5f
+
+* reset gate in the armed state, its switch outputs left to their own buffers
+xglue vdd 0 en on bg_ready ref_good vdd_good oa_out n1 nb_ptat
++ 0 0 on 0 0 0 on on 0 0 0 0 on
++ rst_n clear_n decision glue_sel_fall glue_sel_fall_n glue_cal_n glue_preset_n glue_miller_n glue_calsrc_n
++ glue_cal_done glue_code0 glue_code1 glue_code2 glue_code3 glue_code4
++ glue_code_n0 glue_code_n1 glue_code_n2 glue_code_n3 glue_code_n4
++ vanbor_glue
+crst rst_n 0 20f
 """
 
 
@@ -106,7 +113,7 @@ def sweep_control():
 def ramp_control(stop):
     return code_lines(16, TRIP_SUPPLY) + [
         f"tran 50n {stop:g}",
-        "wrdata ramp.txt v(divider) v(vd) v(vr) v(vdd_good) v(vdd) v(xvdddiv.tap_rise)",
+        "wrdata ramp.txt v(divider) v(vd) v(vr) v(rst_n) v(vdd) v(xvdddiv.tap_rise)",
     ]
 
 
@@ -160,21 +167,22 @@ def crossing(time, values, target, falling, after, before):
         low, high = values[index - 1], values[index]
         if (falling and low > target >= high) or (not falling and low < target <= high):
             return time[index - 1] + (time[index] - time[index - 1]) * (target - low) / (high - low)
-    raise DriftError("vdd_good did not cross half the supply in its window")
+    raise DriftError("rst_n did not cross half the supply in its window")
 
 
 def comparator_offsets(folder, falling_only, stop=TAP_SWITCH):
-    """Comparator offset at each flip on the ramp, as the divider's dc tap at the flip less the settled vr.
+    """Comparator offset at each edge of rst_n on the ramp, as the divider's dc tap there less the settled vr.
 
     The comparator kicks vd and vr as it flips, so neither is read at the flip itself. The divider's
-    lag behind the ramp and the comparator's delay are both in the offset read this way.
+    lag behind the ramp, the comparator's delay and the reset gate's release delay are all in the
+    offset read this way.
     """
-    names = ["time", "v(divider)", "v(vd)", "v(vr)", "v(vdd_good)", "v(vdd)", "v(xvdddiv.tap_rise)"]
+    names = ["time", "v(divider)", "v(vd)", "v(vr)", "v(rst_n)", "v(vdd)", "v(xvdddiv.tap_rise)"]
     wave = table(folder / "ramp.txt", names)
     time = wave["time"]
-    good = [g / s for g, s in zip(wave["v(vdd_good)"], wave["v(vdd)"])]
+    good = [g / s for g, s in zip(wave["v(rst_n)"], wave["v(vdd)"])]
     if good[0] < 0.9:
-        raise DriftError("vdd_good is not high at the start of the ramp")
+        raise DriftError("rst_n is not high at the start of the ramp")
     divider, vr = wave["v(divider)"][0], wave["v(vr)"][0]
     k_fall, k_rise = wave["v(vd)"][0] / divider, wave["v(xvdddiv.tap_rise)"][0] / divider
 
@@ -212,6 +220,7 @@ def sweep_columns(folder):
         columns["vbe"].append(a)
         columns["dvbe"].append(a - e2)
         columns["ratio"].append((vref - b) / (b - e2))
+        columns["offset"].append(a - b)
         columns["k_ref"].append(vr / vref)
         columns["k_fall"].append(fall / divider)
         columns["k_rise"].append(rise / divider)
@@ -351,6 +360,7 @@ def main():
     print(f"residual_uv = {params['residual'] * 1e6:.2f}")
     print(f"noise_uv = {params['noise_vr'] / params['k_fall']['value0'] * 1e6:.2f}")
     print(f"trip_vfall_v = {transistors['vfall_v']:.6f}")
+    print(f"trip_vrise_v = {transistors['vrise_v']:.6f}")
     print(f"agreement_uv = {abs(vfall - transistors['vfall_v']) * 1e6:.1f}")
     print(f"spread_3sigma_mv = {spread * 1e3:.3f}")
     return 0

@@ -12,11 +12,21 @@ vsupply noisy 0 pwl(0 0 10u {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd rst_n cal_done i(vsupply)
+save vdd rst_n cal_done i(vsupply) xdut.cal
 tran 100n 80u
 meas tran idd avg i(vsupply) from=65u to=80u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
+
+* supply current with the loop open, and the time from the loop opening to cal_done
+meas tran tcal_open when v(xdut.cal)=0.8 rise=1
+meas tran tcal_close when v(xdut.cal)=0.8 fall=1
+meas tran tcal_done when v(cal_done)=0.8 rise=1
+meas tran idd_search avg i(vsupply) from=tcal_open to=tcal_close
+let idd_search_ua = -idd_search * 1e6
+let cal_us = (tcal_done - tcal_open) * 1e6
+echo "idd_search_ua = $&idd_search_ua"
+echo "cal_us = $&cal_us"
 wrdata ramp10.txt v(vdd) v(rst_n)
 .endc
 .end

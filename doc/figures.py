@@ -163,8 +163,7 @@ def reference_curves(runs):
     curves = {}
     for corner in CORNERS:
         params = runs[corner]["params"]
-        vref = model.reference(model.vbe(TEMPS, params["vbe"]), model.thermal_voltage(TEMPS) * params["ln_n"],
-                               model.line(TEMPS, params["ratio"]), params["residual"])
+        vref = model.reference_at(params, TEMPS)
         curves[corner] = {"vref": vref, "drift": box_drift(TEMPS, vref), "code": params["code"]}
     return curves
 

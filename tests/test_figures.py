@@ -1,10 +1,10 @@
 import importlib.util
-import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from test_model import synthetic_blocks
 from vanbor import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,25 +83,7 @@ def test_search_transient_timing():
 
 
 def synthetic_run(comparator_sigma):
-    temps = list(range(-20, 86, 5))
-    vt = model.thermal_voltage(temps)
-    blocks = {
-        "temp": 27.0,
-        "sweep": {
-            "temp": temps,
-            "vbe": list(model.vbe(temps, {"vg0": 1.20, "vbe0": 0.70, "curvature": 3.0})),
-            "dvbe": list(vt * math.log(8)),
-            "ratio": [10.0] * len(temps),
-            "k_ref": [0.48] * len(temps),
-            "k_fall": [0.40] * len(temps),
-            "k_rise": [0.39] * len(temps),
-        },
-        "offset_cal": [0.45e-3 * (16.2 - code) for code in range(32)],
-        "offset_run": [0.45e-3 * (16.2 - code) for code in range(32)],
-        "comparator_fall": 1e-3,
-        "comparator_rise": 2e-3,
-        "noise_vr": 0.0,
-    }
+    blocks = synthetic_blocks()
     spread = {key: 0.0 for key in model.SEED_KEYS + ("core",)}
     spread["comparator_fall"] = comparator_sigma
     return {"params": model.parameters(blocks), "sigmas": spread}

@@ -25,6 +25,7 @@ def synthetic_blocks():
             "vbe": list(model.vbe(TEMPS, vbe_fit)),
             "dvbe": list(vt * math.log(8)),
             "ratio": [10.0] * len(TEMPS),
+            "offset": [0.0] * len(TEMPS),
             "k_ref": [0.48] * len(TEMPS),
             "k_fall": [0.40] * len(TEMPS),
             "k_rise": [0.39] * len(TEMPS),
@@ -62,7 +63,16 @@ def test_vbe_falls_about_2_mv_a_kelvin():
 
 def test_dvbe_fit_gives_the_area_ratio():
     dvbe = model.thermal_voltage(TEMPS) * math.log(8)
-    assert math.exp(model.fit_dvbe(TEMPS, dvbe)) == pytest.approx(8, rel=1e-9)
+    fit = model.fit_dvbe(TEMPS, dvbe)
+    assert math.exp(fit["ln_n"]) == pytest.approx(8, rel=1e-9)
+    assert fit["curvature"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dvbe_fit_recovers_its_curvature():
+    fit = {"ln_n": 2.1, "curvature": 0.015}
+    found = model.fit_dvbe(TEMPS, model.dvbe(TEMPS, fit))
+    assert found["ln_n"] == pytest.approx(2.1, rel=1e-9)
+    assert found["curvature"] == pytest.approx(0.015, rel=1e-6)
 
 
 def test_line_fit_keeps_the_sign_of_its_slope():
@@ -187,3 +197,14 @@ def test_search_steps_end_at_the_search_code():
     steps = model.search_steps(offsets)
     assert [trial for trial, _ in steps] == [16, 8, 12, 10, 11]
     assert steps[-1][1] == model.search(offsets) == 10
+
+
+def test_held_code_follows_the_offset_drift():
+    blocks = synthetic_blocks()
+    # the offset at the held code rises 10 uV a kelvin, which lowers VREF by 11 times that
+    blocks["sweep"]["offset"] = [10e-6 * (t - 27) for t in TEMPS]
+    drifting = model.parameters(blocks)
+    still = model.parameters(synthetic_blocks())
+    assert model.reference_at(drifting, 27) == pytest.approx(model.reference_at(still, 27), abs=1e-12)
+    assert model.reference_at(drifting, 37) == pytest.approx(model.reference_at(still, 37) - 11 * 100e-6,
+                                                             rel=1e-9)

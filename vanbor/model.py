@@ -10,10 +10,13 @@ and the comparator trips when the VDD divider's tap crosses the reference tap,
     VDD_rise = (k_ref * VREF + Vcmp_rise) / k_rise
 
 where Vcmp is the comparator's input offset on the slow ramp, its delay included.
-Over temperature, Vbe1 follows the usual bandgap form, dVbe = VT ln N, and
-R2/R1 and the divider ratios are straight lines. The residual offset is taken
-at the calibration temperature and held. The reference noise is an estimate
-from .noise, because ngspice's devices are silent in transient.
+Over temperature, Vbe1 follows the usual bandgap form, dVbe = VT (ln N + m
+ln(T/T0)) with a small m for the branches' unequal base currents, and R2/R1
+and the divider ratios are straight lines. The residual offset is set at
+the calibration temperature and moves with temperature as the offset at a held
+code does, a parabola in temperature. The comparator terms are read at the
+calibration temperature and held over temperature. The reference noise is an estimate from .noise, because ngspice's
+devices are silent in transient.
 """
 
 import argparse
@@ -30,7 +33,7 @@ CODES = 32
 SAMPLES = 2000
 SAMPLE_SEED = 1
 
-SWEEP_KEYS = ("temp", "vbe", "dvbe", "ratio", "k_ref", "k_fall", "k_rise")
+SWEEP_KEYS = ("temp", "vbe", "dvbe", "ratio", "offset", "k_ref", "k_fall", "k_rise")
 SEED_KEYS = ("offset", "carry", "vbe", "dvbe", "ratio", "k_ref", "k_fall", "comparator_fall")
 
 
@@ -60,10 +63,25 @@ def vbe(temp_c, fit):
             - fit["curvature"] * BOLTZMANN_OVER_Q * kelvin * np.log(ratio))
 
 
-def fit_dvbe(temps, dvbe):
-    """dVbe = VT ln N, least squares in ln N."""
-    vt = thermal_voltage(temps)
-    return float(np.dot(vt, dvbe) / np.dot(vt, vt))
+def fit_dvbe(temps, values):
+    """dVbe = VT (ln N + m ln(T/T0)), least squares in ln N and m."""
+    kelvin = np.asarray(temps, dtype=float) + KELVIN
+    vt = BOLTZMANN_OVER_Q * kelvin
+    basis = np.column_stack([vt, vt * np.log(kelvin / T0)])
+    (ln_n, curvature), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
+    return {"ln_n": float(ln_n), "curvature": float(curvature)}
+
+
+def dvbe(temp_c, fit):
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    return BOLTZMANN_OVER_Q * kelvin * (fit["ln_n"] + fit["curvature"] * np.log(kelvin / T0))
+
+
+def offset_drift(temps, offsets, temp_cal):
+    """Offset at a held code, offset(T) - offset(Tcal) = a (T - Tcal) + b (T - Tcal)^2, least squares."""
+    away = np.asarray(temps, dtype=float) - temp_cal
+    square, linear, _ = np.polyfit(away, np.asarray(offsets, dtype=float), 2)
+    return float(linear), float(square)
 
 
 def fit_line(temps, values):
@@ -118,12 +136,20 @@ def reference(vbe1, dvbe, ratio, offset):
     return vbe1 + ratio * dvbe - (1 + ratio) * offset
 
 
-def thresholds(params, temp_c, residual=None):
-    """Falling and rising VDD thresholds at temp_c, with the residual offset after the search."""
+def reference_at(params, temp_c, residual=None):
+    """VREF at temp_c with the code held from the search at the calibration temperature."""
     if residual is None:
         residual = params["residual"]
-    vref = reference(vbe(temp_c, params["vbe"]), thermal_voltage(temp_c) * params["ln_n"],
-                     line(temp_c, params["ratio"]), residual)
+    away = np.asarray(temp_c, dtype=float) - params["temp"]
+    linear, square = params["offset_drift"]
+    offset = residual + linear * away + square * away ** 2
+    return reference(vbe(temp_c, params["vbe"]), dvbe(temp_c, params["dvbe"]), line(temp_c, params["ratio"]),
+                     offset)
+
+
+def thresholds(params, temp_c, residual=None):
+    """Falling and rising VDD thresholds at temp_c, with the residual offset after the search."""
+    vref = reference_at(params, temp_c, residual)
     tap = line(temp_c, params["k_ref"]) * vref
     vfall = (tap + params["comparator_fall"]) / line(temp_c, params["k_fall"])
     vrise = (tap + params["comparator_rise"]) / line(temp_c, params["k_rise"])
@@ -173,8 +199,9 @@ def parameters(blocks):
     return {
         "temp": number(field(blocks, "temp"), "temp"),
         "vbe": fit_vbe(temps, columns["vbe"]),
-        "ln_n": fit_dvbe(temps, columns["dvbe"]),
+        "dvbe": fit_dvbe(temps, columns["dvbe"]),
         "ratio": fit_line(temps, columns["ratio"]),
+        "offset_drift": offset_drift(temps, columns["offset"], number(field(blocks, "temp"), "temp")),
         "k_ref": fit_line(temps, columns["k_ref"]),
         "k_fall": fit_line(temps, columns["k_fall"]),
         "k_rise": fit_line(temps, columns["k_rise"]),
@@ -218,7 +245,6 @@ def sample(params, spread, count=SAMPLES, seed=SAMPLE_SEED):
     generator = np.random.default_rng(seed)
     temp = params["temp"]
     upper = np.arange(CODES) >= CODES // 2
-    vt = thermal_voltage(temp)
     result = np.empty(count)
     for index in range(count):
         shift = generator.normal(0, spread["offset"])
@@ -226,7 +252,7 @@ def sample(params, spread, count=SAMPLES, seed=SAMPLE_SEED):
         code = search(params["offsets_cal"] + shift + carry)
         residual = params["offsets_run"][code] + shift + carry[code]
 
-        vref = reference(vbe(temp, params["vbe"]), vt * params["ln_n"], line(temp, params["ratio"]), residual)
+        vref = reference_at(params, temp, residual)
         vref += generator.normal(0, spread["core"])
         tap = (line(temp, params["k_ref"]) + generator.normal(0, spread["k_ref"])) * vref
         tap += params["comparator_fall"] + generator.normal(0, spread["comparator_fall"])
