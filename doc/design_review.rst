@@ -34,7 +34,7 @@ First build
      - The threshold budget closes only without core mismatch and noise, and with half the drift.
      - serious
      - Comparator pair nfet_01v8_lvt 10 µm by 8 µm and load 10 µm by 8 µm. Core resistors are one 2 µm wide res_high_po unit repeated.
-     - falling_threshold: 1.4938 to 1.4990 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.4892 to 1.5056 V over 30 seeds, mean 1.4982 V (CI, extracted core). The model's error breakdown comes with the threshold model, which is not built yet and stands in signoff/pending.
+     - falling_threshold: 1.4938 to 1.4991 V over the three corners at −20 and 85 °C. falling_threshold_mismatch: 1.4892 to 1.5057 V over 30 seeds, mean 1.4982 V (CI, extracted core). The model's terms at each corner are in doc/model.rst: core sigma 1.5 to 1.6 mV and comparator sigma 0.9 mV over 12 block-run seeds, and a 3σ spread of 10.5 to 11.3 mV over 2000 samples (trip_spread, CI).
    * - R5
      - A binary DAC puts its worst transition, all cells switching, at zero offset.
      - serious
@@ -44,7 +44,7 @@ First build
      - Waiting for the synchroniser after each bit lengthens the search past 40 clocks, and each trial starts from the rail left by the last one.
      - serious
      - The decision is caught on the falling edge of the last clock of a bit and by the second flop on the next rising edge. Preset ties the first-stage output to the op-amp output in the first clock of every bit.
-     - make cosim-check (controller in ngspice through d_cosim): 8 clocks a bit, 4 settle clocks and 40 search clocks (44 from cal to the end of the search), 2 clocks from loop closure to the source turning off, armed 4 clocks after the forced rise.
+     - make cosim-check (controller in ngspice through d_cosim): 8 clocks a bit, 4 settle clocks and 40 search clocks (44 from cal to the end of the search), 2 clocks from loop closure to the source turning off, armed 4 clocks after the forced rise. logic_bench (tb/vanbor_ctrl_tb.sv in Icarus): the same counts, the code for offsets across the DAC's range and past both ends, and the hand-over order on every abandoned search, with 0 failures (CI).
    * - R7
      - The loop can close from a rail at the hand-over. The calibration source then steps off, the top falls below Vbe and the core may drop to zero current, while cal_done already lets vdd_good through.
      - serious
@@ -109,7 +109,7 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - The falling threshold's mean sat at 1.512 V over the seeds, and one unit of the old strings moved it by 1%.
      - minor
      - The reference divider taps 52.5 of 108.5 units, the half unit being two units in parallel. With the trim DAC settled (S17) the 53 of 109 tap gave 1.5146 V at tt, so one unit moves the threshold by about 0.95%; 52 of 108 then gave 1.4975 V at tt on the schematic and a mean of 1.4935 V over the seeds with the extracted core.
-     - function_tt: 1.4990 V; falling_threshold_mismatch: 1.4892 to 1.5056 V, mean 1.4982 V over 30 seeds (CI).
+     - function_tt: 1.4990 V; falling_threshold_mismatch: 1.4892 to 1.5057 V, mean 1.4982 V over 30 seeds (CI).
    * - S5
      - rst_n chattered at the falling crossing in 5 of 37 trip runs, because the tap switch was the only hysteresis and reaches vd through the divider's RC.
      - serious

@@ -208,3 +208,12 @@ def test_held_code_follows_the_offset_drift():
     assert model.reference_at(drifting, 27) == pytest.approx(model.reference_at(still, 27), abs=1e-12)
     assert model.reference_at(drifting, 37) == pytest.approx(model.reference_at(still, 37) - 11 * 100e-6,
                                                              rel=1e-9)
+
+
+def test_noise_adds_to_the_spread_at_the_divider_ratio():
+    blocks = synthetic_blocks()
+    blocks["noise_vr"] = 1e-3
+    params = model.parameters(blocks)
+    spread = {key: 0.0 for key in model.SEED_KEYS + ("core",)}
+    values = model.sample(params, spread, count=4000)
+    assert model.spread_3sigma(values) == pytest.approx(3e-3 / 0.40, rel=0.05)

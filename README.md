@@ -36,13 +36,13 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 
 ## Results
 
-The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone CI run recorded in doc/runtime.rst, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Rows not met yet, and rows with no bench yet, are listed with their reasons in signoff/pending; no figure here comes from a model, because the threshold model is not built yet.
+The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone CI run recorded in doc/runtime.rst, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Every figure comes from transistors except the two model rows, which come from the threshold model in vanbor/model.py fitted to block runs at each corner. signoff/pending lists what is not met or not built yet, with its reason.
 
 | Row | Limit | Figure | Bench, where |
 |---|---|---|---|
 | falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4990 V | trip, tt |
-| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4938 to 1.4990 V | trip, 6 runs |
-| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4892 to 1.5056 V, mean 1.4982 V | trip, tt |
+| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4938 to 1.4991 V | trip, 6 runs |
+| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4892 to 1.5057 V, mean 1.4982 V | trip, tt |
 | rising threshold | at most 1.60 V | 1.534 to 1.543 V | trip, 6 runs |
 | hysteresis | 30 to 60 mV | 39.9 to 43.8 mV | trip, 6 runs |
 | hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 40.4 to 44.5 mV | trip, tt |
@@ -64,15 +64,22 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | VREF within 1% after 1.62 V, 1 µs and 1 ms ramps | at most 10 µs | 3.8 to 5.4 µs | startup, 3 corners |
 | residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 5 to 309 µV, 2 to 6 restarts, search ended | caldip, 3 corners |
 | residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 4 to 311 µV | lowcal, 3 corners |
+| falling threshold, model against its own transistor trip run (model_agreement) | at most 5 mV | 0.28 to 1.09 mV | model, 3 corners |
+| 3σ spread of the falling threshold, 2000 samples (trip_spread, stretch) | at most 20 mV | 10.5 to 11.3 mV (model) | model, 3 corners |
+| controller bench failures (logic_bench) | 0 | 0 | logic, Icarus |
+| unknown outputs after reset (logic_reset) | 0 | 0 | logic, Icarus |
+| routing and DRC violations (flow_violations) | 0 | 0 | flow, OpenROAD |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 3.715 ns, 0.840 ns | flow |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.624 ns, 0.196 ns | flow |
 | falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.4957 to 1.5021 V | lowcal, 3 corners |
 
 The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, drift of 37.9 to 39.2 ppm/°C with the code trimmed at 27 °C. doc/bandgap_layout.png is drawn from the built GDS.
 
-The model, the logic bench and the flow rows have no bench yet; they and the datasheet stand in signoff/pending. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss, −20 °C, 1.46 V in doc/headroom.rst.
+Four planted faults are caught: an open pnp emitter in the layout (LVS), a Miller capacitor ten times too small (loop phase margin), the half-unit step of the VDD divider wired in series (hysteresis, a figure the model follows through the divider ratios) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss, −20 °C, 1.46 V in doc/headroom.rst.
 
 ## Use
 
-The project needs ngspice 45 with its vlnggen script, Verilator, Magic and Netgen, Python 3 with NumPy and pytest, the SKY130 PDK in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+The project needs ngspice 45 with its vlnggen script, Verilator, Icarus Verilog, Magic and Netgen, OpenROAD and Yosys with OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with NumPy and pytest, the SKY130 PDK in $PDK_ROOT, and `signoff`, the sign-off tool that judges every row of the specification. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending. `make figures` also needs matplotlib, which CI does not use.
 
 The main job, the whole circuit at the typical corner with its figures printed:
 
@@ -82,7 +89,7 @@ The tests, which build the Verilator library and the bandgap layout, run the con
 
     make test
 
-Runs outside CI, recorded in doc/: `make headroom`, `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`.
+Runs outside CI, recorded in doc/: `make headroom`, `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`. `make model-records` (the model's thresholds over temperature in 1 °C steps and 2000 samples at every corner) and `make figures` (the datasheet curves) read the same run. `make logic` and `make flow` run the controller's bench and flow alone, and `make flow-plot` draws the routed controller.
 
 ## Repository
 
@@ -92,9 +99,10 @@ Runs outside CI, recorded in doc/: `make headroom`, `make crossings` (each block
 | layout/ | the Magic script that draws the bandgap core, and the plot script |
 | rtl/ | vanbor_ctrl.sv, the sequencer and SAR |
 | cosim/ | the d_cosim wrapper and its build script |
-| benches/ | ngspice decks of the whole circuit, the drift command benches, the run helper for recorded runs, and block benches in benches/blocks/ |
-| tb/ | the controller run in ngspice and its check |
-| vanbor/ | the threshold extractor |
+| benches/ | ngspice decks of the whole circuit, the drift and model command benches, the run helper for recorded runs, and block benches in benches/blocks/ |
+| tb/ | the controller's self-checking bench and reset test in Icarus, and its run in ngspice through d_cosim with its check |
+| flow/ | the OpenROAD flow configuration, constraints, timing script and the script that runs them |
+| vanbor/ | the threshold extractor and the threshold model |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | pytest, own cases and planted faults |
-| doc/ | design review table, run times, headroom and crossing records, design notes, layout plot |
+| doc/ | datasheet, model record, design review table, run times, headroom and crossing records, design notes, the figure script and its plots |
