@@ -47,7 +47,7 @@ The bench also runs the trip bench's own deck at the corner, with the same model
 Results
 -------
 
-From `signoff sim signoff/vanbor.toml model` on the extracted core (runs in build/signoff/vanbor.sim.model/spec/model), the same bench and netlists that the sign-off run uses. The thresholds are at the corner's own temperature, with the code from a calibration at that temperature.
+From the model bench in the clean-clone CI run recorded in doc/runtime.rst, with the extracted core. `signoff sim signoff/vanbor.toml model` gave the same figures. The thresholds are at the corner's own temperature, with the code from a calibration at that temperature.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ The reference noise is larger than the 1 mV that the threshold budget allows for
 Records
 -------
 
-`make model-records` reads the block runs that the last `signoff run signoff/vanbor.toml` left in build/signoff/vanbor/spec/model and writes build/recorded/model_curve.txt (both thresholds from −20 to 85 °C in 1 °C steps at each corner) and build/recorded/model_spread.txt (the search and 2000 samples at every corner). From the run in the table above:
+`make model-records` reads the block runs that the last `signoff run signoff/vanbor.toml` left in build/signoff/vanbor/spec/model and writes build/recorded/model_curve.txt (both thresholds from −20 to 85 °C in 1 °C steps at each corner) and build/recorded/model_spread.txt (the search and 2000 samples at every corner). From the block runs of the CI run above:
 
 .. list-table::
    :header-rows: 1
@@ -142,4 +142,4 @@ Records
      - 1.4938 to 1.5000 V
      - 1.5327 to 1.5389 V
 
-The 2000 samples at each corner span 1.4873 to 1.5111 V at tt, 1.4824 to 1.5082 V at ss_cold and 1.4863 to 1.5098 V at ff_hot. Every value lies inside the specification's limits (1.46 to 1.54 V falling, at most 1.60 V rising), and no record failed.
+With the code held, the model's VREF at VDD 1.50 V drifts by 39.5, 38.9 and 40.0 ppm/°C by the box method over −20 to 85 °C (tt, ss_cold, ff_hot), against 38.7, 37.9 and 39.2 ppm/°C from the drift bench, which calibrates at 27 °C at every corner. The 2000 samples at each corner span 1.4873 to 1.5111 V at tt, 1.4824 to 1.5082 V at ss_cold and 1.4863 to 1.5098 V at ff_hot. Every value lies inside the specification's limits (1.46 to 1.54 V falling, at most 1.60 V rising), and no record failed.

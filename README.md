@@ -36,7 +36,7 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 
 ## Results
 
-The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone CI run recorded in doc/runtime.rst, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Every figure comes from transistors except the two model rows, which come from the threshold model in vanbor/model.py fitted to block runs at each corner. signoff/pending lists what is not met or not built yet, with its reason.
+The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone CI run recorded in doc/runtime.rst, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low ones), and the trip rows also run each corner at −20 and 85 °C. Both configurations end in SIGNOFF PASS in that run. Every figure comes from transistors except the two model rows, which come from the threshold model in vanbor/model.py fitted to block runs at each corner. signoff/pending lists what is not met or not built yet, with its reason.
 
 | Row | Limit | Figure | Bench, where |
 |---|---|---|---|
@@ -55,6 +55,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | release after 1.62 V, 10 µs ramp | at most 40 µs | 31.5 to 33.2 µs | ramp10, 3 corners |
 | release after 1.62 V, 100 µs ramp | at most 40 µs | 26.8 to 28.4 µs | ramp100, 3 corners |
 | supply current after calibration | at most 16 µA | 13.2 µA (10.1 at ss_cold, 17.9 at ff_hot, printed) | ramp10, tt |
+| supply current with the loop open, and calibration time from the loop opening to cal_done (printed) | none | 20.0 µA and 24.0 µs at tt (13.9 µA at ss_cold, 33.7 µA at ff_hot, 24.0 µs at both) | ramp10, 3 corners |
 | reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns; rst_n falls at 1.449, 1.433 and 1.411 V (ss_cold, tt, ff_hot), 533, 402 and 330 ns after vd crosses vr | dip, 3 corners |
 | reset held low, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
