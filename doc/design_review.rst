@@ -230,3 +230,13 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - serious
      - The reader compares the op-amp output with n1, which preset ties to it at the start of every bit (doc/notes/calibration-reader-threshold.md).
      - Whole-circuit runs with the extracted core: ff, 85 °C, VDD held at 1.52 V: code 16, 8 µV; tt lowcal: code 16, 3 µV; ss_cold lowcal: code 15, 306 µV. In CI lowcal_residual reads 8, 311 and 4 µV (tt, ss_cold, ff_hot), residual_offset 5 to 119 µV and residual_offset_mismatch 6 to 299 µV, against 344 and 559 µV before.
+   * - S26
+     - The threshold model read the comparator offset as vd minus vr at the moment vdd_good flipped, where the input pair's kickback had already moved both, and it took the VDD divider at its DC ratio although the tap lags a 2 mV/µs ramp. The model then sat 2.7 mV above the transistor trip run at tt.
+     - minor
+     - The offset is read as the DC tap ratio times the divider supply where rst_n changes, less the settled vr, so the divider lag, the comparator delay and the reset gate's release delay are in it (doc/notes/model-comparator-kickback.md).
+     - model_agreement: 0.75, 0.28 and 1.09 mV (tt, ss_cold, ff_hot, CI). The rising threshold of the model is within 0.5 to 2.8 mV of the trip runs.
+   * - S27
+     - The seeded block runs of the model kept the nominal run's tap switch, which moved to the rising tap in the middle of their wider ramp, so every seed with a low reference flipped on the tap step and the comparator sigma read 4 mV.
+     - minor
+     - The seed runs stay on the falling tap to the end of their ramp (doc/notes/model-seed-tap-switch.md).
+     - Comparator sigma 0.90 to 0.95 mV over 12 seeds; trip_spread 10.5 to 11.3 mV over 2000 samples, against 10.8 mV at 3σ over the 30 transistor seeds at tt (CI).
