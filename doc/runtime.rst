@@ -1,7 +1,7 @@
 Run times
 =========
 
-CI runs `signoff run` on signoff/bandgap.toml and signoff/vanbor.toml. The whole-circuit benches of vanbor.toml are most of it: 67 ngspice runs, 37 of them the trip bench (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds), each with the extracted bandgap core and the controller in d_cosim, one thread a run.
+CI runs `signoff run` on signoff/bandgap.toml and signoff/vanbor.toml. The whole-circuit benches of vanbor.toml are most of it: 67 ngspice runs, 37 of them the trip bench (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds), each with the extracted bandgap core and the controller in d_cosim, one thread a run. The model bench adds, at each corner, 15 block runs of the analog blocks and a trip run of its own. The controller's bench and reset test in Icarus take seconds, and its OpenROAD flow about two minutes.
 
 What sets the run time
 ----------------------
@@ -29,7 +29,7 @@ Other settings that cost or save time:
 Per bench
 ---------
 
-From the clean-clone CI run below (8 cores, runs in parallel, extracted core), the time of each ngspice run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck took 70 s alone).
+From the last clean-clone CI run below (8 cores, runs in parallel, extracted core), the time of each run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck took 70 s alone). The model bench runs its block runs, 12 seeded block runs and its own trip run one after another in one run a corner. The flow runs OpenROAD on two threads, the other benches on one.
 
 .. list-table::
    :header-rows: 1
@@ -40,54 +40,70 @@ From the clean-clone CI run below (8 cores, runs in parallel, extracted core), t
      - Minutes in all
    * - trip
      - 37
-     - 74 to 104
-     - 54.7
+     - 65 to 97
+     - 47.7
+   * - model
+     - 3
+     - 281 to 316
+     - 14.9
+   * - drift
+     - 3
+     - 170 to 202
+     - 9.1
    * - lowcal
      - 3
-     - 175 to 193
-     - 9.2
+     - 166 to 190
+     - 9.0
    * - deepdip
      - 3
-     - 110 to 152
-     - 6.7
-   * - stall152
-     - 3
-     - 100 to 117
-     - 5.3
-   * - brownout
-     - 3
-     - 85 to 105
-     - 4.7
+     - 109 to 121
+     - 5.7
    * - stall
      - 3
-     - 89 to 98
-     - 4.6
-   * - ramp100
+     - 90 to 107
+     - 4.9
+   * - stall152
      - 3
-     - 78 to 96
-     - 4.4
+     - 92 to 94
+     - 4.6
    * - caldip
      - 3
-     - 78 to 87
-     - 4.1
-   * - ramp10
+     - 88 to 93
+     - 4.5
+   * - brownout
      - 3
-     - 68 to 89
-     - 3.9
+     - 76 to 92
+     - 4.2
+   * - ramp100
+     - 3
+     - 68 to 81
+     - 3.8
    * - dip
      - 3
-     - 63 to 76
-     - 3.4
+     - 63 to 80
+     - 3.5
+   * - ramp10
+     - 3
+     - 55 to 68
+     - 3.1
+   * - flow
+     - 1
+     - 126
+     - 2.1 (wall)
    * - stability
      - 3
-     - 34 to 37
+     - 32 to 40
      - 1.8
    * - startup
      - 3
-     - 25 to 33
-     - 1.5
+     - 22 to 28
+     - 1.3
+   * - logic
+     - 1
+     - 4
+     - 0.1
 
-The drift command bench, the layout build, the extraction of the core, signoff/bandgap.toml and the planted faults take the rest. Before the clock bursts, KLU and the shorter stalls, `signoff run signoff/vanbor.toml` alone took 47.7 min and 312 CPU-minutes, with the trip bench at 98.6 CPU-minutes and brownout at 45.
+The layout build, the extraction of the core, signoff/bandgap.toml, the controller checks, pytest and the planted faults take the rest. The faults of signoff/vanbor.toml took 218 s: the Miller capacitor fault reruns the stability bench at three corners, the divider-tap fault the trip bench at six, and the logic fault rebuilds the cosim library and reruns the logic bench. Before the clock bursts, KLU and the shorter stalls, `signoff run signoff/vanbor.toml` alone took 47.7 min and 312 CPU-minutes, with the trip bench at 98.6 CPU-minutes and brownout at 45.
 
 Clock and noise
 ---------------
@@ -150,5 +166,11 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - bash .ci/run, same design, 8 cores, clone in a temporary folder, empty HOME (commit "Final CI figures in README, review and run-time record ...", which changes documents only)
      - 15.0 min
      - 101.1 CPU-min
+   * - bash .ci/run with the model, logic and flow benches and their faults, 8 cores, clone in a temporary folder, empty HOME (commit "Model: reset gate in the comparator block run ...")
+     - 21.2 min
+     - 135.1 CPU-min
+   * - the same on the final commit (commit "Review rows for the two model bench faults", after which only this record changed)
+     - 20.8 min
+     - 132.6 CPU-min
 
-Both runs of the second build ended in SIGNOFF PASS for bandgap and SIGNOFF OPEN for vanbor, with only the pending rows failing. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit with room to spare (about 60 minutes there). The first of them started about 30 s after an aborted start of the same command on a clone that was deleted under it, which used at most one core for those seconds.
+The last two runs ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
