@@ -279,18 +279,19 @@ module vanbor_ctrl_tb;
   endtask
 
   // measurements on the trace
-  function automatic int rise(input int group, input int from, input int edges);
+  function automatic int change(input int group, input int from, input int edges, input logic level);
     for (int n = (from > 1 ? from : 1); n <= edges; n++)
-      if (trace[n - 1][group] === 1'b0 && trace[n][group] === 1'b1)
+      if (trace[n - 1][group] === ~level && trace[n][group] === level)
         return n;
     return -1;
   endfunction
 
+  function automatic int rise(input int group, input int from, input int edges);
+    return change(group, from, edges, 1'b1);
+  endfunction
+
   function automatic int fall(input int group, input int from, input int edges);
-    for (int n = (from > 1 ? from : 1); n <= edges; n++)
-      if (trace[n - 1][group] === 1'b1 && trace[n][group] === 1'b0)
-        return n;
-    return -1;
+    return change(group, from, edges, 1'b0);
   endfunction
 
   // way out of the search, normal or abandoned, from the edge at which miller_on rises
