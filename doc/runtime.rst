@@ -169,8 +169,11 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - bash .ci/run with the model, logic and flow benches and their faults, 8 cores, clone in a temporary folder, empty HOME (commit "Model: reset gate in the comparator block run ...")
      - 21.2 min
      - 135.1 CPU-min
-   * - the same on the final commit (commit "Review rows for the two model bench faults", after which only this record changed)
+   * - the same (commit "Review rows for the two model bench faults")
      - 20.8 min
      - 132.6 CPU-min
+   * - the same on the final commit (commit "Logic bench: one edge finder for rises and falls", after which only this record changed)
+     - 19.9 min
+     - 127.1 CPU-min
 
-The last two runs ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
+The last three runs ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The per-bench table above comes from the second of them. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
