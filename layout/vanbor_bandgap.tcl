@@ -496,16 +496,18 @@ proc pad {x y} {
     wire m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y 0.23
 }
 
-proc column {x n_w p_w source drain n_gate p_gate} {
+# The input select passes b and a at 0.6 to 0.8 V, where a standard pfet and nfet both sit near
+# threshold at ss, -20 C and low VDD, so its pfets are lvt at the lvt minimum length.
+proc column {x n_w p_w source drain n_gate p_gate {p_device pfet_01v8} {p_l 0.15}} {
     global sw_vss sw_vdd lane reach
     set n [mos n $n_w 0.15]
     set yn [expr {$sw_vss + [dict get $n ring_y]}]
     place sky130::sky130_fd_pr__nfet_01v8 $x $yn w $n_w l 0.15 viagb 100
     set top $yn
     if {$p_w > 0} {
-        set p [mos p $p_w 0.15]
+        set p [mos p $p_w $p_l]
         set top [expr {$sw_vdd - [dict get $p ring_y]}]
-        place sky130::sky130_fd_pr__pfet_01v8 $x $top w $p_w l 0.15 viagt 100
+        place sky130::sky130_fd_pr__$p_device $x $top w $p_w l $p_l viagt 100
         set gate_y [expr {$top + [dict get $p gate_y]}]
         pad $x [expr {$top - [dict get $p gate_y]}]
         set gate_y [expr {$gate_y + 0.05}]
@@ -515,7 +517,8 @@ proc column {x n_w p_w source drain n_gate p_gate} {
         lappend reach($p_gate.high) $x
     }
     foreach net [list $source $drain] side {-1 1} {
-        foreach y [lsort -unique [list $yn $top]] {set end [terminal $x $y $side]}
+        set end [terminal $x $yn $side]
+        if {$p_w > 0} {set end [terminal $x $top $side [expr {$p_l / 2.0 + 0.145}]]}
         wire m2 $end $yn $end [expr {max($top, $lane($net))}] 0.3
         stack $end $lane($net) m2 m3 0.4
         lappend reach($net) $end
@@ -533,8 +536,8 @@ set sw_pitch 4.0
 column $sw_x 1 4 oa_ret top cal_n cal
 column [expr {$sw_x + $sw_pitch}] 1 2 cc top miller_on miller_n
 column [expr {$sw_x + 2 * $sw_pitch}] 1 2 n1 oa_out preset preset_n
-column [expr {$sw_x + 3 * $sw_pitch}] 1 1 b inm cal_n cal
-column [expr {$sw_x + 4 * $sw_pitch}] 1 1 a inm cal cal_n
+column [expr {$sw_x + 3 * $sw_pitch}] 1 1 b inm cal_n cal pfet_01v8_lvt 0.35
+column [expr {$sw_x + 4 * $sw_pitch}] 1 1 a inm cal cal_n pfet_01v8_lvt 0.35
 column [expr {$sw_x + 5 * $sw_pitch}] 2 0 ck oa_out cal_src {}
 set sw_right [expr {$sw_x + 4 * $sw_pitch + 1.6}]
 rect nwell [expr {$sw_x - 1.6}] [expr {$sw_vdd - 6.0}] $sw_right [expr {$sw_vdd + 0.3}]

@@ -70,10 +70,12 @@ xsln oa_ret cal_n top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 xslp oa_ret cal top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; few kohm at 5 ua, drop is inside the loop
 
 * input select, b in run, a during the search
+* At ss, -20 C and 1.46 V, b sits near 0.79 V, where a standard nfet and pfet are both near threshold;
+* the switch then reached megohms and put a pole at the loop's crossover (phase margin 47 deg).
 xsbn b cal_n inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; gate load only, minimum size
-xsbp b cal inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsbp b cal inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; lvt conducts at 0.6 v source-gate, lvt minimum length
 xsan a cal inm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsap a cal_n inm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsap a cal_n inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; as xsbp
 
 * miller switch, capacitor from n1 to the core top
 xsmn cc miller_on top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in series with the miller cap, adds a harmless zero

@@ -40,8 +40,9 @@ xunit84 s84 s83 vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit
 xunit85 vdd s84 vss sky130_fd_pr__res_high_po w=1 l=36 ; same unit
 
 * speed-up
-* balances the comparator's gate load on the falling tap, so a 5 us dip is followed within a few mV
-xcspeed vdd tap_fall sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pf against 0.45 pf of comparator input
+* balances the comparator's gate load and the substrate capacitance of the lower leg, so the falling
+* tap follows a 116 mV/us edge within 1 mV (0.3 pf left vd 6 mV behind)
+xcspeed vdd tap_fall sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.85 pf
 
 * tap select
 xfall_n tap_fall sel_fall vd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; no dc current, minimum length
