@@ -1,8 +1,9 @@
 .subckt vanbor_batcomp vdd vss nb_ptat on vb vr bat_good
 
 * enable
-* Every bias unit returns to rail, so a low on leaves the block without current and starves the bias
-* detector, which then clamps bat_good low.
+* The bias units return to rail, so a low on leaves the block without current and starves the bias
+* detector, which then clamps bat_good low. The second-stage sink returns to vss instead, because
+* rail would otherwise drain backwards through it into the clamped second-stage node.
 xrail rail on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; about 10 mv at 0.5 ua
 
 * input pair
@@ -34,7 +35,7 @@ xhystsw first bat_good hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 
 * second stage, 0.12 ua
 xcs second first vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; w/l of the load
 xsink1 second nb_ptat sinkmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two units in series for half a unit
-xsink2 sinkmid nb_ptat rail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xsink1
+xsink2 sinkmid nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; same as xsink1
 
 * bias detector
 * The pfet stack is always on and sources a few tens of nA, so lost goes to vdd whenever nb_ptat or on

@@ -87,17 +87,20 @@ echo "vr_v = $&vr_settled"
 
 * thresholds and response per code
 * Values that outlive an analysis are kept as variables, since each analysis starts a new plot.
+* Every ramp starts from a level well outside the comparator's hysteresis, so that the operating
+* point cannot settle in the wrong state, and steps to the start of its window.
 foreach code 0 1 2 3 4 5 6 7
   let nominal = 2.6 + 0.1*$code
   set nominal = "$&nominal"
 
   * falling threshold, falling tap, 2 mv/us
   alter vf$code dc=$&vsupply
+  let outside = $nominal + 0.15
   let start = $nominal + 0.06
   let stop = $nominal - 0.06
-  compose ramp values 0 $&start 2u $&start 62u $&stop
+  compose ramp values 0 $&outside 2u $&outside 3u $&start 8u $&start 68u $&stop
   alter @vvbat[pwl] = ramp
-  tran 20n 64u
+  tran 20n 70u
   let t_fall = 0
   meas tran t_fall when v(bat_good)=$&half fall=1
   set falling = 0
@@ -119,11 +122,12 @@ foreach code 0 1 2 3 4 5 6 7
   end
 
   * response at 10 mv/us through the measured threshold
+  let outside = $nominal + 0.15
   let start = $nominal + 0.05
   let stop = $nominal - 0.10
-  compose ramp values 0 $&start 2u $&start 17u $&stop
+  compose ramp values 0 $&outside 2u $&outside 3u $&start 8u $&start 23u $&stop
   alter @vvbat[pwl] = ramp
-  tran 20n 30u
+  tran 20n 36u
   let t_cross = 0
   let t_low = 0
   if $falling > 0
@@ -144,11 +148,12 @@ foreach code 0 1 2 3 4 5 6 7
 
   * rising threshold, rising tap, 2 mv/us
   alter vr$code dc=$&vsupply
+  let outside = $nominal - 0.05
   let start = $nominal + 0.04
   let stop = $nominal + 0.16
-  compose ramp values 0 $&start 2u $&start 62u $&stop
+  compose ramp values 0 $&outside 2u $&outside 3u $&start 8u $&start 68u $&stop
   alter @vvbat[pwl] = ramp
-  tran 20n 64u
+  tran 20n 70u
   let t_rise = 0
   meas tran t_rise when v(bat_good)=$&half rise=1
   if t_rise > 0
@@ -219,6 +224,32 @@ else
   echo "enable_rise_us = failed"
 end
 alter vf0 dc=0
+
+* fail-safe, vb above vr at code 3
+alter vf3 dc=$&vsupply
+compose ramp values 0 3.3 1u 3.3
+alter @vvbat[pwl] = ramp
+alter von dc=0
+tran 20n 4u
+meas tran good_off find v(bat_good) at=4u
+meas tran off_current avg i(vdd_battery) from=2u to=4u
+let off_na = -off_current*1e9
+echo "bat_good_off_v = $&good_off"
+echo "vdd_current_off_na = $&off_na"
+alter von dc=$&vsupply
+alter ibias dc=0
+tran 20n 4u
+meas tran good_unbiased find v(bat_good) at=4u
+echo "bat_good_unbiased_v = $&good_unbiased"
+alter ibias dc=0.25u
+alter vref dc=0
+compose ramp values 0 0 1u 0
+alter @vvbat[pwl] = ramp
+tran 20n 4u
+meas tran good_below find v(bat_good) at=4u
+echo "bat_good_below_range_v = $&good_below"
+alter vref dc=1.2410
+alter vf3 dc=0
 
 * leakage at 4.2 v, disabled with VDD up
 * On and the foot are low, vb is held low and no tap is selected.
