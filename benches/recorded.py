@@ -18,7 +18,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 # the standard cells of the glue and the comparator's output, which signoff/vanbor.toml adds to its header
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ("por", "schmitt", "bias", "startup", "opamp", "trimdac", "bandgap", "refdiv", "vdddiv",
-         "comparator", "glue", "refgood")
+         "comparator", "glue", "refgood", "batsel")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAP = ("low", "typical", "high")
 

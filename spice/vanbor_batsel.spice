@@ -1,0 +1,133 @@
+* timer sense with hysteresis
+* The timer node crosses the threshold at about 0.2 V/us, so a plain inverter would let supply noise or the
+* kick of the next gate flip it back.
+.subckt vanbor_batsel_sense vdd vss in out
+xp1 upper in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, it carries the feedback current while the input ramps
+xp2 out in upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp3 upper out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, sets the hysteresis
+xn1 lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, it carries the feedback current while the input ramps
+xn2 out in lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn3 lower out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, sets the hysteresis
+.ends
+
+.subckt vanbor_batsel vdd vss nb_ptat en bat_en release bat_sel0 bat_sel1 bat_sel2 bat_good on foot_on vb_clear
++ tap0_fall tap0_rise tap1_fall tap1_rise tap2_fall tap2_rise tap3_fall tap3_rise
++ tap4_fall tap4_rise tap5_fall tap5_rise tap6_fall tap6_rise tap7_fall tap7_rise bat_ok
+
+* enable
+xenable en bat_en vss vss vdd vdd enable sky130_fd_sc_hd__and2_1
+xon enable vss vss vdd vdd on sky130_fd_sc_hd__buf_1
+xfoot enable vss vss vdd vdd foot_on sky130_fd_sc_hd__buf_2
+
+* code inputs, delayed copies and change detect
+* Each bit is compared with a copy delayed by about 10 ns through a slow inverter, and the difference sets
+* the select timer. The decoder takes the delayed copies, so the hold closes before a new tap reaches vb.
+xsel_in0 bat_sel0 vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_1
+xsel_in1 bat_sel1 vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_1
+xsel_in2 bat_sel2 vss vss vdd vdd sel2 sky130_fd_sc_hd__buf_1
+xslow0_p slow0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, a few ua into the capacitor, about 10 ns to the inverter threshold
+xslow0_n slow0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; twice the length for about the same delay both ways
+xslow0_cap slow0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 ff
+xslow1_p slow1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow1_n slow1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow1_cap slow1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xslow2_p slow2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow2_n slow2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow2_cap slow2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcode0 slow0 vss vss vdd vdd code0 sky130_fd_sc_hd__inv_1
+xcode1 slow1 vss vss vdd vdd code1 sky130_fd_sc_hd__inv_1
+xcode2 slow2 vss vss vdd vdd code2 sky130_fd_sc_hd__inv_1
+xchange0 sel0 code0 vss vss vdd vdd change0 sky130_fd_sc_hd__xor2_1
+xchange1 sel1 code1 vss vss vdd vdd change1 sky130_fd_sc_hd__xor2_1
+xchange2 sel2 code2 vss vss vdd vdd change2 sky130_fd_sc_hd__xor2_1
+xchange change0 change1 change2 vss vss vdd vdd set_n sky130_fd_sc_hd__nor3_1
+
+* select blanking timer
+xselect_set select_timer set_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fills the capacitor inside the shortest change pulse, long against leakage into the sink at 85 c
+xselect_sink1 select_timer nb_ptat select_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, four in series for about 65 na
+xselect_sink2 select_mid1 nb_ptat select_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xselect_sink3 select_mid2 nb_ptat select_mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xselect_sink4 select_mid3 nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xselect_cap select_timer vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 ; about 0.19 pf
+xselect_sense vdd vss select_timer select_idle vanbor_batsel_sense
+xselect_open select_idle vss vss vdd vdd open sky130_fd_sc_hd__buf_1
+
+* enable blanking timer
+* The node is held at vdd while disabled and runs down after every rise of en and bat_en, which holds vb
+* low long enough for a string that floated up to VBAT to come down.
+xenable_set enable_timer enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, refills within a short drop of enable, long against leakage
+xenable_on enable_timer enable enable_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch
+xenable_sink1 enable_mid0 nb_ptat enable_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, four in series
+xenable_sink2 enable_mid1 nb_ptat enable_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xenable_sink3 enable_mid2 nb_ptat enable_mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xenable_sink4 enable_mid3 nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
+xenable_cap enable_timer vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; about 0.33 pf
+xenable_sense vdd vss enable_timer enable_idle vanbor_batsel_sense
+xready enable enable_idle vss vss vdd vdd ready sky130_fd_sc_hd__and2_1
+xclear ready vss vss vdd vdd vb_clear sky130_fd_sc_hd__inv_1
+
+* hysteresis select
+xgood bat_good vss vss vdd vdd good sky130_fd_sc_hd__buf_1
+xfall enable good vss vss vdd vdd fall sky130_fd_sc_hd__and2_1
+xrise good enable vss vss vdd vdd rise sky130_fd_sc_hd__and2b_1
+
+* decoder and tap drivers
+xcode_n0 code0 vss vss vdd vdd code_n0 sky130_fd_sc_hd__inv_1
+xcode_n1 code1 vss vss vdd vdd code_n1 sky130_fd_sc_hd__inv_1
+xcode_n2 code2 vss vss vdd vdd code_n2 sky130_fd_sc_hd__inv_1
+xtap0_fall code_n0 code_n1 code_n2 fall vss vss vdd vdd tap0_fall sky130_fd_sc_hd__and4_1
+xtap0_rise code_n0 code_n1 code_n2 rise vss vss vdd vdd tap0_rise sky130_fd_sc_hd__and4_1
+xtap1_fall code0 code_n1 code_n2 fall vss vss vdd vdd tap1_fall sky130_fd_sc_hd__and4_1
+xtap1_rise code0 code_n1 code_n2 rise vss vss vdd vdd tap1_rise sky130_fd_sc_hd__and4_1
+xtap2_fall code_n0 code1 code_n2 fall vss vss vdd vdd tap2_fall sky130_fd_sc_hd__and4_1
+xtap2_rise code_n0 code1 code_n2 rise vss vss vdd vdd tap2_rise sky130_fd_sc_hd__and4_1
+xtap3_fall code0 code1 code_n2 fall vss vss vdd vdd tap3_fall sky130_fd_sc_hd__and4_1
+xtap3_rise code0 code1 code_n2 rise vss vss vdd vdd tap3_rise sky130_fd_sc_hd__and4_1
+xtap4_fall code_n0 code_n1 code2 fall vss vss vdd vdd tap4_fall sky130_fd_sc_hd__and4_1
+xtap4_rise code_n0 code_n1 code2 rise vss vss vdd vdd tap4_rise sky130_fd_sc_hd__and4_1
+xtap5_fall code0 code_n1 code2 fall vss vss vdd vdd tap5_fall sky130_fd_sc_hd__and4_1
+xtap5_rise code0 code_n1 code2 rise vss vss vdd vdd tap5_rise sky130_fd_sc_hd__and4_1
+xtap6_fall code_n0 code1 code2 fall vss vss vdd vdd tap6_fall sky130_fd_sc_hd__and4_1
+xtap6_rise code_n0 code1 code2 rise vss vss vdd vdd tap6_rise sky130_fd_sc_hd__and4_1
+xtap7_fall code0 code1 code2 fall vss vss vdd vdd tap7_fall sky130_fd_sc_hd__and4_1
+xtap7_rise code0 code1 code2 rise vss vss vdd vdd tap7_rise sky130_fd_sc_hd__and4_1
+
+* hold and output gate
+* The hold sits ahead of the gate, so a fall of release, en or bat_en during a hold still takes bat_ok low.
+xhold good open vss vss vdd vdd held sky130_fd_sc_hd__dlxtp_1
+xgate held release ready vss vss vdd vdd gated sky130_fd_sc_hd__and3_1
+xbat_ok gated vss vss vdd vdd bat_ok sky130_fd_sc_hd__buf_2
+
+* wire load estimates
+cwenable enable vss 4f
+cwgood good vss 4f
+cwfall fall vss 8f ; fans out to eight drivers
+cwrise rise vss 8f
+cwcode0 code0 vss 6f
+cwcode1 code1 vss 6f
+cwcode2 code2 vss 6f
+cwcode_n0 code_n0 vss 6f
+cwcode_n1 code_n1 vss 6f
+cwcode_n2 code_n2 vss 6f
+cwready ready vss 2f
+cwopen open vss 2f
+cwon on vss 4f
+cwfoot foot_on vss 6f
+cwclear vb_clear vss 6f
+cwtap0_fall tap0_fall vss 6f ; each runs to its switch in the string
+cwtap0_rise tap0_rise vss 6f
+cwtap1_fall tap1_fall vss 6f
+cwtap1_rise tap1_rise vss 6f
+cwtap2_fall tap2_fall vss 6f
+cwtap2_rise tap2_rise vss 6f
+cwtap3_fall tap3_fall vss 6f
+cwtap3_rise tap3_rise vss 6f
+cwtap4_fall tap4_fall vss 6f
+cwtap4_rise tap4_rise vss 6f
+cwtap5_fall tap5_fall vss 6f
+cwtap5_rise tap5_rise vss 6f
+cwtap6_fall tap6_fall vss 6f
+cwtap6_rise tap6_rise vss 6f
+cwtap7_fall tap7_fall vss 6f
+cwtap7_rise tap7_rise vss 6f
+.ends
