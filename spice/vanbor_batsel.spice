@@ -20,19 +20,26 @@ xon enable vss vss vdd vdd on sky130_fd_sc_hd__buf_1
 xfoot enable vss vss vdd vdd foot_on sky130_fd_sc_hd__buf_2
 
 * code inputs, delayed copies and change detect
-* Each bit is compared with a copy delayed by about 10 ns through a slow inverter, and the difference sets
-* the select timer. The decoder takes the delayed copies, so the hold closes before a new tap reaches vb.
+* Each bit is compared with a copy delayed by about 10 ns through a current-limited inverter, and the
+* difference sets the select timer. The decoder takes the delayed copies, so the hold closes before a new
+* tap reaches vb.
 xsel_in0 bat_sel0 vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_1
 xsel_in1 bat_sel1 vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_1
 xsel_in2 bat_sel2 vss vss vdd vdd sel2 sky130_fd_sc_hd__buf_1
-xslow0_p slow0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, a few ua into the capacitor, about 10 ns to the inverter threshold
-xslow0_n slow0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; twice the length for about the same delay both ways
+xslow0_limit_p slow0_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, a few ua, its gate fixed so that its channel kicks no node
+xslow0_p slow0 sel0 slow0_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, little charge into the slow node
+xslow0_n slow0 sel0 slow0_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+xslow0_limit_n slow0_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; twice the length for about the same delay both ways
 xslow0_cap slow0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 ff
-xslow1_p slow1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
-xslow1_n slow1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow1_limit_p slow1_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as xslow0_limit_p
+xslow1_p slow1 sel1 slow1_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, little charge into the slow node
+xslow1_n slow1 sel1 slow1_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+xslow1_limit_n slow1_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as xslow0_limit_n
 xslow1_cap slow1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xslow2_p slow2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
-xslow2_n slow2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as slow0
+xslow2_limit_p slow2_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as xslow0_limit_p
+xslow2_p slow2 sel2 slow2_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, little charge into the slow node
+xslow2_n slow2 sel2 slow2_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
+xslow2_limit_n slow2_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; as xslow0_limit_n
 xslow2_cap slow2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcode0 slow0 vss vss vdd vdd code0 sky130_fd_sc_hd__inv_1
 xcode1 slow1 vss vss vdd vdd code1 sky130_fd_sc_hd__inv_1
@@ -40,7 +47,9 @@ xcode2 slow2 vss vss vdd vdd code2 sky130_fd_sc_hd__inv_1
 xchange0 sel0 code0 vss vss vdd vdd change0 sky130_fd_sc_hd__xor2_1
 xchange1 sel1 code1 vss vss vdd vdd change1 sky130_fd_sc_hd__xor2_1
 xchange2 sel2 code2 vss vss vdd vdd change2 sky130_fd_sc_hd__xor2_1
-xchange change0 change1 change2 vss vss vdd vdd set_n sky130_fd_sc_hd__nor3_1
+* an or3 and an inverter rather than a nor3, whose three-high pull-up let its inputs lift set_n 0.3 V above vdd
+xchange change0 change1 change2 vss vss vdd vdd change sky130_fd_sc_hd__or3_1
+xchange_n change vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1
 
 * select blanking timer
 xselect_set select_timer set_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fills the capacitor inside the shortest change pulse, long against leakage into the sink at 85 c
@@ -55,7 +64,7 @@ xselect_open select_idle vss vss vdd vdd open sky130_fd_sc_hd__buf_1
 * enable blanking timer
 * The node is held at vdd while disabled and runs down after every rise of en and bat_en, which holds vb
 * low long enough for a string that floated up to VBAT to come down.
-xenable_set enable_timer enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch, refills within a short drop of enable, long against leakage
+xenable_set enable_timer enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; refills in tens of ns
 xenable_on enable_timer enable enable_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch
 xenable_sink1 enable_mid0 nb_ptat enable_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, four in series
 xenable_sink2 enable_mid1 nb_ptat enable_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
