@@ -11,9 +11,13 @@
 .include vanbor_comparator.spice
 .include vanbor_refgood.spice
 .include vanbor_glue.spice
+.include vanbor_batdiv.spice
+.include vanbor_batcomp.spice
+.include vanbor_batsel.spice
 .include ../cosim/vanbor_ctrl_cosim.spice
 
 .subckt vanbor vdd vss clk en rst_n cal_done code0 code1 code2 code3 code4
++ vbat bat_en bat_sel0 bat_sel1 bat_sel2 bat_ok
 
 * power-on detector
 xpor vdd vss por_raw vanbor_por
@@ -40,6 +44,15 @@ xglue vdd vss en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + rst_n clear_n decision sel_fall sel_fall_n cal_n preset_n miller_n calsrc_n cal_done code0 code1 code2 code3 code4
 + code_n0 code_n1 code_n2 code_n3 code_n4
 + vanbor_glue
+
+* battery threshold, gated by the reset pin so that bat_ok is low whenever reset is asserted
+xbatsel vdd vss nb_ptat en bat_en rst_n bat_sel0 bat_sel1 bat_sel2 bat_good bat_on foot_on vb_clear
++ tap0_fall tap0_rise tap1_fall tap1_rise tap2_fall tap2_rise tap3_fall tap3_rise tap4_fall tap4_rise tap5_fall tap5_rise tap6_fall tap6_rise tap7_fall tap7_rise bat_ok
++ vanbor_batsel
+xbatdiv vbat vss foot_on vb_clear
++ tap0_fall tap0_rise tap1_fall tap1_rise tap2_fall tap2_rise tap3_fall tap3_rise tap4_fall tap4_rise tap5_fall tap5_rise tap6_fall tap6_rise tap7_fall tap7_rise vb
++ vanbor_batdiv
+xbatcomp vdd vss nb_ptat bat_on vb vr bat_good vanbor_batcomp
 
 * sequencer and search
 xctrl vdd vss clk clear_n vdd_good ready decision cal preset miller_on cal_src

@@ -77,8 +77,10 @@ xclear ready vss vss vdd vdd vb_clear sky130_fd_sc_hd__inv_1
 
 * hysteresis select
 xgood bat_good vss vss vdd vdd good sky130_fd_sc_hd__buf_1
-xfall enable good vss vss vdd vdd fall sky130_fd_sc_hd__and2_1
-xrise good enable vss vss vdd vdd rise sky130_fd_sc_hd__and2b_1
+* The falling tap is held through the enable blanking, so a battery between the two thresholds reads good
+* once the comparator has settled, and one 20 mV below the falling threshold never does.
+xfall good vb_clear enable vss vss vdd vdd fall sky130_fd_sc_hd__o21a_1
+xrise good enable ready vss vss vdd vdd rise sky130_fd_sc_hd__and3b_1
 
 * decoder and tap drivers
 xcode_n0 code0 vss vss vdd vdd code_n0 sky130_fd_sc_hd__inv_1
