@@ -20,13 +20,13 @@ set wr_singlescale
 set wr_vecnames
 save vdd vref bg_ready
 tran 10n 40u
-wrdata startup_fast.txt v(vdd) v(vref)
+wrdata startup_fast.txt v(vdd) v(vref) v(bg_ready)
 alter vrise dc=1m
 
 * The extractor wants the last fifth of a run flat, so the slow run goes on 0.3 ms past the ramp. At
 * ss_cold VREF sits 0.23% high while VDD is still near 1.5 V, and a run ending 40 us after the ramp
 * failed that check.
 tran 1u 1.3m
-wrdata startup_slow.txt v(vdd) v(vref)
+wrdata startup_slow.txt v(vdd) v(vref) v(bg_ready)
 .endc
 .end

@@ -135,6 +135,63 @@ def test_release_never(tmp_path):
         extract.release(wave)
 
 
+RAMP_COLUMNS = ("time", "v(vdd)", "v(rst_n)", "v(cal_done)")
+
+
+def ramp_table(tmp_path, time, vdd, rst, done_at):
+    path = tmp_path / "ramp_done.txt"
+    done = np.where(time >= done_at, vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, vdd, rst, done]), header=" ".join(RAMP_COLUMNS), comments="")
+    return str(path)
+
+
+def test_early_release_known_time(tmp_path):
+    # reset_n released at 20 us, cal_done at 30 us: 10 us early
+    wave = extract.load(ramp_table(tmp_path, *ramp(20e-6), done_at=30e-6), RAMP_COLUMNS)
+    assert extract.early_release(wave)["early_release_ns"] == pytest.approx(10000, abs=2)
+
+
+def test_release_after_cal_done_is_not_early(tmp_path):
+    wave = extract.load(ramp_table(tmp_path, *ramp(30e-6), done_at=20e-6), RAMP_COLUMNS)
+    assert extract.early_release(wave)["early_release_ns"] == 0
+
+
+def test_early_release_ignores_the_power_up(tmp_path):
+    # reset_n a logic high below 0.9 V, from 1 us to 4 us (0.18 to 0.72 V), then held until cal_done
+    time, vdd, rst = ramp(40e-6)
+    rst = np.where((time > 1e-6) & (time < 4e-6), vdd, rst)
+    wave = extract.load(ramp_table(tmp_path, time, vdd, rst, done_at=30e-6), RAMP_COLUMNS)
+    assert extract.early_release(wave)["early_release_ns"] == 0
+
+
+def test_early_release_counts_from_the_first_rise_of_cal_done(tmp_path):
+    # a release at 20 us, cal_done high from 30 us, then low from 35 to 40 us: only the 10 us before 30 count
+    time, vdd, rst = ramp(20e-6)
+    path = ramp_table(tmp_path, time, vdd, rst, done_at=30e-6)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[(rows[:, 0] > 35e-6) & (rows[:, 0] < 40e-6), 3] = 0.0
+    np.savetxt(path, rows, header=" ".join(RAMP_COLUMNS), comments="")
+    wave = extract.load(path, RAMP_COLUMNS)
+    assert extract.early_release(wave)["early_release_ns"] == pytest.approx(10000, abs=2)
+
+
+def test_early_release_without_cal_done_fails(tmp_path, capsys):
+    wave = extract.load(ramp_table(tmp_path, *ramp(20e-6), done_at=1.0), RAMP_COLUMNS)
+    with pytest.raises(WaveformError):
+        extract.early_release(wave)
+    assert extract.main(["ramp", ramp_table(tmp_path, *ramp(20e-6), done_at=1.0)]) == 1
+    # a table without the cal_done column fails too
+    assert extract.main(["ramp", table(tmp_path, *ramp(20e-6))]) == 1
+
+
+def test_command_line_ramp_prints_early_release(tmp_path, capsys):
+    assert extract.main(["ramp", ramp_table(tmp_path, *ramp(20e-6), done_at=25e-6)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["early_release_ns"]) == pytest.approx(5000, abs=2)
+    assert float(figures["release_us"]) == pytest.approx(11.0, abs=0.01)
+    assert float(figures["escape_ns"]) == 0
+
+
 def test_dip_escape(tmp_path):
     time = np.linspace(0, 60e-6, 6001)
     vdd = np.interp(time, [0, 10e-6, 15e-6, 35e-6, 40e-6, 60e-6], [1.8, 1.8, 1.4, 1.4, 1.8, 1.8])
@@ -183,7 +240,7 @@ def test_command_line_escape_without_release(tmp_path, capsys):
     # a stall below the threshold never releases, which escape alone must accept
     assert extract.main(["escape", table(tmp_path, *ramp(1.0, high_from=1.40))]) == 0
     assert "escape_ns = " in capsys.readouterr().out
-    assert extract.main(["ramp", table(tmp_path, *ramp(1.0))]) == 1
+    assert extract.main(["ramp", ramp_table(tmp_path, *ramp(1.0), done_at=30e-6)]) == 1
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
@@ -192,19 +249,24 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert "vfall_v = 1.5" in out and "toggles = 2" in out
 
 
-def settling(tmp_path, name, ramp_time, settle_after):
-    # VDD to 1.8 V over ramp_time, VREF off by 5% until settle_after past 1.62 V, then 1.234 V
+SETTLE_COLUMNS = ("time", "v(vdd)", "v(vref)", "v(bg_ready)")
+
+
+def settling(tmp_path, name, ramp_time, settle_after, final=1.234, ready=True):
+    # VDD to 1.8 V over ramp_time, VREF off by 5% until settle_after past 1.62 V, then final
     time = np.linspace(0, ramp_time + 40e-6, 20001)
     vdd = np.minimum(1.8, 1.8 * time / ramp_time)
     at_level = 0.9 * ramp_time
-    vref = np.where(time < at_level + settle_after, 1.234 * 0.95, 1.234)
+    vref = np.where(time < at_level + settle_after, final * 0.95, final)
+    bg_ready = vdd if ready else np.zeros_like(vdd)
     path = tmp_path / name
-    np.savetxt(path, np.column_stack([time, vdd, vref]), header="time v(vdd) v(vref)", comments="")
+    np.savetxt(path, np.column_stack([time, vdd, vref, bg_ready]), header=" ".join(SETTLE_COLUMNS),
+               comments="")
     return str(path)
 
 
 def test_settle_known_time(tmp_path):
-    wave = extract.load(settling(tmp_path, "a.txt", 1e-6, 3e-6), ("time", "v(vdd)", "v(vref)"))
+    wave = extract.load(settling(tmp_path, "a.txt", 1e-6, 3e-6), SETTLE_COLUMNS)
     assert extract.settle(wave) == pytest.approx(3.0, abs=0.01)
 
 
@@ -217,10 +279,44 @@ def test_settle_prints_the_worst_in_either_order(tmp_path, capsys):
 
 
 def test_settle_still_moving_fails(tmp_path):
-    wave = extract.load(settling(tmp_path, "b.txt", 1e-6, 3e-6), ("time", "v(vdd)", "v(vref)"))
+    wave = extract.load(settling(tmp_path, "b.txt", 1e-6, 3e-6), SETTLE_COLUMNS)
     wave["v(vref)"] = wave["v(vref)"] * (1 + 0.05 * wave["time"] / wave["time"][-1])
     with pytest.raises(WaveformError):
         extract.settle(wave)
+
+
+@pytest.mark.parametrize("final", [0.02, 1.8, 1.14, 1.36])
+def test_settle_on_a_stuck_or_railed_reference_fails(tmp_path, final):
+    # flat at the end, so only the window tells a dead core from a settled one
+    wave = extract.load(settling(tmp_path, "stuck.txt", 1e-6, 3e-6, final=final), SETTLE_COLUMNS)
+    with pytest.raises(WaveformError):
+        extract.settle(wave)
+
+
+@pytest.mark.parametrize("final", [1.16, 1.34])
+def test_settle_inside_the_window_passes(tmp_path, final):
+    wave = extract.load(settling(tmp_path, "edge.txt", 1e-6, 3e-6, final=final), SETTLE_COLUMNS)
+    assert extract.settle(wave) == pytest.approx(3.0, abs=0.01)
+
+
+def test_settle_with_bg_ready_low_fails(tmp_path, capsys):
+    path = settling(tmp_path, "unready.txt", 1e-6, 3e-6, ready=False)
+    with pytest.raises(WaveformError):
+        extract.settle(extract.load(path, SETTLE_COLUMNS))
+    good = settling(tmp_path, "good.txt", 1e-6, 3e-6)
+    assert extract.main(["settle", good, path]) == 1
+    assert extract.main(["settle", path, good]) == 1
+
+
+def test_settle_without_bg_ready_column_fails(tmp_path):
+    path = tmp_path / "old.txt"
+    time = np.linspace(0, 41e-6, 2001)
+    vdd = np.minimum(1.8, 1.8e6 * time)
+    np.savetxt(path, np.column_stack([time, vdd, np.full_like(time, 1.234)]), header="time v(vdd) v(vref)",
+               comments="")
+    assert extract.main(["settle", str(path)]) == 1
+    with pytest.raises(WaveformError):
+        extract.settle(extract.load(str(path), ("time", "v(vdd)", "v(vref)")))
 
 
 def two_dips(release_late):

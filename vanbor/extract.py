@@ -14,6 +14,9 @@ REACH = 1e-3
 
 LOGIC_SUPPLY = 0.9
 
+# a reference that ends outside this band has not started, or has railed
+VREF_WINDOW = (1.15, 1.35)
+
 
 class WaveformError(Exception):
     pass
@@ -186,6 +189,18 @@ def sequence(wave):
     }
 
 
+def early_release(wave):
+    """Time reset_n is high, with VDD able to hold a logic level, before cal_done first rises."""
+    time, vdd, rst = resample(wave)
+    done = np.interp(time, wave["time"], wave["v(cal_done)"])
+    alive = vdd >= LOGIC_SUPPLY
+    rises = [moment for moment, direction in edges(time, alive & (done > 0.5 * vdd)) if direction > 0]
+    if not rises:
+        raise WaveformError("cal_done never rises")
+    early = alive & reset_high(vdd, rst) & (time < rises[0])
+    return {"early_release_ns": float(np.count_nonzero(early) * STEP * 1e9)}
+
+
 def release(wave, level=1.62):
     """Time from VDD first at level until reset_n is released for good (zero if it already is)."""
     time, vdd, rst = resample(wave)
@@ -201,14 +216,22 @@ def release(wave, level=1.62):
 
 
 def settle(wave, level=1.62, tolerance=0.01):
-    """Time from VDD first at level until VREF stays within tolerance of its final value."""
+    """Time from VDD first at level until VREF stays within tolerance of its final value.
+
+    The final value must lie in VREF_WINDOW with bg_ready high, since a core stuck at zero or
+    railed at VDD is as flat as a working one and would read as settled at once.
+    """
     time, vdd, vref = wave["time"], wave["v(vdd)"], wave["v(vref)"]
+    if "v(bg_ready)" not in wave:
+        raise WaveformError("the table has no bg_ready column")
     reached = np.nonzero(vdd >= level - REACH)[0]
     if reached.size == 0:
         raise WaveformError(f"VDD never reaches {level} V")
     final = vref[-1]
-    if final <= 0:
-        raise WaveformError("VREF ends at or below zero")
+    if not VREF_WINDOW[0] <= final <= VREF_WINDOW[1]:
+        raise WaveformError(f"VREF ends at {final:.4f} V, outside {VREF_WINDOW[0]} to {VREF_WINDOW[1]} V")
+    if not wave["v(bg_ready)"][-1] > 0.5 * vdd[-1]:
+        raise WaveformError("bg_ready is low at the end of the run")
     # the last fifth of the run must be flat, or final is not final
     tail = time >= time[0] + 0.8 * (time[-1] - time[0])
     if np.any(np.abs(vref[tail] / final - 1) > tolerance / 2):
@@ -240,14 +263,14 @@ def main(argv=None):
 
     try:
         if args.kind == "settle":
-            columns = ("time", "v(vdd)", "v(vref)")
+            columns = ("time", "v(vdd)", "v(vref)", "v(bg_ready)")
             figures = {"settle_us": max(settle(load(table, columns)) for table in tables)}
         elif args.kind == "trip":
             columns = tuple(dict.fromkeys(("time", "v(vdd)", "v(rst_n)", args.supply.lower())))
             figures = trip(load(tables[0], columns), args.start, args.supply.lower())
         elif args.kind == "ramp":
-            wave = load(tables[0])
-            figures = {**escape(wave), **release(wave)}
+            wave = load(tables[0], ("time", "v(vdd)", "v(rst_n)", "v(cal_done)"))
+            figures = {**escape(wave), **release(wave), **early_release(wave)}
         elif args.kind == "escape":
             figures = escape(load(tables[0]), high=args.high, armed=args.armed)
         elif args.kind == "dips":
