@@ -27,6 +27,6 @@ let idd_search_ua = -idd_search * 1e6
 let cal_us = (tcal_done - tcal_open) * 1e6
 echo "idd_search_ua = $&idd_search_ua"
 echo "cal_us = $&cal_us"
-wrdata ramp10.txt v(vdd) v(rst_n)
+wrdata ramp10.txt v(vdd) v(rst_n) v(cal_done)
 .endc
 .end

@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done
 tran 100n 140u
-wrdata ramp100.txt v(vdd) v(rst_n)
+wrdata ramp100.txt v(vdd) v(rst_n) v(cal_done)
 .endc
 .end
