@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
-SLACKS = ("setup_slack", "hold_slack", "gating_setup_slack", "gating_hold_slack")
+SLACKS = ("setup_slack", "hold_slack", "gating_setup_slack", "gating_hold_slack", "setup_reg_slack")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # a slack this large means the timer found no constrained path
@@ -49,10 +49,22 @@ def route_violations(metrics_text, drc_report_text):
 
 
 def sta_slacks(text):
-    """Worst slacks (ns) that flow/sta.tcl prints for one corner."""
+    """Worst slacks (ns) that flow/sta.tcl prints for one corner.
+
+    The report must also count zero unannotated nets, so that no slack comes from a net timed
+    without its wire.
+    """
     slacks = {}
+    unannotated = None
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
+        if match and match[1] == "unannotated_nets":
+            if unannotated is not None:
+                raise FlowError("unannotated_nets printed twice")
+            if not match[2].isdigit():
+                raise FlowError(f"unannotated_nets is not a count: {match[2]}")
+            unannotated = int(match[2])
+            continue
         if not match or match[1] not in SLACKS:
             continue
         name, value = match[1], match[2]
@@ -69,13 +81,23 @@ def sta_slacks(text):
     missing = [name for name in SLACKS if name not in slacks]
     if missing:
         raise FlowError(f"no {', '.join(missing)} in the timing report")
+    if unannotated is None:
+        raise FlowError("no unannotated_nets in the timing report")
+    if unannotated:
+        listed = [line.strip() for line in text.splitlines() if line.startswith("unannotated net:")]
+        raise FlowError(f"{unannotated} nets without parasitics: {'; '.join(listed)}")
     return slacks
 
 
 def corner_figures(slacks, corner):
-    """Figures of one corner, each slack the worse of the registers' and the latch gate's."""
+    """Figures of one corner, each slack the worse of the registers' and the latch gate's.
+
+    The worst setup slack is that of the bound on the asynchronous inputs, so the register to
+    register slack is printed beside it.
+    """
     return {
         f"setup_slack_{corner}_ns": min(slacks["setup_slack"], slacks["gating_setup_slack"]),
+        f"setup_slack_reg_{corner}_ns": slacks["setup_reg_slack"],
         f"hold_slack_{corner}_ns": min(slacks["hold_slack"], slacks["gating_hold_slack"]),
         f"gating_setup_slack_{corner}_ns": slacks["gating_setup_slack"],
         f"gating_hold_slack_{corner}_ns": slacks["gating_hold_slack"],

@@ -65,18 +65,36 @@ def test_missing_report_fails(tmp_path):
 def test_slacks_of_a_corner():
     slacks = flow.sta_slacks((CASES / "flow_sta.log").read_text())
     assert slacks == {
-        "setup_slack": 3.7147068694718524,
-        "hold_slack": 0.8403213918111502,
-        "gating_setup_slack": 247.95100008337775,
-        "gating_hold_slack": 1.1146994753862993,
+        "setup_slack": 2.0373125985114795,
+        "hold_slack": 1.561708362388796,
+        "gating_setup_slack": 245.4443473492703,
+        "gating_hold_slack": 2.708816359003504,
+        "setup_reg_slack": 241.66121876512332,
     }
 
 
 def test_negative_slack_is_kept():
-    text = "setup_slack = -0.25\nhold_slack = 0.1\ngating_setup_slack = 2\ngating_hold_slack = -1.5e-2\n"
+    text = ("setup_slack = -0.25\nhold_slack = 0.1\ngating_setup_slack = 2\ngating_hold_slack = -1.5e-2\n"
+            "setup_reg_slack = -3\nunannotated_nets = 0\n")
     assert flow.sta_slacks(text) == {
         "setup_slack": -0.25, "hold_slack": 0.1, "gating_setup_slack": 2.0, "gating_hold_slack": -0.015,
+        "setup_reg_slack": -3.0,
     }
+
+
+def test_unannotated_net_fails():
+    text = (CASES / "flow_sta.log").read_text().replace(
+        "unannotated_nets = 0", "unannotated net: _201_/X drives 3 loads\nunannotated_nets = 1")
+    with pytest.raises(flow.FlowError, match="_201_/X"):
+        flow.sta_slacks(text)
+
+
+@pytest.mark.parametrize("line", ["", "unannotated_nets = -1", "unannotated_nets = 0.5",
+                                  "unannotated_nets = none", "unannotated_nets = 0\nunannotated_nets = 0"])
+def test_missing_or_garbled_annotation_count_fails(line):
+    text = (CASES / "flow_sta.log").read_text().replace("unannotated_nets = 0", line)
+    with pytest.raises(flow.FlowError):
+        flow.sta_slacks(text)
 
 
 @pytest.mark.parametrize("drop", flow.SLACKS)
@@ -89,7 +107,7 @@ def test_missing_slack_fails(drop):
 
 @pytest.mark.parametrize("value", ["nan", "inf", "1e+30", "-1e+30", "0.3ns", "garbled"])
 def test_untimed_slack_fails(value):
-    text = (CASES / "flow_sta.log").read_text().replace("hold_slack = 0.8403213918111502",
+    text = (CASES / "flow_sta.log").read_text().replace("hold_slack = 1.561708362388796",
                                                         f"hold_slack = {value}")
     with pytest.raises(flow.FlowError):
         flow.sta_slacks(text)
@@ -109,8 +127,18 @@ def test_empty_report_fails():
 @pytest.mark.parametrize("registers, gating, worst", [(0.4, 1.2, 0.4), (1.2, 0.4, 0.4)])
 def test_corner_takes_the_worse_check(registers, gating, worst):
     slacks = {"setup_slack": registers, "gating_setup_slack": gating,
-              "hold_slack": registers / 4, "gating_hold_slack": gating / 4}
+              "hold_slack": registers / 4, "gating_hold_slack": gating / 4, "setup_reg_slack": 480.0}
     figures = flow.corner_figures(slacks, "slow")
     assert figures["setup_slack_slow_ns"] == worst
     assert figures["hold_slack_slow_ns"] == worst / 4
     assert figures["gating_setup_slack_slow_ns"] == gating
+    assert figures["setup_slack_reg_slow_ns"] == 480.0
+
+
+def test_register_slack_is_its_own_figure():
+    # the bound on the asynchronous inputs is the worst setup path, the registers' slack stays apart
+    slacks = {"setup_slack": 3.7, "gating_setup_slack": 248.0, "hold_slack": 0.8, "gating_hold_slack": 1.1,
+              "setup_reg_slack": 483.3}
+    figures = flow.corner_figures(slacks, "fast")
+    assert figures["setup_slack_fast_ns"] == 3.7
+    assert figures["setup_slack_reg_fast_ns"] == 483.3
