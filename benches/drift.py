@@ -150,6 +150,24 @@ def deck(title, header, netlist, body, control):
 
 # running and reading
 
+# ngspice goes on with exit status 0 after both: an operating point that failed every stepping
+# method and was taken from a pseudo-transient run instead, and a netlist line that it dropped
+FAILURES = (
+    re.compile(r"\s*(error|fatal)", re.I),
+    re.compile(r".*aborted", re.I),
+    re.compile(r".*transient op started", re.I),
+    re.compile(r".*\bline\b.*\bignored\b", re.I),
+)
+
+
+def check_log(name, lines, status, log):
+    """Fail on a non-zero exit status, an error line, a transient operating point or an ignored line."""
+    failures = [line for line in lines if any(pattern.match(line) for pattern in FAILURES)]
+    if status != 0 or failures:
+        detail = failures[0].strip() if failures else f"exit status {status}"
+        raise DriftError(f"{name} failed ({detail}), see {log}")
+
+
 def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -158,11 +176,7 @@ def run(folder, name, text):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     lines = read(log).splitlines()
-    errors = [line for line in lines
-              if re.match(r"\s*(error|fatal)", line, re.I) or "aborted" in line.lower()]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise DriftError(f"{name} failed ({detail}), see {log}")
+    check_log(name, lines, result.returncode, log)
     return lines
 
 

@@ -87,3 +87,43 @@ def test_average_of_a_ramp():
     assert drift.average(time, values, 2.0) == pytest.approx(3.0)
     with pytest.raises(drift.DriftError):
         drift.average(time, values, 4.0)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def log_lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_clean_log_passes():
+    lines = ["Circuit: vanbor drift", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+             "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+             "No. of Data Rows : 1"]
+    drift.check_log("sweep", lines, 0, "sweep.log")
+
+
+@pytest.mark.parametrize("name", ["ngspice_transient_op.log", "ngspice_stepping_failed.log",
+                                  "ngspice_line_ignored.log"])
+def test_fallback_or_ignored_line_fails(name):
+    # ngspice 45 exits with status 0 in each of these
+    with pytest.raises(drift.DriftError):
+        drift.check_log("trial4", log_lines(name), 0, name)
+
+
+@pytest.mark.parametrize("line", ["Error: measure  tdone  when(WHEN) : out of interval",
+                                  "fatal: cannot open the raw file", "doAnalyses: TRAN:  Timestep too small; "
+                                  "aborted"])
+def test_error_lines_fail(line):
+    with pytest.raises(drift.DriftError):
+        drift.check_log("sweep", ["Circuit: vanbor drift", line], 0, "sweep.log")
+
+
+def test_exit_status_fails():
+    with pytest.raises(drift.DriftError):
+        drift.check_log("sweep", ["Circuit: vanbor drift"], 1, "sweep.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(drift.DriftError):
+        drift.read(tmp_path / "trial4.log")
