@@ -6,12 +6,13 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 
 * supply profile
 * 1.45 V after 10 us, then 2 mV/us up to 1.62 V, so the search runs within about 50 mV of the first
-* report on a rising supply. Then up to {vdd}, and from 120 us the falling ramp of the trip bench.
-* The way back up is fast, because only the falling threshold is judged here.
+* report on a rising supply. Then up to {vdd}, and from 120 us, or 16 us after the supply reaches
+* {vdd} if that is later, the falling ramp of the trip bench. The way back up is fast, because only
+* the falling threshold is judged here.
 .param tlow=10u
 .param thigh={tlow + 0.17 / 2k}
 .param ttop={thigh + (vdd - 1.62) / 20k}
-.param tdown=120u
+.param tdown={max(120u, ttop + 16u)}
 .param t1={tdown + (vdd - 1.54) / 20k}
 .param t2={t1 + 0.08 / 2k}
 .param t3={t2 + 0.06 / 20k}
@@ -20,6 +21,8 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 .param t6={t5 + 0.10 / 20k}
 .param tstop={t6 + 2u}
 .csparam tstop={tstop}
+.csparam residual_stop={tdown - 1u}
+.csparam supply_top={ttop}
 vsupply supply 0 pwl(0 0 {tlow} 1.45 {thigh} 1.62 {ttop} {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40
 + {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
@@ -52,17 +55,22 @@ meas tran vdd_cal_done_v find v(vdd) when v(cal_done)=0.9 rise=1
 let cal_start_us = tcal * 1e6
 let cal_done_us = tdone * 1e6
 
-* residual at full supply, before the threshold ramp
-meas tran residual_v avg v(offset) from=112u to=119u
+* residual at full supply
+* The window opens 8 us after the later of cal_done and the supply reaching {vdd}, and closes 1 us
+* before the threshold ramp. The supply noise moves VREF by about 1 mV rms, too much for the settling
+* band of the trip bench, whose hand-over settles within 7 us at every corner.
+let window_start = (tdone gt supply_top) * tdone + (tdone le supply_top) * supply_top + 8u
+let residual_window_us = (residual_stop - window_start) * 1e6
+meas tran residual_v avg v(offset) from=$&window_start to=$&residual_stop
 let residual_uv = abs(residual_v) * 1e6
-meas tran vref_v avg v(xdut.vref) from=112u to=119u
+meas tran vref_v avg v(xdut.vref) from=$&window_start to=$&residual_stop
 
-* code after calibration
-meas tran b0 find v(code0) at=119u
-meas tran b1 find v(code1) at=119u
-meas tran b2 find v(code2) at=119u
-meas tran b3 find v(code3) at=119u
-meas tran b4 find v(code4) at=119u
+* code at the end of the window
+meas tran b0 find v(code0) at=$&residual_stop
+meas tran b1 find v(code1) at=$&residual_stop
+meas tran b2 find v(code2) at=$&residual_stop
+meas tran b3 find v(code3) at=$&residual_stop
+meas tran b4 find v(code4) at=$&residual_stop
 let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
 
 echo "cal_start_us = $&cal_start_us"
@@ -70,6 +78,7 @@ echo "cal_done_us = $&cal_done_us"
 echo "vdd_cal_start_v = $&vdd_cal_start_v"
 echo "vdd_cal_done_v = $&vdd_cal_done_v"
 echo "residual_uv = $&residual_uv"
+echo "residual_window_us = $&residual_window_us"
 echo "vref_v = $&vref_v"
 echo "code = $&code"
 wrdata lowcal.txt v(vdd) v(rst_n)

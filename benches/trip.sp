@@ -16,6 +16,7 @@ vanbor trip: offset, calibration from a started clock, then down to 1.40 V and u
 .param t6={t5 + 0.10 / 20k}
 .param tstop={t6 + 2u}
 .csparam tstop={tstop}
+.csparam residual_stop={tdown - 1u}
 vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40 {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
 * seeded supply noise, 2 mv rms in 100 ns steps, on the threshold ramps
@@ -44,26 +45,38 @@ tran 100n $&tstop
 meas tran offset_v avg v(offset) from=20u to=29u
 let offset_uv = offset_v * 1e6
 
-* residual after calibration, averaged before the threshold ramp
-meas tran residual_v avg v(offset) from=60u to=68u
-let residual_uv = abs(residual_v) * 1e6
-meas tran vref_v avg v(xdut.vref) from=60u to=68u
-
-* code after calibration
-meas tran b0 find v(code0) at=68u
-meas tran b1 find v(code1) at=68u
-meas tran b2 find v(code2) at=68u
-meas tran b3 find v(code3) at=68u
-meas tran b4 find v(code4) at=68u
-let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
+* residual after calibration
+* The window opens when VREF last enters a band of 0.2 mV about its value at the end of the window,
+* 1 us before the threshold ramp. The deviation is held above the band before cal_done and at zero
+* after the window, so that moment lies between the two. The hand-over rings for several microseconds
+* after cal_done, and a window at a fixed time took in that ringing.
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_done_us = tdone * 1e6
+let vref_from = residual_stop - 1u
+meas tran vref_end avg v(xdut.vref) from=$&vref_from to=$&residual_stop
+let deviation = abs(v(xdut.vref) - vref_end) * (time lt residual_stop) + 0.4m * (time lt tdone)
+meas tran tsettle when deviation=0.2m fall=last
+let residual_settle_us = (tsettle - tdone) * 1e6
+let residual_window_us = (residual_stop - tsettle) * 1e6
+meas tran residual_v avg v(offset) from=$&tsettle to=$&residual_stop
+let residual_uv = abs(residual_v) * 1e6
+meas tran vref_v avg v(xdut.vref) from=$&tsettle to=$&residual_stop
+
+* code at the end of the window
+meas tran b0 find v(code0) at=$&residual_stop
+meas tran b1 find v(code1) at=$&residual_stop
+meas tran b2 find v(code2) at=$&residual_stop
+meas tran b3 find v(code3) at=$&residual_stop
+meas tran b4 find v(code4) at=$&residual_stop
+let code = 16 * (b4 gt 0.9) + 8 * (b3 gt 0.9) + 4 * (b2 gt 0.9) + 2 * (b1 gt 0.9) + (b0 gt 0.9)
 
 echo "offset_uv = $&offset_uv"
 echo "residual_uv = $&residual_uv"
 echo "vref_v = $&vref_v"
 echo "code = $&code"
 echo "cal_done_us = $&cal_done_us"
+echo "residual_settle_us = $&residual_settle_us"
+echo "residual_window_us = $&residual_window_us"
 wrdata trip.txt v(supply) v(vdd) v(rst_n)
 
 .endc
