@@ -31,6 +31,19 @@ RAMP_STOP = 106e-6
 SEED_RAMP = "0 1.60 5u 1.60 105u 1.40"
 SEED_STOP = 106e-6
 
+# The comparator reads its own reference divider, fed from a source near the calibrated VREF of every
+# corner, so that its term holds nothing of the core. Read against the core's own vr, the term
+# carried the core, divider and offset terms of the same run, and the model gave back that run's
+# flip point whatever those terms were.
+COMPARE_REF = 1.244
+
+# mismatch seed of the die comparison, which calibrates to code 20 at tt
+DIE_SEED = 12
+
+# controller lines of the die runs in the armed state, the code from level sources
+DIE_LEVELS = {"cal": 0, "preset": 0, "miller_on": 1, "cal_src": 0, "hold_fall": 0, "force_rise": 0, "armed": 1,
+              "cal_done": 1, **{f"code{bit}": f"v(level_code{bit})" for bit in range(5)}}
+
 
 def block_deck(title, header, netlist, supply, ramp, tap_switch):
     return f"""{title}
@@ -71,7 +84,7 @@ vdivider divider 0 pwl({ramp})
 vsel sel_fall 0 pwl(0 {supply} {tap_switch:g} {supply} {tap_switch + 20e-9:g} 0)
 vsel_n sel_fall_n 0 pwl(0 0 {tap_switch:g} 0 {tap_switch + 20e-9:g} {supply})
 xvdddiv divider 0 en sel_fall sel_fall_n vd vanbor_vdddiv
-xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
+xcomparator vdd 0 nb_ptat vd vr_compare vdd_good vanbor_comparator
 
 * reset gate in the armed state, its switch outputs left to their own buffers
 xglue vdd 0 en on bg_ready ref_good vdd_good oa_out n1 nb_ptat
@@ -81,39 +94,65 @@ xglue vdd 0 en on bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + glue_code_n0 glue_code_n1 glue_code_n2 glue_code_n3 glue_code_n4
 + vanbor_glue
 crst rst_n 0 20f
+
+* reference of the comparator, placed last to leave the mismatch draws of the other blocks as they are
+vcompare_ref compare_ref 0 dc {COMPARE_REF}
+xrefdiv_compare compare_ref 0 vr_compare vanbor_refdiv
 """
 
 
-def code_lines(code, supply):
+# nodes of the block runs, which the die runs reach inside the whole circuit
+BLOCK_NODES = {"a": "a", "b": "b", "e2": "xbandgap.e2", "vref": "vref", "vr": "vr", "vd": "vd",
+               "tap_fall": "xvdddiv.tap_fall", "tap_rise": "xvdddiv.tap_rise"}
+DIE_NODES = {key: f"xdut.{node}" for key, node in BLOCK_NODES.items()}
+
+
+def probe(nodes, key):
+    return f"v({nodes[key]})"
+
+
+def code_lines(code, supply, nodes=BLOCK_NODES):
     lines = []
     for bit in range(5):
         high = (code >> bit) & 1
+        if nodes is DIE_NODES:
+            lines.append(f"alter vlevel_code{bit} dc={high}")
+            continue
         lines.append(f"alter vcode{bit} dc={supply if high else 0}")
         lines.append(f"alter vcode_n{bit} dc={0 if high else supply}")
     return lines
 
 
-def offsets_control(name, codes, supply):
+def offsets_control(name, codes, supply, nodes=BLOCK_NODES):
+    values = " ".join(f"$&{probe(nodes, key)}" for key in ("a", "b", "vref", "e2", "vr"))
     lines = [f"alter vsupply dc={supply}"]
     for code in codes:
-        lines += code_lines(code, supply)
-        lines += ["op", f'echo "block {name} {code} $&v(a) $&v(b) $&v(vref) $&v(xbandgap.e2) $&v(vr)"']
+        lines += code_lines(code, supply, nodes)
+        lines += ["op", f'echo "block {name} {code} {values}"']
     return lines
 
 
-def sweep_control():
+def sweep_names(nodes=BLOCK_NODES):
+    return [probe(nodes, "a"), probe(nodes, "b"), probe(nodes, "e2"), probe(nodes, "vref"), probe(nodes, "vr"),
+            "v(divider)", probe(nodes, "tap_fall"), probe(nodes, "tap_rise")]
+
+
+def ramp_names(nodes=BLOCK_NODES):
+    return ["v(divider)", probe(nodes, "vd"), "v(vr_compare)", "v(rst_n)", "v(vdd)", probe(nodes, "tap_rise")]
+
+
+def sweep_control(nodes=BLOCK_NODES):
     low, high, step = SWEEP
-    return code_lines(16, TRIP_SUPPLY) + [
+    return code_lines(16, TRIP_SUPPLY, nodes) + [
         f"dc temp {low} {high} {step}",
-        "wrdata sweep.txt v(a) v(b) v(xbandgap.e2) v(vref) v(vr) v(divider) v(xvdddiv.tap_fall) "
-        "v(xvdddiv.tap_rise)",
+        "wrdata sweep.txt " + " ".join(sweep_names(nodes)),
     ]
 
 
-def ramp_control(stop):
-    return code_lines(16, TRIP_SUPPLY) + [
+def ramp_control(stop, nodes=BLOCK_NODES):
+    return code_lines(16, TRIP_SUPPLY, nodes) + [
         f"tran 50n {stop:g}",
-        "wrdata ramp.txt v(divider) v(vd) v(vr) v(rst_n) v(vdd) v(xvdddiv.tap_rise)",
+        "wrdata ramp.txt " + " ".join(ramp_names(nodes)),
     ]
 
 
@@ -170,21 +209,22 @@ def crossing(time, values, target, falling, after, before):
     raise DriftError("rst_n did not cross half the supply in its window")
 
 
-def comparator_offsets(folder, falling_only, stop=TAP_SWITCH):
-    """Comparator offset at each edge of rst_n on the ramp, as the divider's dc tap there less the settled vr.
+def comparator_offsets(folder, falling_only, stop=TAP_SWITCH, nodes=BLOCK_NODES):
+    """Comparator offset at each edge of rst_n on the ramp, as the divider's dc tap there less the settled
+    reference tap.
 
-    The comparator kicks vd and vr as it flips, so neither is read at the flip itself. The divider's
-    lag behind the ramp, the comparator's delay and the reset gate's release delay are all in the
-    offset read this way.
+    The reference tap is the comparator's own divider from a fixed source. The comparator kicks vd
+    and that tap as it flips, so neither is read at the flip itself. The divider's lag behind the
+    ramp, the comparator's delay and the reset gate's release delay are all in the offset read this way.
     """
-    names = ["time", "v(divider)", "v(vd)", "v(vr)", "v(rst_n)", "v(vdd)", "v(xvdddiv.tap_rise)"]
+    names = ["time"] + ramp_names(nodes)
     wave = table(folder / "ramp.txt", names)
     time = wave["time"]
     good = [g / s for g, s in zip(wave["v(rst_n)"], wave["v(vdd)"])]
     if good[0] < 0.9:
         raise DriftError("rst_n is not high at the start of the ramp")
-    divider, vr = wave["v(divider)"][0], wave["v(vr)"][0]
-    k_fall, k_rise = wave["v(vd)"][0] / divider, wave["v(xvdddiv.tap_rise)"][0] / divider
+    divider, vr = wave["v(divider)"][0], wave["v(vr_compare)"][0]
+    k_fall, k_rise = wave[probe(nodes, "vd")][0] / divider, wave[probe(nodes, "tap_rise")][0] / divider
 
     fall = extract_at(time, wave["v(divider)"], crossing(time, good, 0.5, True, 0, stop))
     result = {"comparator_fall": k_fall * fall - vr, "flip_fall_v": fall}
@@ -203,9 +243,8 @@ def extract_at(time, values, moment):
     raise DriftError("moment past the end of the waveform")
 
 
-def sweep_columns(folder):
-    names = ["v(a)", "v(b)", "v(xbandgap.e2)", "v(vref)", "v(vr)", "v(divider)",
-             "v(xvdddiv.tap_fall)", "v(xvdddiv.tap_rise)"]
+def sweep_columns(folder, nodes=BLOCK_NODES):
+    names = sweep_names(nodes)
     wave = table(folder / "sweep.txt", ["temp-sweep"] + names)
     low, high, step = SWEEP
     temps = [round(t, 6) for t in wave["temp-sweep"]]
@@ -258,6 +297,86 @@ def nominal(folder, header, netlist, vdd):
         raise DriftError("the integrated reference noise is missing or out of range")
     result["noise_vr"] = noise[0]
     return result
+
+
+def die_netlist():
+    """The whole circuit as the trip bench has it, the controller held, the VDD divider on a supply of
+    its own and the comparator on an outside reference tap.
+
+    Only nodes change, so every device draws its mismatch as in the trip run of the same seed.
+    """
+    top = top_level()
+    first = top.splitlines()[0]
+    top = top.replace(first, first + " divider vr_compare", 1)
+    for old, new in (("xvdddiv vdd vss en ", "xvdddiv divider vss en "),
+                     ("xcomparator vdd vss nb_ptat vd vr ", "xcomparator vdd vss nb_ptat vd vr_compare ")):
+        if top.count(old) != 1:
+            raise DriftError(f"the top level has no single line starting {old.strip()}")
+        top = top.replace(old, new)
+    return controller(DIE_LEVELS) + top
+
+
+def die_deck(title, header, netlist, supply, control):
+    levels = [f"level_code{bit}" for bit in range(5)]
+    sources = [f"vlevel_code{bit} level_code{bit} 0 dc {1 if bit == 4 else 0}" for bit in range(5)]
+    return "\n".join([f"""{title}
+.include {header}
+.include {netlist}
+.global {" ".join(levels)}
+{die_netlist()}
+
+* supply through the harness impedance, clock held low
+vsupply supply 0 dc {supply} ac 1
+rsupply supply vdd 2
+cdecouple vdd 0 100p
+ren vdd en 10k
+cen en 0 50f
+vclock clock_source 0 dc 0
+rclock clock_source clk 1k
+
+* code lines, 1 for a line at vdd
+{chr(10).join(sources)}
+
+xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 divider vr_compare vanbor
+crst rst_n 0 20f
+vdivider divider 0 pwl({DIVIDER_RAMP})
+
+* reference of the comparator, after the circuit so that the draws inside it stay as in the trip run
+vcompare_ref compare_ref 0 dc {COMPARE_REF}
+xrefdiv_compare compare_ref 0 vr_compare vanbor_refdiv
+""", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
+
+
+def die(folder, header, netlist, vdd, temp, seed, noise_vr):
+    """Model and transistor trip run of one seeded die, every model term from a block run of that die."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    seeded = seeded_header(header, folder, seed)
+    codes = range(model.CODES)
+    control = (offsets_control("cal", codes, vdd, DIE_NODES) + offsets_control("run", codes, TRIP_SUPPLY, DIE_NODES)
+               + sweep_control(DIE_NODES) + ramp_control(RAMP_STOP, DIE_NODES))
+    lines = run(folder, "blocks", die_deck(f"vanbor model: die of seed {seed}", seeded, netlist, TRIP_SUPPLY,
+                                           control))
+    cal = operating(echoed(lines, "cal"), "cal")
+    trip_side = operating(echoed(lines, "run"), "run")
+    if sorted(cal) != list(codes) or sorted(trip_side) != list(codes):
+        raise DriftError("the die's offset tables miss codes")
+    blocks = {
+        "temp": temp,
+        "offset_cal": [cal[code] for code in codes],
+        "offset_run": [trip_side[code] for code in codes],
+        "sweep": sweep_columns(folder, DIE_NODES),
+        **comparator_offsets(folder, False, nodes=DIE_NODES),
+        "noise_vr": noise_vr,
+    }
+    params = model.parameters(blocks)
+    vfall, _ = model.thresholds(params, temp)
+    transistors, printed = trip(folder / "trip", seeded, netlist)
+    return {
+        "blocks": blocks, "code": params["code"], "residual": params["residual"], "vfall": vfall,
+        "vref": float(model.reference_at(params, temp)), "trip": transistors, "trip_code": int(printed["code"]),
+        "trip_vref": printed["vref_v"], "trip_residual_uv": printed["residual_uv"],
+    }
 
 
 def seeded_header(header, folder, seed):
@@ -318,9 +437,25 @@ def trip(folder, header, netlist):
             continue
         kept.append(line)
     text = "\n".join([kept[0], f".include {header}", f".include {netlist}", *kept[1:], ""])
-    run(folder, "trip", text)
+    lines = run(folder, "trip", text)
     wave = extract.load(folder / "trip.txt", ("time", "v(supply)", "v(vdd)", "v(rst_n)"))
-    return extract.trip(wave, 70e-6, "v(supply)")
+    return extract.trip(wave, 70e-6, "v(supply)"), printed(lines, ("code", "vref_v", "residual_uv"))
+
+
+def printed(lines, names):
+    """Figures that a deck echoes as name = number, each exactly once."""
+    figures = {}
+    for line in lines:
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if not match or match[1] not in names:
+            continue
+        if match[1] in figures:
+            raise DriftError(f"{match[1]} printed twice")
+        figures[match[1]] = model.number(match[2], match[1])
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DriftError(f"the deck printed no {', '.join(missing)}")
+    return figures
 
 
 def main():
@@ -341,7 +476,7 @@ def main():
         blocks = {"corner": corner, "temp": temp, "vdd": vdd, **nominal(folder / "nominal", header, netlist, vdd)}
         blocks["seeds"] = [mismatch(folder / f"seed_{seed}", header, netlist, vdd, seed)
                            for seed in range(1, SEEDS + 1)]
-        transistors = trip(folder / "trip", header, netlist)
+        transistors, _ = trip(folder / "trip", header, netlist)
         blocks["trip"] = transistors
         (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
 
@@ -349,6 +484,9 @@ def main():
         vfall, vrise = model.thresholds(params, temp)
         samples = model.sample(params, model.sigmas(blocks))
         spread = model.spread_3sigma(samples)
+
+        seeded = die(folder / f"die_{DIE_SEED}", header, netlist, vdd, temp, DIE_SEED, params["noise_vr"])
+        (folder / "die.json").write_text(json.dumps(seeded, indent=1))
     except (DriftError, model.ModelError, extract.WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -363,6 +501,17 @@ def main():
     print(f"trip_vrise_v = {transistors['vrise_v']:.6f}")
     print(f"agreement_uv = {abs(vfall - transistors['vfall_v']) * 1e6:.1f}")
     print(f"spread_3sigma_mv = {spread * 1e3:.3f}")
+    print(f"die_seed = {DIE_SEED}")
+    print(f"die_code = {seeded['code']}")
+    print(f"die_trip_code = {seeded['trip_code']}")
+    print(f"die_vref_v = {seeded['vref']:.6f}")
+    print(f"die_trip_vref_v = {seeded['trip_vref']:.6f}")
+    print(f"die_residual_uv = {seeded['residual'] * 1e6:.2f}")
+    print(f"die_trip_residual_uv = {seeded['trip_residual_uv']:.2f}")
+    print(f"die_comparator_fall_uv = {seeded['blocks']['comparator_fall'] * 1e6:.1f}")
+    print(f"die_vfall_v = {seeded['vfall']:.6f}")
+    print(f"die_trip_vfall_v = {seeded['trip']['vfall_v']:.6f}")
+    print(f"die_agreement_uv = {abs(seeded['vfall'] - seeded['trip']['vfall_v']) * 1e6:.1f}")
     return 0
 
 

@@ -45,7 +45,7 @@ def test_open_loop_or_short_rows_fail(row):
 
 def ramp_table(path, flips):
     """Divider ramp from 1.54 V down at 2 mV/us, rst_n high until the flip times given."""
-    lines = ["time v(divider) v(vd) v(vr) v(rst_n) v(vdd) v(xvdddiv.tap_rise)"]
+    lines = ["time v(divider) v(vd) v(vr_compare) v(rst_n) v(vdd) v(xvdddiv.tap_rise)"]
     fall, rise = flips
     for step in range(0, 1061):
         time = step * 0.1e-6
@@ -75,3 +75,54 @@ def test_ramp_that_never_flips_fails(tmp_path):
 def test_missing_ramp_table_fails(tmp_path):
     with pytest.raises(bench.DriftError):
         bench.comparator_offsets(tmp_path, True)
+
+
+def test_printed_figures():
+    lines = ["Circuit: vanbor trip", "code = 12", "vref_v = 1.2441", "residual_uv = 5.8", "tdone = 5.5e-05"]
+    assert bench.printed(lines, ("code", "vref_v")) == {"code": 12.0, "vref_v": pytest.approx(1.2441)}
+
+
+@pytest.mark.parametrize("lines", [
+    ["code = 12"],
+    ["code = 12", "vref_v = "],
+    ["code = 12", "vref_v = 1.2x"],
+    ["code = 12", "vref_v = 1.24", "code = 11"],
+])
+def test_printed_missing_garbled_or_twice_fails(lines):
+    with pytest.raises((bench.DriftError, bench.model.ModelError)):
+        bench.printed(lines, ("code", "vref_v"))
+
+
+def test_die_netlist_moves_only_nodes():
+    top = bench.top_level()
+    die = bench.die_netlist()
+    assert "xvdddiv divider vss en sel_fall sel_fall_n vd vanbor_vdddiv" in die
+    assert "xcomparator vdd vss nb_ptat vd vr_compare vdd_good vanbor_comparator" in die
+    assert ".subckt vanbor vdd vss clk en rst_n cal_done code0 code1 code2 code3 code4 divider vr_compare" in die
+    # the same instances in the same order, so the mismatch draws are those of the trip run
+    names = [line.split()[0] for line in top.splitlines() if line[:1] == "x"]
+    assert [line.split()[0] for line in die.split(".subckt vanbor ")[1].splitlines() if line[:1] == "x"] == names
+
+
+def test_die_levels_hold_the_armed_state():
+    wrapper = bench.controller(bench.DIE_LEVELS)
+    assert "bfix_armed armed_l vss v=v(vdd,vss)*1" in wrapper
+    assert "bfix_cal cal_l vss v=v(vdd,vss)*0" in wrapper
+    assert "bfix_code4 code4_l vss v=v(vdd,vss)*v(level_code4)" in wrapper
+    assert "actrl" not in wrapper
+
+
+def test_code_lines_of_the_die():
+    lines = bench.code_lines(0b01100, 1.5, bench.DIE_NODES)
+    assert lines == [f"alter vlevel_code{bit} dc={level}" for bit, level in enumerate([0, 0, 1, 1, 0])]
+
+
+def test_comparator_offsets_of_a_die_ramp(tmp_path):
+    ramp_table(tmp_path / "ramp.txt", (25.05e-6, 80.05e-6))
+    text = (tmp_path / "ramp.txt").read_text().replace("v(vd)", "v(xdut.vd)").replace(
+        "v(xvdddiv.tap_rise)", "v(xdut.xvdddiv.tap_rise)")
+    (tmp_path / "ramp.txt").write_text(text)
+    result = bench.comparator_offsets(tmp_path, False, nodes=bench.DIE_NODES)
+    assert result["comparator_fall"] == pytest.approx(0.4 * 1.500 - 0.6, abs=1e-4)
+    with pytest.raises(bench.DriftError):
+        bench.comparator_offsets(tmp_path, False)
