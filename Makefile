@@ -109,6 +109,18 @@ recorded-r7: $(COSIM_LIB)
 	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
 	done; cat build/recorded/r7.txt
 
+# reset response against the supply's edge rate, a dip to 1.0 V after release, at every corner
+EDGE_RATES = 0.1e6 0.2e6 0.5e6 1e6 2e6
+
+.PHONY: edge-records
+edge-records: $(COSIM_LIB) $(LAYOUT_GDS)
+	mkdir -p build/recorded && rm -f build/recorded/edge.txt
+	for rate in $(EDGE_RATES); do \
+	  $(RECORDED) benches/edge.sp $(TT) --temp 27 --param edge_rate=$$rate --out build/recorded/edge/tt_$$rate --label "tt $$rate" >> build/recorded/edge.txt || exit 1; \
+	  $(RECORDED) benches/edge.sp $(SS_COLD) --temp -20 --param edge_rate=$$rate --out build/recorded/edge/ss_cold_$$rate --label "ss_cold $$rate" >> build/recorded/edge.txt || exit 1; \
+	  $(RECORDED) benches/edge.sp $(FF_HOT) --temp 85 --param edge_rate=$$rate --out build/recorded/edge/ff_hot_$$rate --label "ff_hot $$rate" >> build/recorded/edge.txt || exit 1; \
+	done; grep -E 'fall_vdd_v|delay_ns' build/recorded/edge.txt
+
 # saturation margin of each analog transistor, slow and cold, just under the falling threshold
 headroom: $(COSIM_LIB)
 	mkdir -p build/recorded

@@ -88,6 +88,23 @@ def body(deck):
     return "\n".join(out) + "\n"
 
 
+def with_params(text, params):
+    """The deck with .param lines for NAME=VALUE pairs put just before its .end, where they win."""
+    if not params:
+        return text
+    lines = []
+    for item in params:
+        name, _, value = item.partition("=")
+        if not re.fullmatch(r"[a-zA-Z_]\w*", name) or not value.strip():
+            raise RunError(f"--param takes NAME=VALUE, not {item}")
+        lines.append(f".param {name}={value.strip()}")
+    ends = [index for index, line in enumerate(text.splitlines()) if re.fullmatch(r"\.end\s*", line, re.I)]
+    if not ends:
+        raise RunError("the deck has no .end line for --param to stand before")
+    body_lines = text.splitlines()
+    return "\n".join(body_lines[:ends[-1]] + lines + body_lines[ends[-1]:]) + "\n"
+
+
 def core_text(core):
     """The bandgap core netlist given by --core, which must define vanbor_bandgap."""
     try:
@@ -147,6 +164,8 @@ def main(argv=None):
                         "such as the extracted core that signoff writes")
     parser.add_argument("--command", action="store_true", help="the bench is a command given "
                         "SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a deck parameter set after the deck's own, which it overrides")
     args = parser.parse_args(argv)
 
     folder = Path(args.out).resolve()
@@ -172,6 +191,7 @@ def main(argv=None):
             if top not in text:
                 raise RunError(f"{args.bench} does not include spice/vanbor.spice, so --core has nothing to replace")
             text = text.replace(top, str(spice_copy(folder, args.core)))
+        text = with_params(text, args.param)
         title, rest = text.split("\n", 1)
         (folder / "run.sp").write_text(title + "\n" + head + rest)
     except RunError as error:

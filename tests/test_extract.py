@@ -458,3 +458,36 @@ def test_escape_armed_counts_a_late_fall(tmp_path):
     rst = np.where(late, vdd, rst)
     wave = extract.load(table(tmp_path, time, vdd, rst))
     assert extract.escape(wave, armed=True)["escape_ns"] == pytest.approx(12000, abs=20)
+
+
+def steps(low_from=None, low_to=None, released=True):
+    # 0 to 1.8 V in 10 us, release at 40 us, 0.36 V steps from 60 us
+    time = np.linspace(0, 110e-6, 11001)
+    vdd = np.interp(time, [0, 10e-6, 60e-6, 60.5e-6, 70e-6, 70.5e-6, 110e-6],
+                    [0, 1.8, 1.8, 1.98, 1.98, 1.62, 1.62])
+    high = time >= 40e-6 if released else np.zeros_like(time, dtype=bool)
+    if low_from is not None:
+        high &= ~((time >= low_from) & (time < low_to))
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_hold_counts_time_low_after_start(tmp_path):
+    wave = extract.load(table(tmp_path, *steps(70.2e-6, 70.7e-6)))
+    assert extract.hold(wave, 60e-6)["low_ns"] == pytest.approx(500, abs=5)
+
+
+def test_hold_ignores_the_power_up(tmp_path):
+    wave = extract.load(table(tmp_path, *steps()))
+    assert extract.hold(wave, 60e-6)["low_ns"] == 0
+
+
+def test_hold_without_release_fails(tmp_path):
+    wave = extract.load(table(tmp_path, *steps(released=False)))
+    with pytest.raises(WaveformError):
+        extract.hold(wave, 60e-6)
+
+
+def test_hold_after_the_run_fails(tmp_path):
+    wave = extract.load(table(tmp_path, *steps()))
+    with pytest.raises(WaveformError):
+        extract.hold(wave, 200e-6)

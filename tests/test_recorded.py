@@ -83,3 +83,18 @@ def test_core_without_the_bandgap_or_file_fails(tmp_path):
         recorded.cells(other)
     with pytest.raises(recorded.RunError):
         recorded.cells(tmp_path / "missing.spice")
+
+
+def test_param_goes_before_the_end_and_wins():
+    text = "title\n.param edge=1\nv1 a 0 {edge}\n.control\nop\n.endc\n.end\n"
+    lines = recorded.with_params(text, ["edge=2e6"]).splitlines()
+    assert lines.index(".param edge=2e6") == len(lines) - 2
+    assert lines.index(".param edge=2e6") > lines.index(".param edge=1")
+    assert lines[-1] == ".end"
+
+
+def test_bad_param_or_deck_without_end_fails():
+    with pytest.raises(recorded.RunError):
+        recorded.with_params("title\n.end\n", ["2e6"])
+    with pytest.raises(recorded.RunError):
+        recorded.with_params("title\nv1 a 0 1\n", ["edge=2"])

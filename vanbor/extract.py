@@ -201,6 +201,17 @@ def early_release(wave):
     return {"early_release_ns": float(np.count_nonzero(early) * STEP * 1e9)}
 
 
+def hold(wave, start):
+    """Time reset_n is low from start on, which must find it released."""
+    time, vdd, rst = resample(wave)
+    after = np.nonzero(time >= start)[0]
+    if after.size == 0:
+        raise WaveformError(f"the run ends before {start * 1e6:g} us")
+    released_before(vdd, rst, after[0], "the steps")
+    low = ~reset_high(vdd[after], rst[after])
+    return {"low_ns": float(np.count_nonzero(low) * STEP * 1e9)}
+
+
 def release(wave, level=1.62):
     """Time from VDD first at level until reset_n is released for good (zero if it already is)."""
     time, vdd, rst = resample(wave)
@@ -243,9 +254,10 @@ def settle(wave, level=1.62, tolerance=0.01):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "dips", "sequence", "stall", "settle"])
+    parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "dips", "sequence", "stall", "settle",
+                                           "hold"])
     parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
-    parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, s")
+    parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, or of the steps, s")
     parser.add_argument("--supply", default="v(vdd)", help="column the trip thresholds are read on")
     parser.add_argument("--levels", type=float, nargs="+", default=[1.2, 1.0], help="bottoms of the dips, V")
     parser.add_argument("--high", type=float, default=1.46, help="top of the escape window, V")
@@ -275,6 +287,8 @@ def main(argv=None):
             figures = escape(load(tables[0]), high=args.high, armed=args.armed)
         elif args.kind == "dips":
             figures = dips(load(tables[0]), args.levels)
+        elif args.kind == "hold":
+            figures = hold(load(tables[0]), args.start)
         elif args.kind == "sequence":
             figures = sequence(load(tables[0], ("time", "v(vdd)", "v(xdut.cal)", "v(cal_done)")))
         elif args.kind == "stall":
