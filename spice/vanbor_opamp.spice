@@ -29,7 +29,7 @@ xm4b4 n1 d1 n1b3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58
 * output stage, ten units in parallel
 * The run current is about twenty times the 0.25 ua of a mirror side, so ten units put the gate at the
 * mirror's voltage and n1 sits on d1 at every temperature, which keeps the systematic offset flat.
-xm5a out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 ua in weak inversion, gm about 140 us
+xm5a out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 ua at an inversion coefficient near 10, gm about 45 us
 xm5b out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm5c out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm5d out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
