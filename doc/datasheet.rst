@@ -59,7 +59,7 @@ Operation
 Power-up
 ~~~~~~~~
 
-While VDD rises, the power-on detector keeps por_n low and holds the controller cleared. Its rising threshold lies between 1.12 V (ff, 85 °C) and 1.46 V (ss, −20 °C) in block runs of the detector and Schmitt trigger on the schematic. The bias and start-up circuits bring the bandgap core into regulation, and bg_ready rises once the core carries current and the loop regulates. With the trim code at 10000 the comparator first reports a good supply against the uncalibrated reference, on the rising tap of the VDD divider, which must happen below 1.62 V for the calibration to start.
+While VDD rises, the power-on detector keeps por_n low and holds the controller cleared. Its rising threshold lies between 1.12 V (ff, 85 °C) and 1.46 V (ss, −20 °C) in block runs of the detector and Schmitt trigger on the schematic. The bias and start-up circuits bring the bandgap core into regulation. bg_ready rises once the core carries current, which happens while the unit-branch node a is still near 0.3 V and before the loop regulates; the reference-good flag and the comparator's own fail-safe cover the time between. With the trim code at 10000 the comparator first reports a good supply against the uncalibrated reference. The controller holds the falling tap of the VDD divider until calibration starts, so the first report comes on the falling tap, and it must come below 1.62 V for the calibration to start.
 
 Calibration
 ~~~~~~~~~~~

@@ -240,3 +240,93 @@ The first build was reviewed from its netlists, benches, logic and trip logs, on
      - minor
      - The seed runs stay on the falling tap to the end of their ramp (doc/notes/model-seed-tap-switch.md).
      - Comparator sigma 0.90 to 0.95 mV over 12 seeds; trip_spread 10.5 to 11.3 mV over 2000 samples, against 10.8 mV at 3σ over the 30 transistor seeds at tt (CI).
+
+Review of the signed-off build
+------------------------------
+
+The signed-off build was read again as a whole (netlists, benches, extractor, model, layout script, controller and flow), and further whole-circuit cases were run outside CI: more mismatch seeds at tt, ss_cold and ff_hot, more process and supply crossings, supply steps, fast dips, sags, en toggles and a running clock. The findings and their fixes follow. Figures marked signoff sim come from single bench runs with the extracted core and every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The dip row failed under mismatch. At ff_hot 3 of 10 seeds let rst_n stay high for 11 to 39 ns (rst_n falling at 1.405 to 1.409 V), and at ff, 85 °C, 1.98 V with high resistors and capacitors it read 59 ns. On the 116 mV/µs edge VREF sagged 30 to 40 mV (vr 15 mV low), the falling tap lagged 6 mV, and the comparator took 330 ns.
+     - serious
+     - A 10 pF MIM on vr filters the sag (about 5 µs with the tap's 0.5 MΩ), the falling tap's speed-up capacitor is 0.85 pF, and the comparator has eight tail units (doc/notes/dip-reference-sag.md). The dip bench saves vd, vr and VREF. Own rows dip_fall_vdd (at least 1.43 V at every corner), reset_low_dip_mismatch (10 seeds at ff_hot) and, in signoff/crossing.toml, the dip at the crossing.
+     - signoff sim: rst_n falls at 1.454 V at ff_hot, 1.472 V at ss_cold, 1.447 to 1.461 V over 10 seeds at ff_hot, 1.465 V at the crossing; 0 ns everywhere. The planted fault filter_on_vd (the filter on vd) makes the dip rows read 2.2 to 2.6 µs.
+   * - V2
+     - The startup row passed a reference that never starts: the extractor took the last VREF as final and rejected only zero.
+     - serious
+     - The final VREF must lie in 1.15 to 1.35 V and bg_ready must be high at the end of both runs; the startup bench saves bg_ready.
+     - tests/test_extract.py: VREF stuck at 0.02 V, railed at 1.8 V, at 1.14 and 1.36 V, bg_ready low, and a table without the column all fail. startup at tt 4.26 µs.
+   * - V3
+     - No row held that reset never releases before calibration ends. A reset gate taking vdd_good instead of armed released rst_n about 30 µs before cal_done and every ramp row passed.
+     - serious
+     - ramp10 and ramp100 save cal_done and print early_release_ns, the time rst_n is high before cal_done first rises; own rows release_before_cal_ramp10 and _ramp100 (0 ns). The slip is planted as tests/faults/glue_release_vdd_good.patch.
+     - signoff sim: 0 ns at tt and ss_cold (ramp10) and tt and ff_hot (ramp100). With the patch 11,832 ns at tt and 7,490 ns at ss_cold, while reset_low_ramp10 still reads 0 ns.
+   * - V4
+     - model_agreement compared two transistor runs: the comparator term was read on the core's own vr at the trip's conditions, so the model's threshold was that block run's flip point.
+     - serious
+     - The comparator offset is read on its own reference divider fed from a source. The model is compared again at a seeded die that calibrates to code 20 (own row model_agreement_die).
+     - signoff sim: agreement 0.70, 0.29 and 1.07 mV, at the die 2.84, 1.94 and 2.87 mV (tt, ss_cold, ff_hot). The die showed VREF moving about 12.0 times the offset step across codes, not 11.0, and the search stopping one code lower than the model's rule at ff_hot; both are model terms to correct.
+   * - V5
+     - The command benches failed only on error lines, so ngspice's silent fallback from a failed operating point to a transient one, and an ignored netlist line, passed.
+     - serious
+     - The run helper of the command benches fails on "transient op started" and on an ignored line.
+     - Three ngspice 45 logs in tests/cases fail. drift (38.69 ppm/°C), core_drift (38.7 ppm/°C) and model run at tt without a fallback.
+   * - V6
+     - The residual windows were fixed in time while cal_done was never bounded. On the trip bench the 60 to 68 µs window took in the hand-over ringing.
+     - minor
+     - The window opens when VREF has settled after cal_done (trip, caldip) or 8 µs after the later of cal_done and the supply reaching its value (lowcal), and a run without cal_done fails. Own rows hold the window at 3 µs or more (doc/notes/residual-window.md).
+     - signoff sim: trip residual 5.8, 74.4 and 5.0 µV (tt, ss_cold, ff_hot) over windows of 7.0 to 7.7 µs; caldip 4.9 and 308.8 µV; lowcal 8.2 and 11.9 µV.
+   * - V7
+     - The README said the model follows the divider-tap fault, which no row showed.
+     - minor
+     - The README says only what the rows show: the divider-tap fault is caught by the hysteresis row.
+     - README.
+   * - V8
+     - A block bench's simulator output was committed, and the README gave the core-alone drift as the whole-circuit range.
+     - minor
+     - benches/blocks/bsim4v5.out is removed and ignored. The README gives each configuration's own figures.
+     - README, .gitignore.
+   * - V9
+     - The flow timed its slow corner at ss_100C_1v60, above the supply at which the controller runs (from about 1.42 V), and its printed setup slack was the 5 ns bound on the asynchronous inputs.
+     - minor
+     - The slow corner is sky130_fd_sc_hd__ss_n40C_1v40. The register-to-register setup slack is printed and held by own rows, and a net with loads but no parasitics fails the run.
+     - make flow: slow 2.037 ns (asynchronous bound), 241.7 ns register to register, hold 1.562 ns; fast 4.657, 248.6 and 0.198 ns; no violation.
+   * - V10
+     - The op-amp's input select sat in a dead zone at ss, −20 °C and low VDD: b near 0.79 V left its standard nfet and pfet near threshold, and the run-state margin fell from 71° at 1.62 V to 47° at 1.46 V (schematic).
+     - serious
+     - The select's pfets are pfet_01v8_lvt at 0.35 µm (doc/notes/input-select-dead-zone.md), drawn in the core. Own rows hold the margin at ss_cold and 1.46 V in both switch states.
+     - signoff sim with the redrawn core, ss_cold: 75.0, 73.4, 72.4 and 71.9° at 1.46, 1.50, 1.55 and 1.62 V in the run state, within 0.3° of that at the hand-over. bandgap.toml passes (DRC, LVS, drift).
+   * - V11
+     - The planted Miller-capacitor fault was caught only at ss_cold, by 0.9°, and with the input select mended it is no longer caught (48.3° at ss_cold).
+     - minor
+     - The Miller fault is replaced by a slip that the dip rows catch by microseconds at every corner: the vr filter capacitor placed on vd (tests/faults/filter_on_vd.patch).
+     - signoff sim with the patch: reset_low_dip 2,233 ns at ss_cold and 2,609 ns at tt, dip_fall_vdd 1.400 V, every one of 10 seeds missed.
+   * - V12
+     - At ss, 85 °C and 1.46 V the op-amp's output stage has 0.208 V of Vds against a Vdsat of 0.235 V, and its tail 0.105 V against 0.123 V (doc/headroom.rst). The output stage's Vds is VDD less VREF, so it shrinks with the supply.
+     - minor
+     - Open. Both devices sit in the drawn core; a lower inversion level of the output stage changes the ratio to the load mirror that keeps the systematic offset flat, and was not attempted. The loop keeps its margin there (stability rows).
+     - make headroom at ss, 85 °C, 1.46 V (schematic), doc/headroom.rst.
+   * - V13
+     - VREF follows a supply edge with the same sign. Above the loop's crossover the Miller capacitor holds the output pfet's gate to the core top, so the output follows VDD: VREF moved by 175 to 182 mV on 0.36 V steps in 0.5 µs at every corner.
+     - serious
+     - The threshold is protected at vr by the filter of V1: vr moves 6 to 12 mV on the same steps. The path in the core is found (doc/notes/dip-reference-sag.md) but not cut; that needs a different compensation of the op-amp and a new core layout. Own row reset_high_steps holds rst_n high through the steps.
+     - signoff sim, step bench: 0 ns low at tt, ss_cold and ff_hot, smallest margin of vd over vr 22 mV (ss_cold).
+   * - V14
+     - The response to fast dips was not stated: on a dip to 1.0 V with 0.5 µs edges rst_n fell at 1.08 to 1.19 V.
+     - minor
+     - The datasheet gives rst_n's response against the edge rate from 0.1 to 2 V/µs.
+     - `make edge-records` (schematic), doc/datasheet.rst.
+   * - V15
+     - Several comments and documents disagreed with the kit or the circuit: the core resistor unit, the output stage's inversion level, the calibration source's count, the first report's tap, what bg_ready means, a release figure, what the supply current leaves out, and what "extracted" means.
+     - minor
+     - Corrected in the netlists and documents. The R2 strings and the calibration source and sink are written from unit subcircuits.
+     - bandgap.toml LVS with the unit subcircuits.
