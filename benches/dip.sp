@@ -15,11 +15,11 @@ vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} 65u 1.4 85u 1.4 90u {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd rst_n cal_done xdut.vd xdut.vr xdut.vref
+save vdd rst_n cal_done xdut.vd vr xdut.vref
 tran 20n 110u
 
 * response: VDD when rst_n falls, and the delay after vd crosses vr on the falling tap
-meas tran tcross when v(xdut.vd)=v(xdut.vr) fall=1 from=60u
+meas tran tcross when v(xdut.vd)=v(vr) fall=1 from=60u
 meas tran tfall when v(rst_n)=0.7 fall=1 from=60u
 meas tran vdd_cross find v(vdd) at=tcross
 meas tran vdd_fall find v(vdd) at=tfall
@@ -27,6 +27,6 @@ let delay_ns = (tfall - tcross)*1e9
 echo "fall_vdd_v = $&vdd_fall"
 echo "cross_vdd_v = $&vdd_cross"
 echo "fall_delay_ns = $&delay_ns"
-wrdata dip.txt v(vdd) v(rst_n) v(xdut.vd) v(xdut.vr) v(xdut.vref)
+wrdata dip.txt v(vdd) v(rst_n) v(xdut.vd) v(vr) v(xdut.vref)
 .endc
 .end

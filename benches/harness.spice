@@ -26,27 +26,10 @@ rclock clock_source clk 1k
 ren vdd en 10k
 cen en 0 50f
 
-* battery rail and pins at rest: VBAT at {vbat}, bat_en high, code 3 (3.0 V). A bench that drives them
-* itself sets battery_idle=0 after this include, which opens these drives.
-.param vbat=3.3
-.param battery_idle=1
-.param idle_scale={battery_idle > 0.5 ? 1 : 1e12}
-vbattery battery_rest 0 {vbat}
-rbattery battery_rest vbat {10*idle_scale}
-cbattery vbat 0 10p
-rbat_en vdd bat_en {10k*idle_scale}
-rbat_sel0 vdd bat_sel0 {10k*idle_scale}
-rbat_sel1 vdd bat_sel1 {10k*idle_scale}
-rbat_sel2 0 bat_sel2 {10k*idle_scale}
-cbat_en bat_en 0 50f
-cbat_sel0 bat_sel0 0 50f
-cbat_sel1 bat_sel1 0 50f
-cbat_sel2 bat_sel2 0 50f
-
-xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 vbat bat_en bat_sel0 bat_sel1 bat_sel2 bat_ok vanbor
+* the reset path of the macro; a bench of the battery threshold adds it with battery.spice
+xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 nb_ptat vr vanbor_reset
 
 crst rst_n 0 20f
-cbat_ok bat_ok 0 20f
 cdone cal_done 0 10f
 ccode0 code0 0 10f
 ccode1 code1 0 10f
