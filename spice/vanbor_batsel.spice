@@ -1,13 +1,10 @@
-* timer sense with hysteresis
-* The timer node crosses the threshold at about 0.2 V/us, so a plain inverter would let supply noise or the
-* kick of the next gate flip it back.
+* timer sense
+* An inverter whose output pulls the timer node down once it starts to rise, which makes the slow crossing
+* regenerative, so supply noise cannot flip it back. The sense has no inner node: a Schmitt trigger of
+* long devices here had its stack nodes kicked to 4.5 V by their own channel charge when the timer was set.
 .subckt vanbor_batsel_sense vdd vss in out
-xp1 upper in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, it carries the feedback current while the input ramps
-xp2 out in upper vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp3 upper out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, sets the hysteresis
-xn1 lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long, it carries the feedback current while the input ramps
-xn2 out in lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn3 lower out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, sets the hysteresis
+xinverter in vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+xfeedback in out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; 10 to 35 ua, well below the set pfets
 .ends
 
 .subckt vanbor_batsel vdd vss nb_ptat en bat_en release bat_sel0 bat_sel1 bat_sel2 bat_good on foot_on vb_clear
@@ -52,25 +49,20 @@ xchange change0 change1 change2 vss vss vdd vdd change sky130_fd_sc_hd__or3_1
 xchange_n change vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1
 
 * select blanking timer
-xselect_set select_timer set_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fills the capacitor inside the shortest change pulse, long against leakage into the sink at 85 c
-xselect_sink1 select_timer nb_ptat select_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, four in series for about 65 na
-xselect_sink2 select_mid1 nb_ptat select_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xselect_sink3 select_mid2 nb_ptat select_mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xselect_sink4 select_mid3 nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xselect_cap select_timer vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 ; about 0.19 pf
+xselect_set select_timer set_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fills the capacitor in 5 ns at ss, inside the shortest change pulse, long against leakage into the sink at 85 c
+xselect_sink select_timer nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; one device, so that no inner node takes its channel charge when nb_ptat collapses, and as long as the kit allows, for about 50 na
+xselect_cap select_timer vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 ; about 0.32 pf, for about 6 us at ss from vdd to the sense threshold
 xselect_sense vdd vss select_timer select_idle vanbor_batsel_sense
 xselect_open select_idle vss vss vdd vdd open sky130_fd_sc_hd__buf_1
 
 * enable blanking timer
 * The node is held at vdd while disabled and runs down after every rise of en and bat_en, which holds vb
-* low long enough for a string that floated up to VBAT to come down.
-xenable_set enable_timer enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; refills in tens of ns
-xenable_on enable_timer enable enable_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; switch
-xenable_sink1 enable_mid0 nb_ptat enable_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit, four in series
-xenable_sink2 enable_mid1 nb_ptat enable_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xenable_sink3 enable_mid2 nb_ptat enable_mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xenable_sink4 enable_mid3 nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; bias unit
-xenable_cap enable_timer vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; about 0.33 pf
+* low long enough for a string that floated up to VBAT to come down. The sink has no series switch and
+* draws its 50 nA through the set pfet while bat_en is low, because the node between a switch and the sink
+* was kicked 0.4 V below vss when en fell and the bias collapsed, with the timer already back at vdd.
+xenable_set enable_timer enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; refills in tens of ns against the sense feedback
+xenable_sink enable_timer nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; as xselect_sink
+xenable_cap enable_timer vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; about 0.52 pf
 xenable_sense vdd vss enable_timer enable_idle vanbor_batsel_sense
 xready enable enable_idle vss vss vdd vdd ready sky130_fd_sc_hd__and2_1
 xclear ready vss vss vdd vdd vb_clear sky130_fd_sc_hd__inv_1

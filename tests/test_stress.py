@@ -91,8 +91,8 @@ def test_battery_select_netlist():
     found = {device.name: device for device in stress.instance_devices(
         stress.Netlist([ROOT + "spice/vanbor_batsel.spice"]), [f"xdut.xbatsel {pins} vanbor_batsel"])}
     assert found["xdut.xbatsel.xgate"].nodes[:3] == ["xdut.xbatsel.held", "release", "xdut.xbatsel.ready"]
-    assert found["xdut.xbatsel.xselect_sense.xp1"].nodes == ["xdut.xbatsel.xselect_sense.upper",
-                                                            "xdut.xbatsel.select_timer", "vdd", "vdd"]
+    assert found["xdut.xbatsel.xselect_sense.xfeedback"].nodes == ["xdut.xbatsel.select_timer",
+                                                                  "xdut.xbatsel.select_idle", "0", "0"]
     assert not any("cap" in name for name in found)
 
 
@@ -101,3 +101,33 @@ def test_save_cards(capsys):
     out, _ = capsys.readouterr()
     assert code == 0
     assert out.split() == [".save", "v(a)", "v(b)", "v(vdd)", "v(in)", "v(xdut.mid)", "v(xdut.low)"]
+
+
+def test_path_two_levels_down(capsys):
+    netlists = (BLOCK, CASES + "stress_wrapper.spice", CASES + "stress_nested.sp")
+    found = {device.name: device for device in devices("xdut.xinner", netlists)}
+    assert sorted(found) == ["xdut.xinner.xdeep.xn", "xdut.xinner.xinv", "xdut.xinner.xp"]
+    assert found["xdut.xinner.xp"].nodes == ["a", "b", "vdd", "vdd"]
+    assert found["xdut.xinner.xinv"].nodes == ["in", "0", "0", "vdd", "vdd", "xdut.xinner.mid"]
+    with pytest.raises(StressError, match="no instance xdeep inside xdut"):
+        devices("xdut.xdeep", netlists)
+
+
+def test_table_under_signoff_dir(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES.rstrip("/"))
+    code = stress.main(["read", "stress_known.txt", BLOCK, "--instance", WIRED, "--cells", CELLS])
+    out, _ = capsys.readouterr()
+    assert code == 0
+    assert out.strip() == "stress_v = 2.0000"
+
+
+def test_stress_bench_saves_every_node():
+    netlists = [ROOT + name for name in ("benches/harness.spice", "spice/vanbor.spice",
+                                         "spice/vanbor_batsel.spice", "spice/vanbor_batcomp.spice")]
+    needed = stress.nodes_of(stress.instance_devices(stress.Netlist(netlists), ["xdut.xbatsel", "xdut.xbatcomp"]))
+    saved = set()
+    with open(ROOT + "benches/stress.sp") as deck:
+        for line in deck:
+            if line.lower().startswith(".save"):
+                saved.update(word[2:-1].lower() for word in line.split()[1:] if word.startswith("v("))
+    assert [node for node in needed if node not in saved] == []

@@ -151,6 +151,7 @@ class Netlist:
             prefix = ".".join(parts[:depth + 1])
             nodes = mapper(prefix, subckt, local)
             model, wired = instance.model, local
+            level = subckt.instances
         return model, wired
 
     def devices(self, path, cell, wired, where="the command line"):
@@ -314,7 +315,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     listing = commands.add_parser("save", help="print the .save cards of every node the reading needs")
     reading = commands.add_parser("read", help="print stress_v from a wrdata table")
-    reading.add_argument("table")
+    reading.add_argument("table", help="wrdata table, relative to $SIGNOFF_DIR where that is set")
     for command in (listing, reading):
         command.add_argument("netlists", nargs="+", help="block netlists, and the top netlist and deck "
                              "where an instance is given by its path alone")
@@ -331,7 +332,10 @@ def main(argv=None):
         if args.command == "save":
             print(save_cards(nodes))
             return 0
-        time, columns = load(args.table, nodes)
+        table = args.table
+        if not os.path.isabs(table) and os.environ.get("SIGNOFF_DIR"):
+            table = os.path.join(os.environ["SIGNOFF_DIR"], table)
+        time, columns = load(table, nodes)
         result = worst(devices, time, columns)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
