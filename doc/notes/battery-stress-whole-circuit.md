@@ -8,9 +8,13 @@ During the 2 µs VDD ramp, the nodes between the ten pfets of W/L 0.5/20 in the 
 
 The first-stage node of the comparator reaches about 2.2 V when the battery steps, and the sink node between its second-stage units falls about 0.4 V below vss when en falls and the bias collapses. These are the same class of fault on a smaller scale.
 
-## Kit cell outputs
+## Select block
 
-Once the select block was mended, its own largest figure came from the pins of kit cells: the latch output (held), the change detect (change, set_n) and the hysteresis select (rise), which swing 80 to 175 mV past a rail on fast edges with VDD at 1.98 V. No custom device of the select block has a node more than about 50 mV past a rail.
+Once the timer sense was mended, the select block's largest figure at tt and ss_cold came from the pins of kit cells: the latch output (held), the change detect (change, set_n) and the hysteresis select (rise), which swing 80 to 190 mV past a rail on fast edges with VDD at 1.98 V. Its custom devices stay within about 70 mV of the rails there.
+
+At ff_hot the node between the limiter and the switch of each slow inverter of the change detect (slow0_up to slow2_up) reads −0.38 V at one time point when its bat_sel bit falls, which puts 2.36 V between the limiter's source at VDD and that node. The node shares its charge with the 55 fF delay capacitor as the switch turns on and settles near 0.86 V. Placing the switch at the rail and the limiter at the capacitor would leave no small node to be pulled down, and is open.
+
+The inverter of the timer sense conducts while the timer node falls through it, which at ff_hot averages 5.4 µA over the first 5 µs of the enable blanking in the block bench (9 nA with the former Schmitt trigger at tt). It is open.
 
 ## Inputs while VDD is 0 V
 
