@@ -14,7 +14,7 @@ Once the timer sense was mended, the select block's largest figure at tt and ss_
 
 At ff_hot the node between the limiter and the switch of each slow inverter of the change detect (slow0_up to slow2_up) reads −0.38 V at one time point when its bat_sel bit falls, which puts 2.36 V between the limiter's source at VDD and that node. The node shares its charge with the 55 fF delay capacitor as the switch turns on and settles near 0.86 V. Placing the switch at the rail and the limiter at the capacitor would leave no small node to be pulled down, and is open.
 
-The inverter of the timer sense conducts while the timer node falls through it, which at ff_hot averages 5.4 µA over the first 5 µs of the enable blanking in the block bench (9 nA with the former Schmitt trigger at tt). It is open.
+The inverter of the timer sense conducts while the timer node falls through it, which at ff_hot averages 5.4 µA over the first 5 µs of the enable blanking in the block bench (the former Schmitt trigger read 8.8 nA at tt and 0.85 nA at ss_cold on the same bench, and was not run at ff_hot). It is open.
 
 ## Inputs while VDD is 0 V
 
