@@ -24,9 +24,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.por_n xdut.ref_good xdut.vdd_good
+save bat_ok en bat_en
 tran 100n $&tstop
 
 wrdata brownout.txt v(vdd) v(rst_n)
 wrdata brownout_flags.txt v(vdd) v(xdut.por_n) v(xdut.ref_good) v(xdut.vdd_good) v(xdut.cal)
+wrdata brownout_battery.txt v(vdd) v(bat_ok) v(cal_done) v(en) v(bat_en) v(rst_n)
 .endc
 .end

@@ -31,8 +31,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.vref xdut.por_n xdut.ref_good xdut.vdd_good xdut.armed xdut.por_raw xdut.n1 xdut.xrefgood.timer xdut.cal_src
+save bat_ok en bat_en
 tran 50n $&tstop
 wrdata deepdip.txt v(vdd) v(rst_n)
 wrdata deepdip_nodes.txt v(vdd) v(rst_n) v(xdut.cal) v(xdut.vref) v(xdut.por_n) v(xdut.ref_good) v(xdut.vdd_good) v(xdut.armed) v(xdut.por_raw) v(xdut.n1) v(xdut.xrefgood.timer) v(xdut.cal_src) v(cal_done)
+wrdata deepdip_battery.txt v(vdd) v(bat_ok) v(cal_done) v(en) v(bat_en) v(rst_n)
 .endc
 .end

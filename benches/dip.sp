@@ -16,6 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.vd xdut.vr xdut.vref
+save bat_ok en bat_en
 tran 20n 110u
 
 * response: VDD when rst_n falls, and the delay after vd crosses vr on the falling tap
@@ -28,5 +29,6 @@ echo "fall_vdd_v = $&vdd_fall"
 echo "cross_vdd_v = $&vdd_cross"
 echo "fall_delay_ns = $&delay_ns"
 wrdata dip.txt v(vdd) v(rst_n) v(xdut.vd) v(xdut.vr) v(xdut.vref)
+wrdata dip_battery.txt v(vdd) v(bat_ok) v(cal_done) v(en) v(bat_en) v(rst_n)
 .endc
 .end
