@@ -286,8 +286,15 @@ def test_enable_takes_the_slowest_rise(tmp_path, first, second):
     assert figures["bat_enable_pulse_ns"] == 0
 
 
-def test_enable_fails_when_bat_ok_never_rises(tmp_path):
+def test_enable_reads_the_whole_watch_when_bat_ok_never_rises(tmp_path):
     columns = enable_case([("bat_en", 2.88, ()), ("bat_en", 2.95, ())])
+    figures = battery.enable(load(tmp_path, columns, "modes"))
+    assert figures["bat_enable_rise_us"] == pytest.approx(29.0, abs=0.02)
+
+
+def test_enable_fails_on_a_short_watch(tmp_path):
+    columns = enable_case([("bat_en", 2.88, ()), ("bat_en", 2.95, (9e-6,))])
+    columns["v(enable)"][columns["time"] > 65e-6] = 0.0
     with pytest.raises(WaveformError):
         battery.enable(load(tmp_path, columns, "modes"))
 

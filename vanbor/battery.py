@@ -24,6 +24,7 @@ CHANGE_GROUP = 100e-9
 GATE_DELAY = 20e-9
 
 SELECT_SETTLE = 10e-6
+ENABLE_WATCH = 20e-6
 
 CODE_COLUMNS = ("v(bat_sel0)", "v(bat_sel1)", "v(bat_sel2)")
 
@@ -204,10 +205,11 @@ def enable(wave):
             pulse += float(np.sum(step[after] * ok[after]))
             below += 1
         else:
+            # a bat_ok that never rises reads as the whole watch, which the bench makes longer than the limit
+            if time[stop] - rises[0] < ENABLE_WATCH:
+                raise WaveformError(f"the enable at {rises[0] * 1e6:.1f} us is watched for less than 20 us")
             up = [moment for moment, direction in edges(time[after], ok[after]) if direction > 0]
-            if not up or not ok[stop]:
-                raise WaveformError(f"bat_ok does not rise after the enable at {rises[0] * 1e6:.1f} us")
-            rise = max(rise, up[0] - rises[0])
+            rise = max(rise, (up[0] if up and ok[stop] else time[stop]) - rises[0])
             above += 1
     if below == 0 or above == 0:
         raise WaveformError("the enable intervals need VBAT both below and above the threshold")
