@@ -7,7 +7,7 @@ vanbor leakage: current into vbat at 4.2 V with bat_en low, then with VDD at 0 V
 vsupply noisy 0 pwl(0 0 1u 0 3u {vdd} 40u {vdd} 42u 0)
 .param clock_start=1
 .include harness.spice
-.param battery_idle=0
+.include battery.spice
 
 * VBAT at 4.2 V before VDD, bat_en held low by its driver, code 3
 vbattery_drive battery_source 0 pwl(0 0 0.5u 0 1u 4.2)

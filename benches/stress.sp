@@ -11,7 +11,7 @@ vsupply noisy 0 pwl(0 0 3u 0 5u {vtop} 72u {vtop} 74u 0 79u 0 81u {vtop})
 * several times this run, and the battery select, divider and comparator run without it.
 .param clock_start=1
 .include harness.spice
-.param battery_idle=0
+.include battery.spice
 
 * battery
 * up before VDD, down with VDD up, steps of 3 V in 1 us, held at 4.2 V while the enables are low and
@@ -41,21 +41,21 @@ rsel1_drive sel1_drive bat_sel1 1k
 rsel2_drive sel2_drive bat_sel2 1k
 
 * terminals of every 1.8 V device of the battery select and comparator, from python3 -m vanbor.stress save
-.save v(en) v(bat_en) v(vdd) v(xdut.xbatsel.enable) v(xdut.bat_on) v(xdut.foot_on)
-.save v(bat_sel0) v(xdut.xbatsel.sel0) v(bat_sel1) v(xdut.xbatsel.sel1) v(bat_sel2) v(xdut.xbatsel.sel2)
-.save v(xdut.xbatsel.slow0_up) v(xdut.xbatsel.slow0) v(xdut.xbatsel.slow0_down) v(xdut.xbatsel.slow1_up) v(xdut.xbatsel.slow1) v(xdut.xbatsel.slow1_down)
-.save v(xdut.xbatsel.slow2_up) v(xdut.xbatsel.slow2) v(xdut.xbatsel.slow2_down) v(xdut.xbatsel.code0) v(xdut.xbatsel.code1) v(xdut.xbatsel.code2)
-.save v(xdut.xbatsel.change0) v(xdut.xbatsel.change1) v(xdut.xbatsel.change2) v(xdut.xbatsel.change) v(xdut.xbatsel.set_n) v(xdut.xbatsel.select_timer)
-.save v(xdut.nb_ptat) v(xdut.xbatsel.select_idle) v(xdut.xbatsel.open) v(xdut.xbatsel.enable_timer) v(xdut.xbatsel.enable_idle) v(xdut.xbatsel.ready)
-.save v(xdut.vb_clear) v(xdut.bat_good) v(xdut.xbatsel.good) v(xdut.xbatsel.fall) v(xdut.xbatsel.rise) v(xdut.xbatsel.code_n0)
-.save v(xdut.xbatsel.code_n1) v(xdut.xbatsel.code_n2) v(xdut.tap0_fall) v(xdut.tap0_rise) v(xdut.tap1_fall) v(xdut.tap1_rise)
-.save v(xdut.tap2_fall) v(xdut.tap2_rise) v(xdut.tap3_fall) v(xdut.tap3_rise) v(xdut.tap4_fall) v(xdut.tap4_rise)
-.save v(xdut.tap5_fall) v(xdut.tap5_rise) v(xdut.tap6_fall) v(xdut.tap6_rise) v(xdut.tap7_fall) v(xdut.tap7_rise)
-.save v(xdut.xbatsel.held) v(rst_n) v(xdut.xbatsel.gated) v(bat_ok) v(xdut.xbatcomp.rail) v(xdut.xbatcomp.first)
-.save v(xdut.vb) v(xdut.xbatcomp.common) v(xdut.xbatcomp.mirror) v(xdut.vr) v(xdut.xbatcomp.keep) v(xdut.xbatcomp.keepmid)
-.save v(xdut.xbatcomp.hyst) v(xdut.xbatcomp.second) v(xdut.xbatcomp.sinkmid) v(xdut.xbatcomp.stack1) v(xdut.xbatcomp.stack2) v(xdut.xbatcomp.stack3)
-.save v(xdut.xbatcomp.stack4) v(xdut.xbatcomp.stack5) v(xdut.xbatcomp.stack6) v(xdut.xbatcomp.stack7) v(xdut.xbatcomp.stack8) v(xdut.xbatcomp.stack9)
-.save v(xdut.xbatcomp.lost) v(xdut.xbatcomp.ready) v(xdut.xbatcomp.drive)
+.save v(en) v(bat_en) v(vdd) v(xbattery.xbatsel.enable) v(xbattery.bat_on) v(xbattery.foot_on)
+.save v(bat_sel0) v(xbattery.xbatsel.sel0) v(bat_sel1) v(xbattery.xbatsel.sel1) v(bat_sel2) v(xbattery.xbatsel.sel2)
+.save v(xbattery.xbatsel.slow0_up) v(xbattery.xbatsel.slow0) v(xbattery.xbatsel.slow0_down) v(xbattery.xbatsel.slow1_up) v(xbattery.xbatsel.slow1) v(xbattery.xbatsel.slow1_down)
+.save v(xbattery.xbatsel.slow2_up) v(xbattery.xbatsel.slow2) v(xbattery.xbatsel.slow2_down) v(xbattery.xbatsel.code0) v(xbattery.xbatsel.code1) v(xbattery.xbatsel.code2)
+.save v(xbattery.xbatsel.change0) v(xbattery.xbatsel.change1) v(xbattery.xbatsel.change2) v(xbattery.xbatsel.change) v(xbattery.xbatsel.set_n) v(xbattery.xbatsel.select_timer)
+.save v(nb_ptat) v(xbattery.xbatsel.select_idle) v(xbattery.xbatsel.open) v(xbattery.xbatsel.enable_timer) v(xbattery.xbatsel.enable_idle) v(xbattery.xbatsel.ready)
+.save v(xbattery.vb_clear) v(xbattery.bat_good) v(xbattery.xbatsel.good) v(xbattery.xbatsel.fall) v(xbattery.xbatsel.rise) v(xbattery.xbatsel.code_n0)
+.save v(xbattery.xbatsel.code_n1) v(xbattery.xbatsel.code_n2) v(xbattery.tap0_fall) v(xbattery.tap0_rise) v(xbattery.tap1_fall) v(xbattery.tap1_rise)
+.save v(xbattery.tap2_fall) v(xbattery.tap2_rise) v(xbattery.tap3_fall) v(xbattery.tap3_rise) v(xbattery.tap4_fall) v(xbattery.tap4_rise)
+.save v(xbattery.tap5_fall) v(xbattery.tap5_rise) v(xbattery.tap6_fall) v(xbattery.tap6_rise) v(xbattery.tap7_fall) v(xbattery.tap7_rise)
+.save v(xbattery.xbatsel.held) v(rst_n) v(xbattery.xbatsel.gated) v(bat_ok) v(xbattery.xbatcomp.rail) v(xbattery.xbatcomp.first)
+.save v(xbattery.vb) v(xbattery.xbatcomp.common) v(xbattery.xbatcomp.mirror) v(vr) v(xbattery.xbatcomp.keep) v(xbattery.xbatcomp.keepmid)
+.save v(xbattery.xbatcomp.hyst) v(xbattery.xbatcomp.second) v(xbattery.xbatcomp.sinkmid) v(xbattery.xbatcomp.stack1) v(xbattery.xbatcomp.stack2) v(xbattery.xbatcomp.stack3)
+.save v(xbattery.xbatcomp.stack4) v(xbattery.xbatcomp.stack5) v(xbattery.xbatcomp.stack6) v(xbattery.xbatcomp.stack7) v(xbattery.xbatcomp.stack8) v(xbattery.xbatcomp.stack9)
+.save v(xbattery.xbatcomp.lost) v(xbattery.xbatcomp.ready) v(xbattery.xbatcomp.drive)
 .save v(vbat)
 
 .control
@@ -66,7 +66,7 @@ tran 100n 92u
 
 meas tran vdd_max_v max v(vdd)
 meas tran vbat_max_v max v(vbat)
-meas tran vb_max_v max v(xdut.vb)
+meas tran vb_max_v max v(xbattery.vb)
 echo "vdd_max_v = $&vdd_max_v"
 echo "vbat_max_v = $&vbat_max_v"
 echo "vb_max_v = $&vb_max_v"

@@ -122,9 +122,9 @@ def test_table_under_signoff_dir(capsys, monkeypatch):
 
 
 def test_stress_bench_saves_every_node():
-    netlists = [ROOT + name for name in ("benches/harness.spice", "spice/vanbor.spice",
+    netlists = [ROOT + name for name in ("benches/battery.spice", "spice/vanbor.spice",
                                          "spice/vanbor_batsel.spice", "spice/vanbor_batcomp.spice")]
-    needed = stress.nodes_of(stress.instance_devices(stress.Netlist(netlists), ["xdut.xbatsel", "xdut.xbatcomp"]))
+    needed = stress.nodes_of(stress.instance_devices(stress.Netlist(netlists), ["xbattery.xbatsel", "xbattery.xbatcomp"]))
     saved = set()
     with open(ROOT + "benches/stress.sp") as deck:
         for line in deck:
