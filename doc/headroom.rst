@@ -14,11 +14,11 @@ Devices that must be saturated
      - Vdsat (V)
      - Margin (mV)
      - Current
-   * - comparator tail unit (xcomparator.xtail1 to 4)
-     - 0.094
+   * - comparator tail unit (xcomparator.xtail1 to 8), with the pair at 20 µm by 4 µm
+     - 0.110
      - 0.081
-     - 13
-     - 0.17 µA each
+     - 29
+     - 0.18 µA each
    * - op-amp output stage unit (xoa.xm5a to j)
      - 0.211
      - 0.160
@@ -60,7 +60,38 @@ Devices that must be saturated
      - 618
      - 0.10 µA
 
-The comparator tail is the tightest device, and it stays saturated. The calibration source and sink are off in the run state and are not in this table; the calibration block bench prints the source's margin (headroom_cal_source_mv) in the calibration state.
+The comparator tail row comes from a later run, after the tail was doubled to eight units and the pair widened (see below); the other rows are from the run after S24. With eight units and the old 10 µm by 8 µm pair the tail read 0.071 V against 0.081 V. The calibration source and sink are off in the run state and are not in this table; the calibration block bench prints the source's margin (headroom_cal_source_mv) in the calibration state.
+
+Slow and hot
+------------
+
+The same run at ss, res and cap high, 85 °C and 1.46 V (`make headroom` with ``--temp 85``, schematic, after the comparator's tail was doubled and its pair widened) puts three devices out of saturation by ngspice's Vdsat. The output stage's Vds is VDD less VREF, so it shrinks with the supply; at 85 °C its inversion level, and with it Vdsat, is higher than at −20 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vds (V)
+     - Vdsat (V)
+     - Margin (mV)
+     - Current
+   * - op-amp output stage unit (xoa.xm5a to j)
+     - 0.208
+     - 0.235
+     - −28
+     - 0.48 µA each
+   * - op-amp tail (xoa.xmt1, xmt2)
+     - 0.105
+     - 0.123
+     - −18
+     - 0.24 µA each
+   * - comparator tail unit (xcomparator.xtail1 to 8), before the pair was widened
+     - 0.106
+     - 0.123
+     - −16
+     - 0.24 µA each
+
+The comparator's pair is now 20 µm by 4 µm instead of 10 µm by 8 µm (same area, four times the W/L), which lowers its gate-source voltage and leaves its tail 29 mV of margin at −20 °C. The two op-amp devices sit in the drawn core and are not mended: a lower inversion level of the output stage changes its ratio to the load mirror, which keeps the systematic offset flat over temperature. The loop keeps its phase margin there (loop_phase_margin rows), and the residual offset rows are met at ss_cold at 85 °C.
 
 Devices in triode by design
 ---------------------------

@@ -1,8 +1,8 @@
 .subckt vanbor_comparator vdd vss nb_ptat inp inm out
 
 * input pair
-xinp first inp common vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 80 um2 for offset, lvt for headroom at 0.6 v
-xinm mirror inm common vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; matches xinp
+xinp first inp common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 80 um2 for offset, lvt and a wide w/l keep the tail saturated at 0.6 v
+xinm mirror inm common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; matches xinp
 
 * load mirror
 xloadm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; area like the pair for mirror offset
