@@ -330,3 +330,43 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - minor
      - Corrected in the netlists and documents. The R2 strings and the calibration source and sink are written from unit subcircuits.
      - bandgap.toml LVS with the unit subcircuits.
+
+Battery threshold
+-----------------
+
+The plan of the battery threshold was reviewed before it was built. Its findings B1 to B5 are answered as follows; figures from signoff sim are single runs at tt with the battery blocks as schematics and the core extracted, and block bench figures use an ideal reference and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - bat_ok gated only by cal_done, bat_en and en stays high while rst_n is low: on the dip to 1.4 V the core still regulates and the battery reads good, and on a brown-out vr collapses and vb reads a good battery against it.
+     - serious
+     - bat_ok is the held comparator output gated by rst_n, en and bat_en in the select block, so it falls with reset.
+     - bat_early 0 ns at tt on the modes bench (power-up, select and enable runs, en low with cal_done kept). On the dip bench with the battery at rest bat_ok fell 1 ns after rst_n in one run at tt; the rows on the dip, deep-dip and brown-out benches are not built (signoff/pending).
+   * - B2
+     - With bat_en low the string floats to VBAT, so when bat_en rises with VBAT 20 mV below the threshold the tap still sits near VBAT and bat_ok pulses high for microseconds.
+     - serious
+     - A blanking timer after every rise of en and bat_en holds bat_ok low and vb at vss (6.7 to 10 µs over the corners in the block bench), and the hold comes before the enable gate.
+     - bat_enable 0 ns at tt. bat_enable_rise misses (24.5 µs against 20 µs with VBAT between the two thresholds): vb is released by the same timer that ends the falling-tap hold, so the comparator still reads vb low and the rising tap is chosen (doc/notes/battery-enable-between.md, signoff/pending).
+   * - B3
+     - The ±1.5% budget missed tap rounding, understated the comparator offset and its delay on a 0.4 mV/µs ramp at vb, and fell 9 mV short at code 0.
+     - serious
+     - 550 equal units chosen by search (every tap within 0.18% after rounding to half units), taps placed for the calibrated vr and for the measured lag on the 2 mV/µs ramp (20.6 mV falling), and a 360 µm² battery pair (σ about 0.55 mV at vb with the divider mismatch). The budget at 3.0 V with these figures is ±37 mV linear.
+     - bat_falling_3 +0.25% at tt (battery bench). Block bench (schematic): every code within −0.25 to +0.28% over tt, ss_cold and ff_hot, −20 and 85 °C, and −0.30 to +0.39% over 30 seeds. Codes 0 and 7 and the seeds are not run on the whole circuit in CI (signoff/pending).
+   * - B4
+     - Taking code k + 1's tap as code k's rising tap puts code 7's hysteresis near 150 mV.
+     - serious
+     - Each code has its own rising tap about 100 mV above its falling tap (16 taps).
+     - bat_hysteresis_3 98.4 mV at tt; 83 to 112 mV in the block bench over the corners and 87 to 106 mV over 30 seeds. bat_toggles_3 reads 4 at tt: a runt pulse of bat_ok at the falling crossing (doc/notes/battery-fall-runt.md, signoff/pending).
+   * - B5
+     - Adding three codes to every trip run doubles the trip bench's cost and breaks the CI budget.
+     - serious
+     - Measured worse than planned: the battery blocks (550 resistor units and about 340 transistors of the select) make every whole-circuit run about three times as long. The reset rows run on the reset path alone, and the battery rows on benches of their own at tt (signoff/pending lists the rest). Leaner battery blocks (fewer, longer string units and a tap tree without decoder gates) are the way to bring the other corners into CI.
+     - doc/runtime.rst.
