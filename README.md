@@ -2,7 +2,9 @@
 
 vanbor is a brown-out and power-on reset macro for an always-on 1.8 V domain on SKY130. It holds rst_n low until VDD is good and then trips at 1.50 V falling, with about 42 mV of hysteresis set by two taps of the VDD divider and a few millivolts inside the comparator. A Kuijk bandgap sets a reference of about 1.25 V, two res_high_po dividers bring the reference and VDD to about 0.60 V at the trip point, and a continuous-time comparator decides. The op-amp offset of the bandgap, which the core multiplies by about 11, is measured and cancelled on every power-up by a five-bit successive-approximation search in a current DAC of the op-amp load, so the macro needs no production trim. A MOS-only detector holds reset while VDD is too low for any of this to work, and a reference-good flag holds it while the reference is out of regulation.
 
-The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the sequencer is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The bandgap core (op-amp, trim DAC, core resistors, pnp array, switches and Miller capacitor) is drawn in Magic by a short script, layout/vanbor_bandgap.tcl, and every whole-circuit row runs with its extracted netlist.
+A second threshold watches a 3.3 V battery rail against the same calibrated reference. A res_high_po string on g5v0d10v5 switches taps VBAT for the falling threshold chosen by three pins (2.6 V + 0.1 V × code) and for its own rising threshold about 100 mV higher, and a second comparator drives bat_ok, which is gated by reset, en and bat_en and held through code changes and enables by two analog timers. The battery blocks are schematics, and most of their rows are still open (signoff/pending).
+
+The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the sequencer is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The bandgap core (op-amp, trim DAC, core resistors, pnp array, switches and Miller capacitor) is drawn in Magic by a short script, layout/vanbor_bandgap.tcl, and every whole-circuit row runs with its extracted netlist, extracted for capacitance only. The top level, spice/vanbor.spice, joins the reset path (vanbor_reset) and the battery threshold (vanbor_battery). The battery blocks make a whole-circuit run about three times as long, so the reset rows run on the reset path alone and the battery rows add the battery blocks to it.
 
 ## Block diagram
 
@@ -21,6 +23,10 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
        │               │    ▲ sel_fall             │ vdd_good             │
        │               │    │                      ▼                      │
   clk, en ──▶ [ctrl: sequencer and SAR] ──▶ [glue: reset gate, buffers] ── rst_n, cal_done, code
+
+ VBAT ── [batdiv: 550-unit string, 16 taps, g5v0d10v5 switches] ── vb ──▶ [batcomp] ◀── vr
+              ▲ foot, tap select                                           │ bat_good
+ bat_sel, bat_en, en, rst_n ──▶ [batsel: decoder, hysteresis select, blanking timers] ── bat_ok
 ```
 
 ## Pins
@@ -33,6 +39,10 @@ The analog blocks are hand-written SPICE netlists on the SKY130 devices, and the
 | rst_n | output | reset, low while VDD is below threshold |
 | cal_done | output | high once the calibration has ended |
 | code0 to code4 | output | the trim code found by the search |
+| vbat | supply sense | battery rail, 0 to 4.2 V in any order with VDD |
+| bat_en | input | high enables the battery threshold |
+| bat_sel0 to bat_sel2 | input | falling battery threshold 2.6 V + 0.1 V × code |
+| bat_ok | output | high while VBAT is above the selected threshold, low while reset is asserted, before cal_done and while en or bat_en is low |
 
 ## Results
 
@@ -76,7 +86,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 
 The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, drift of 37.9 to 39.2 ppm/°C with the code trimmed at 27 °C. doc/bandgap_layout.png is drawn from the built GDS.
 
-Four planted faults are caught: an open pnp emitter in the layout (LVS), a Miller capacitor ten times too small (loop phase margin), the half-unit step of the VDD divider wired in series (hysteresis, a figure the model follows through the divider ratios) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss, −20 °C, 1.46 V in doc/headroom.rst.
+Five planted faults are caught: an open pnp emitter in the layout (LVS), the reference tap's filter capacitor placed on the VDD tap instead (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
 
 ## Use
 
@@ -90,7 +100,7 @@ The tests, which build the Verilator library and the bandgap layout, run the con
 
     make test
 
-Runs outside CI, recorded in doc/: `make headroom`, `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`. `make model-records` (the model's thresholds over temperature in 1 °C steps and 2000 samples at every corner) and `make figures` (the datasheet curves) read the same run. `make logic` and `make flow` run the controller's bench and flow alone, and `make flow-plot` draws the routed controller.
+Runs outside CI, recorded in doc/: `make headroom`, `make edge-records` (the reset response against the supply's edge rate), `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`. `make model-records` (the model's thresholds over temperature in 1 °C steps and 2000 samples at every corner) and `make figures` (the datasheet curves) read the same run. `make logic` and `make flow` run the controller's bench and flow alone, and `make flow-plot` draws the routed controller.
 
 ## Repository
 
