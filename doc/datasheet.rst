@@ -52,6 +52,18 @@ Pins
    * - code0 to code4
      - output
      - the trim code found by the search, offset binary (10000 is the middle of the DAC)
+   * - vbat
+     - supply sense
+     - battery rail, 0 to 4.2 V, in any order with VDD
+   * - bat_en
+     - input
+     - high enables the battery threshold; low leaves vbat with leakage only
+   * - bat_sel0 to bat_sel2
+     - input
+     - falling battery threshold 2.6 V + 0.1 V × code, may change at any time
+   * - bat_ok
+     - output
+     - high while VBAT is above the selected threshold, low while rst_n is low, before cal_done and while en or bat_en is low
 
 Operation
 ---------
@@ -80,10 +92,17 @@ Enable
 
 en low turns off the bias and the VDD divider, clears the controller at any state and asserts rst_n. When en rises again the macro goes through power-up and calibration as above. A clock that never runs leaves rst_n low.
 
+Battery threshold
+~~~~~~~~~~~~~~~~~
+
+A res_high_po string of 550 equal units runs from vbat to a g5v0d10v5 foot switch, which is on while en and bat_en are high, so the string draws about 1 µA at 3.3 V and only leakage otherwise. Each code has a falling tap and its own rising tap about 100 mV higher. A three-to-eight decoder of bat_sel drives the g5v0d10v5 tap switches, and the battery comparator compares the selected tap, vb, with vr, the tap of the reference divider that the VDD comparator uses. While bat_good is high the falling tap is selected, and while it is low the rising tap, which gives the hysteresis.
+
+bat_ok is bat_good held and then gated by rst_n, en and bat_en, so it is low whenever reset is asserted. After every change of bat_sel an analog timer holds bat_ok at its last value for 4 to 6.4 µs while vb and the comparator settle, so a code change gives at most one transition. After every rise of en and bat_en a second timer holds bat_ok low and vb at vss for 6.7 to 10 µs while a string that had floated up to VBAT comes down; the falling tap is held through that time. Every device that can see VBAT is a g5v0d10v5 device or a res_high_po resistor; vb, behind the tap switches, never exceeds about VDD less a threshold. With VDD at 0 V every switch is off and the string floats up to VBAT without a current path.
+
 Electrical characteristics
 --------------------------
 
-The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low resistors and capacitors). Minimum and maximum are taken over the runs that the conditions name: the three corners, each corner at −20 and 85 °C together with tt at 27 °C, or 30 mismatch seeds at tt. Typical is tt at 27 °C without mismatch, or the mean where marked. Every figure comes from a transistor-level run of the whole circuit in ngspice, with the bandgap core simulated as its extracted layout netlist and every other block as its schematic, in the sign-off run listed in the run-time record, unless its source says model. The bench named is the deck in benches/.
+The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low resistors and capacitors). Minimum and maximum are taken over the runs that the conditions name: the three corners, each corner at −20 and 85 °C together with tt at 27 °C, or 30 mismatch seeds at tt. Typical is tt at 27 °C without mismatch, or the mean where marked. Every figure comes from a transistor-level run of the whole circuit in ngspice, with the bandgap core simulated as its extracted layout netlist (capacitance only, no wire resistance) and every other block as its schematic, in the sign-off run listed in the run-time record, unless its source says model. The bench named is the deck in benches/.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +256,78 @@ The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_col
      - mV
      - model
 
-The supply current after calibration is judged by the specification at tt only (limit 16 µA). At ff_hot it is 17.9 µA, because the PTAT bias rises with temperature and the VDD divider current with the supply. The current during the search is higher mainly because the calibration sink draws about the core and divider current from the op-amp output while the loop is open, and because the decision reader is biased only then.
+The supply current after calibration is judged by the specification at tt only (limit 16 µA). It is measured on the reset path: the controller runs in d_cosim without current (its Liberty leakage at ff, 100 °C is about 0.5 to 1 µA), and the battery comparator, which takes 0.46 µA more from VDD at tt in its block bench, is not in the ramp10 bench. At ff_hot it is 17.9 µA, because the PTAT bias rises with temperature and the VDD divider current with the supply. The current during the search is higher mainly because the calibration sink draws about the core and divider current from the op-amp output while the loop is open, and because the decision reader is biased only then.
 
 Reset is held low on every bench that the specification and the project name: ramps from 0 V in 10 µs and 100 µs, a 20 µs dip to 1.4 V, dips to 1.2 V and 1.0 V after release, a brown-out to 0.6 V and back at 5 mV/µs, and supplies that stall at 1.45 V and at 1.52 V. In each, the time rst_n is high while VDD lies between 0.9 V and the falling threshold is 0 ns at every corner.
+
+Battery threshold characteristics
+---------------------------------
+
+The figures below come from single whole-circuit runs at tt, 27 °C, on the schematic of the battery blocks with the extracted core (`signoff sim`), except the leakage (ff_hot). The battery rows at the other corners and temperatures, codes 0 and 7 and the mismatch seeds are not yet run on the whole circuit (signoff/pending); the battery block bench on the schematic with an ideal reference reads every code within −0.25 to +0.28% at tt, ss_cold and ff_hot and at −20 and 85 °C, and −0.30 to +0.39% over 30 seeds. Two rows are not met, and a third is far out: they are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Bench
+   * - Falling threshold, code 3
+     - 2 mV/µs ramp with 5 mV rms noise
+     - 2.9073 V (+0.25%)
+     - 2.9 V ± 1.5%
+     - battery
+   * - Hysteresis, code 3
+     - same ramp, up
+     - 98.4 mV
+     - 60 to 140 mV
+     - battery
+   * - bat_ok transitions, code 3
+     - same ramp, down and up
+     - 4 (not met: a runt pulse at the falling crossing)
+     - 2
+     - battery
+   * - Response
+     - VBAT through the threshold at 10 mV/µs
+     - 4.86 µs
+     - at most 10 µs
+     - battery
+   * - Transitions after a code change
+     - 0 to 7, 7 to 0, 3 to 4 and others, three VBAT levels
+     - at most 1, settled within 4.68 µs
+     - at most 1, 10 µs
+     - battery_modes
+   * - High pulse after bat_en or en rises
+     - VBAT 20 mV below the threshold
+     - 0 ns
+     - 0 ns
+     - battery_modes
+   * - bat_ok rise after bat_en rises
+     - VBAT 50 mV above the falling threshold, below the rising one
+     - 24.5 µs (not met)
+     - at most 20 µs
+     - battery_modes
+   * - bat_ok high while reset, en or bat_en is low or before cal_done
+     - power-up, code changes, enables
+     - 0 ns
+     - 0 ns
+     - battery_modes
+   * - Current into vbat
+     - 3.3 V, enabled
+     - 0.994 µA
+     - at most 2 µA
+     - battery_modes
+   * - Leakage into vbat
+     - 4.2 V, bat_en low or VDD at 0 V, ff_hot
+     - 1.40 nA
+     - at most 20 nA
+     - leakage
+   * - Largest voltage on a 1.8 V device
+     - VDD and VBAT in every order, enables, 3 V steps of VBAT
+     - 7.45 V (not met: inner nodes of the comparator's bias detector)
+     - at most 1.98 V
+     - stress
 
 Threshold model
 ---------------
