@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from vanbor.extract import LOGIC_SUPPLY, WaveformError, edges, load
+from vanbor.extract import LOGIC_SUPPLY, WaveformError, edges, load, report
 
 # falling threshold of code k is BASE + STEP * k
 BASE = 2.6
@@ -275,13 +275,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"battery: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"battery: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, "battery")
 
 
 if __name__ == "__main__":

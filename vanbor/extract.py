@@ -299,10 +299,14 @@ def main(argv=None):
     except WaveformError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
+    return report(figures, "extract")
 
+
+def report(figures, tool):
+    """Print each figure as "name = value"; exit status 1, after what was printed, on one that is not finite."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"extract: {name} is not finite", file=sys.stderr)
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0
