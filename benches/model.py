@@ -104,7 +104,8 @@ xrefdiv_compare compare_ref 0 vr_compare vanbor_refdiv
 # nodes of the block runs, which the die runs reach inside the whole circuit
 BLOCK_NODES = {"a": "a", "b": "b", "e2": "xbandgap.e2", "vref": "vref", "vr": "vr", "vd": "vd",
                "tap_fall": "xvdddiv.tap_fall", "tap_rise": "xvdddiv.tap_rise"}
-DIE_NODES = {key: f"xdut.{node}" for key, node in BLOCK_NODES.items()}
+# vr is a port of the reset path, so it is a node of the die deck
+DIE_NODES = {key: node if node == "vr" else f"xdut.{node}" for key, node in BLOCK_NODES.items()}
 
 
 def probe(nodes, key):
@@ -306,8 +307,10 @@ def die_netlist():
     Only nodes change, so every device draws its mismatch as in the trip run of the same seed.
     """
     top = top_level()
-    first = top.splitlines()[0]
-    top = top.replace(first, first + " divider vr_compare", 1)
+    first = ".subckt vanbor_reset vdd vss clk en rst_n cal_done code0 code1 code2 code3 code4 nb_ptat vr"
+    if top.count(first + "\n") != 1:
+        raise DriftError("the top level has no single reset path with the expected ports")
+    top = top.replace(first + "\n", first + " divider vr_compare\n", 1)
     for old, new in (("xvdddiv vdd vss en ", "xvdddiv divider vss en "),
                      ("xcomparator vdd vss nb_ptat vd vr ", "xcomparator vdd vss nb_ptat vd vr_compare ")):
         if top.count(old) != 1:
@@ -337,7 +340,7 @@ rclock clock_source clk 1k
 * code lines, 1 for a line at vdd
 {chr(10).join(sources)}
 
-xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 divider vr_compare vanbor
+xdut vdd 0 clk en rst_n cal_done code0 code1 code2 code3 code4 nb_ptat vr divider vr_compare vanbor_reset
 crst rst_n 0 20f
 vdivider divider 0 pwl({DIVIDER_RAMP})
 

@@ -258,8 +258,8 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
    * - V1
      - The dip row failed under mismatch. At ff_hot 3 of 10 seeds let rst_n stay high for 11 to 39 ns (rst_n falling at 1.405 to 1.409 V), and at ff, 85 °C, 1.98 V with high resistors and capacitors it read 59 ns. On the 116 mV/µs edge VREF sagged 30 to 40 mV (vr 15 mV low), the falling tap lagged 6 mV, and the comparator took 330 ns.
      - serious
-     - A 10 pF MIM on vr filters the sag (about 5 µs with the tap's 0.5 MΩ), the falling tap's speed-up capacitor is 0.85 pF, and the comparator has eight tail units (doc/notes/dip-reference-sag.md). The dip bench saves vd, vr and VREF. Own rows dip_fall_vdd (at least 1.43 V at every corner), reset_low_dip_mismatch (10 seeds at ff_hot) and, in signoff/crossing.toml, the dip at the crossing.
-     - signoff sim: rst_n falls at 1.454 V at ff_hot, 1.472 V at ss_cold, 1.447 to 1.461 V over 10 seeds at ff_hot, 1.465 V at the crossing; 0 ns everywhere. The planted fault filter_on_vd (the filter on vd) makes the dip rows read 2.2 to 2.6 µs.
+     - The falling tap's speed-up capacitor is 0.85 pF, and the comparator has eight tail units with its pair at four times the W/L (doc/notes/dip-reference-sag.md). A filter on vr was tried and removed, because vr then lagged VREF after the hand-over and reset was released at 1.518 V on the 1.52 V stall. The dip bench saves vd, vr and VREF. Own rows dip_fall_vdd (at least 1.43 V at every corner), reset_low_dip_mismatch (10 seeds at ff_hot) and, in signoff/crossing.toml, the dip at the crossing.
+     - signoff sim: rst_n falls at 1.440 V at ff_hot. CI figures for every corner, the seeds and the crossing are in the README. The planted fault speedup_to_vss (the speed-up capacitor returned to vss) makes the dip row read 272 ns at ff_hot.
    * - V2
      - The startup row passed a reference that never starts: the extractor took the last VREF as final and rejected only zero.
      - serious
@@ -308,8 +308,8 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
    * - V11
      - The planted Miller-capacitor fault was caught only at ss_cold, by 0.9°, and with the input select mended it is no longer caught (48.3° at ss_cold).
      - minor
-     - The Miller fault is replaced by a slip that the dip rows catch by microseconds at every corner: the vr filter capacitor placed on vd (tests/faults/filter_on_vd.patch).
-     - signoff sim with the patch: reset_low_dip 2,233 ns at ss_cold and 2,609 ns at tt, dip_fall_vdd 1.400 V, every one of 10 seeds missed.
+     - The Miller fault is replaced by a slip that the dip rows catch at ff_hot: the falling tap's speed-up capacitor returned to vss instead of vdd (tests/faults/speedup_to_vss.patch).
+     - signoff sim with the patch: reset_low_dip 272 ns at ff_hot, dip_fall_vdd 1.400 V at ff_hot and 1.413 V at tt.
    * - V12
      - At ss, 85 °C and 1.46 V the op-amp's output stage has 0.208 V of Vds against a Vdsat of 0.235 V, and its tail 0.105 V against 0.123 V (doc/headroom.rst). The output stage's Vds is VDD less VREF, so it shrinks with the supply.
      - minor
@@ -318,8 +318,8 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
    * - V13
      - VREF follows a supply edge with the same sign. Above the loop's crossover the Miller capacitor holds the output pfet's gate to the core top, so the output follows VDD: VREF moved by 175 to 182 mV on 0.36 V steps in 0.5 µs at every corner.
      - serious
-     - The threshold is protected at vr by the filter of V1: vr moves 6 to 12 mV on the same steps. The path in the core is found (doc/notes/dip-reference-sag.md) but not cut; that needs a different compensation of the op-amp and a new core layout. Own row reset_high_steps holds rst_n high through the steps.
-     - signoff sim, step bench: 0 ns low at tt, ss_cold and ff_hot, smallest margin of vd over vr 22 mV (ss_cold).
+     - The path in the core is found (doc/notes/dip-reference-sag.md) but not cut; that needs a different compensation of the op-amp and a new core layout. A filter on vr was tried and removed (V1). Own row reset_high_steps holds rst_n high through the steps, because VREF falls with the supply and so moves the threshold the safe way.
+     - step bench at every corner (CI): 0 ns low.
    * - V14
      - The response to fast dips was not stated: on a dip to 1.0 V with 0.5 µs edges rst_n fell at 1.08 to 1.19 V.
      - minor

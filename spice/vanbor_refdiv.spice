@@ -38,8 +38,4 @@ xup7 vref u6 vss vanbor_refdiv_eight
 
 cw1 vr vss 10f ; wire load estimate, tap to the comparators
 
-* vr filter
-* The core's VREF sags by 30 to 40 mV on the dip's 116 mV/us edge and recovers within a few us. With
-* the 0.5 Mohm of the tap this capacitor holds vr through it, a time constant of about 5 us.
-xcfilter vr vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; about 10 pf
 .ends

@@ -86,7 +86,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 
 The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, drift of 37.9 to 39.2 ppm/°C with the code trimmed at 27 °C. doc/bandgap_layout.png is drawn from the built GDS.
 
-Five planted faults are caught: an open pnp emitter in the layout (LVS), the reference tap's filter capacitor placed on the VDD tap instead (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
+Five planted faults are caught: an open pnp emitter in the layout (LVS), the falling tap's speed-up capacitor returned to vss (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
 
 ## Use
 
