@@ -62,6 +62,7 @@ pytest:
 signoff: $(COSIM_LIB) $(LAYOUT_GDS)
 	$(SIGNOFF) run signoff/bandgap.toml
 	$(SIGNOFF) run signoff/vanbor.toml
+	$(SIGNOFF) run signoff/crossing.toml
 
 test: cosim cosim-check pytest signoff
 
