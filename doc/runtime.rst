@@ -175,5 +175,61 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - the same on the final commit (commit "Logic bench: one edge finder for rises and falls", after which only this record changed)
      - 19.9 min
      - 127.1 CPU-min
+   * - bash .ci/run with the repaired dip detection, the step, low-supply stability, dip-seed and battery rows, and the battery blocks (commit "Dip repair without the vr filter ..."), 8 cores, clone in a temporary folder, empty HOME, with other simulations on the machine for most of the run
+     - 41.4 min
+     - 251.7 CPU-min
 
 The last three runs ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The per-bench table above comes from the second of them. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
+
+The last run is over both the 30-minute and the 200-CPU-minute aims, and on a 2-core machine it would come to about two hours, at the CI limit. Two ngspice runs of other work shared the 8 cores for most of it, so its times are high by perhaps a fifth, but the aims are missed without them too. It ended in SIGNOFF PASS for bandgap and in SIGNOFF FAIL for vanbor only because a pending row (bat_toggles_3) had nothing failing under it; that row is removed. The crossing configuration, added to `make signoff` after that run, took 103 s more (one dip run). Wall time of each bench's runs, from its run folders (runs in parallel, so each is slower than alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Minutes in all
+   * - trip
+     - 37
+     - 152
+     - 93.7
+   * - model
+     - 3
+     - 810
+     - 40.5
+   * - dip (3 corners and 10 seeds at ff_hot)
+     - 13
+     - 133
+     - 28.8
+   * - lowcal
+     - 3
+     - 280
+     - 14.0
+   * - drift
+     - 3
+     - 266
+     - 13.3
+   * - deepdip
+     - 3
+     - 217
+     - 10.8
+   * - brownout
+     - 3
+     - 181
+     - 9.1
+   * - stall152, stall, caldip, ramp100, step, ramp10
+     - 18
+     - 99 to 176
+     - 40.2
+   * - stability, startup, flow, logic
+     - 10
+     - 4 to 114
+     - 7.7
+   * - battery, stress, leakage (battery blocks added, tt and ff_hot)
+     - 3
+     - 49 to 187
+     - 6.0
+
+What grew since the run before: the model bench's comparison at a seeded die (about 3.5 minutes a corner alone), the 10 dip seeds, the step and low-supply stability rows, the release fault (three ramp10 runs), and the battery benches. The battery blocks make a whole-circuit run about three times as long (a 30 µs ramp10 profile at tt took 33 s of CPU without them and 84 s with them, with about the same number of iterations), which is why the reset rows run on the reset path alone. Getting back under the aims needs the battery blocks made leaner and the model's die comparison and the dip seeds made cheaper; that is open.
+
