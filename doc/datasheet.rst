@@ -260,7 +260,9 @@ The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_col
 
 The supply current after calibration is judged by the specification at tt only (limit 16 µA). It is measured on the reset path: the controller runs in d_cosim without current (its Liberty leakage at ff, 100 °C is about 0.5 to 1 µA), and the battery comparator, which takes 0.46 µA more from VDD at tt in its block bench, is not in the ramp10 bench. At ff_hot it is 17.9 µA, because the PTAT bias rises with temperature and the VDD divider current with the supply. The current during the search is higher mainly because the calibration sink draws about the core and divider current from the op-amp output while the loop is open, and because the decision reader is biased only then.
 
-Reset is held low on every bench that the specification and the project name: ramps from 0 V in 10 µs and 100 µs, a 20 µs dip to 1.4 V, dips to 1.2 V and 1.0 V after release, a brown-out to 0.6 V and back at 5 mV/µs, and supplies that stall at 1.45 V and at 1.52 V. In each, the time rst_n is high while VDD lies between 0.9 V and the falling threshold is 0 ns at every corner.
+On the ramps from 0 V in 10 µs and 100 µs, on a brown-out to 0.6 V and back at 5 mV/µs after release, and on supplies that stall at 1.45 V and at 1.52 V, rst_n is high for 0 ns at every corner while VDD lies between 0.9 V and 1.46 V, the low end of the falling threshold's window. The stall at 1.52 V is judged up to 1.53 V.
+
+On a dip, rst_n falls only after the comparator's response, so it stays high for a few hundred nanoseconds after VDD has passed the falling threshold. On the 20 µs dip to 1.4 V with 5 µs edges it falls at VDD 1.440 V (ff_hot) to 1.464 V (ss_cold). The dip rows therefore count from VDD within 10 mV of the dip's bottom (1.41 V on that dip, 1.21 V and 1.01 V on the dips to 1.2 V and 1.0 V after release) until VDD is back at 1.46 V, and read 0 ns at every corner.
 
 Battery threshold characteristics
 ---------------------------------

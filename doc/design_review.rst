@@ -330,6 +330,11 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - minor
      - Corrected in the netlists and documents. The R2 strings and the calibration source and sink are written from unit subcircuits.
      - bandgap.toml LVS with the unit subcircuits.
+   * - V16
+     - The datasheet said rst_n is never high below the falling threshold on the dips, yet it falls at VDD 1.440 to 1.464 V on the dip to 1.4 V.
+     - minor
+     - The datasheet states the response and where the dip rows count from.
+     - dip_fall_vdd (CI).
 
 Battery threshold
 -----------------

@@ -66,11 +66,11 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | release after 1.62 V, 10 µs ramp | at most 40 µs | 31.5 to 33.7 µs | ramp10, 3 corners |
 | release after 1.62 V, 100 µs ramp | at most 40 µs | 26.3 to 27.9 µs | ramp100, 3 corners |
 | supply current after calibration, reset path | at most 16 µA | 14.2 µA | ramp10, tt |
-| reset held low, 20 µs dip to 1.4 V | 0 ns | 0 ns | dip, 3 corners |
+| reset held low from VDD at 1.41 V, 20 µs dip to 1.4 V | 0 ns | 0 ns | dip, 3 corners |
 | VDD when rst_n falls on that dip (own row) | at least 1.43 V | 1.440 (ff_hot) to 1.464 V (ss_cold) | dip, 3 corners |
 | same dip, 10 mismatch seeds at ff_hot, and at ff, 85 °C, 1.98 V with high R and C (own rows) | 0 ns | 0 ns; rst_n at 1.444 V at the crossing | dip, signoff/crossing.toml |
 | reset held high through 0.36 V steps in 0.5 µs between 1.62 and 1.98 V (own row) | 0 ns low | 0 ns | step, 3 corners |
-| reset held low, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
+| reset held low from VDD within 10 mV of the bottom, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
 | reset held at a supply stalled at 1.45 V and at 1.52 V (own rows) | 0 ns | 0 ns | stall, stall152, 3 corners |
 | loop phase margin, run and hand-over | at least 45° | 65.9° to 71.1° | stability, 3 corners |
