@@ -84,7 +84,7 @@ vdivider divider 0 pwl({ramp})
 vsel sel_fall 0 pwl(0 {supply} {tap_switch:g} {supply} {tap_switch + 20e-9:g} 0)
 vsel_n sel_fall_n 0 pwl(0 0 {tap_switch:g} 0 {tap_switch + 20e-9:g} {supply})
 xvdddiv divider 0 en sel_fall sel_fall_n vd vanbor_vdddiv
-xcomparator vdd 0 nb_ptat vd vr_compare vdd_good vanbor_comparator
+xcomparator vdd 0 nb_ptat vd vr_compare sel_fall vdd_good vanbor_comparator
 
 * reset gate in the armed state, its switch outputs left to their own buffers
 xglue vdd 0 en on bg_ready ref_good vdd_good oa_out n1 nb_ptat

@@ -26,7 +26,7 @@ xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n pr
 + vanbor_bandgap
 xrefdiv vref 0 vr vanbor_refdiv
 xvdddiv vdd 0 en sel_fall sel_fall_n vd vanbor_vdddiv
-xcomparator vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
+xcomparator vdd 0 nb_ptat vd vr sel_fall vdd_good vanbor_comparator
 xrefgood vdd 0 n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood
 xglue vdd 0 en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat
 + cal preset miller_on cal_src hold_fall force_rise armed cal_done_i code_i0 code_i1 code_i2 code_i3 code_i4

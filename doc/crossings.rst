@@ -61,39 +61,48 @@ The VREF unit follows VREF over the resistor, so it moves with the resistor corn
 Comparator (benches/blocks/comparator.sp)
 -----------------------------------------
 
+The comparator rows come from a later run of this bench alone at every crossing, with eight tail units and the tap-select hysteresis switch (benches/recorded.py, schematic, no mismatch).
+
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Offset, hysteresis
+     - Falling crossing with the rising tap selected, less the rising crossing
      - Current, output high and low
      - Delay at 10 mV overdrive, rising and falling, 1.62 to 1.98 V
    * - ss, −20 °C, 1.62 V
-     - 1.69 mV, 3.73 mV
-     - 1.54, 1.01 µA
-     - 589 to 599 ns, 325 to 445 ns
+     - 1.06 mV, 3.30 mV
+     - 0 mV
+     - 2.49, 1.95 µA
+     - 309 to 314 ns, 171 to 237 ns
    * - ff, 85 °C, 1.62 V
-     - 1.79 mV, 3.80 mV
-     - 1.63, 1.11 µA
-     - 639 to 649 ns, 381 to 510 ns
+     - 1.14 mV, 3.44 mV
+     - 0 mV
+     - 2.61, 2.08 µA
+     - 334 to 344 ns, 204 to 235 ns
    * - ss, −20 °C, 1.62 V, low R and C
-     - 1.69 mV, 3.73 mV
-     - 1.54, 1.01 µA
+     - 1.06 mV, 3.30 mV
+     - 0 mV
+     - 2.49, 1.95 µA
      - as above
    * - ff, 85 °C, 1.98 V, high R and C
-     - 1.84 mV, 3.86 mV
-     - 1.73, 1.19 µA
-     - 639 to 649 ns, 381 to 510 ns
+     - 1.22 mV, 3.49 mV
+     - 0 mV
+     - 2.70, 2.16 µA
+     - 334 to 344 ns, 205 to 274 ns
    * - sf, 27 °C, 1.8 V
-     - 1.68 mV, 3.74 mV
-     - 1.65, 1.12 µA
-     - 589 to 604 ns, 319 to 440 ns
+     - 1.09 mV, 3.37 mV
+     - 0 mV
+     - 2.62, 2.08 µA
+     - 309 to 319 ns, 170 to 235 ns
    * - fs, 27 °C, 1.8 V
-     - 1.75 mV, 3.91 mV
-     - 1.63, 1.10 µA
-     - 624 to 634 ns, 380 to 505 ns
+     - 1.13 mV, 3.47 mV
+     - 0 mV
+     - 2.59, 2.05 µA
+     - 329 to 334 ns, 201 to 268 ns
 
-The offset is the systematic offset of the block without mismatch, about half the hysteresis, as designed. With the inputs below range, at zero, and with the bias off, the output reads low (at most 0.12 µV) at every crossing, so a dead comparator reports a bad supply.
+The offset is the systematic offset of the block without mismatch, about a third of the hysteresis. With the rising tap selected the output falls exactly where it rises, so the forced rising tap after calibration carries the whole hysteresis. With the inputs below range, at zero, and with the bias off, the output reads low (at most 0.12 µV) at every crossing, so a dead comparator reports a bad supply.
 
 Dividers (benches/blocks/dividers.sp)
 -------------------------------------

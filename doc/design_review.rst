@@ -335,6 +335,11 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - minor
      - The datasheet states the response and where the dip rows count from.
      - dip_fall_vdd (CI).
+   * - V17
+     - At power-up the forced rising tap saw no comparator hysteresis, so a supply stalled at 1.523 V released rst_n 28.0 mV above the falling threshold at ss_cold.
+     - serious
+     - A second hysteresis switch, gated by the tap select.
+     - powerup_hysteresis rows (stallband).
 
 Battery threshold
 -----------------

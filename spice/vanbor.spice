@@ -40,7 +40,7 @@ xbandgap vdd vss nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n 
 * dividers and comparator
 xrefdiv vref vss vr vanbor_refdiv
 xvdddiv vdd vss en sel_fall sel_fall_n vd vanbor_vdddiv
-xcomparator vdd vss nb_ptat vd vr vdd_good vanbor_comparator
+xcomparator vdd vss nb_ptat vd vr sel_fall vdd_good vanbor_comparator
 
 * reference in regulation, calibration start
 xrefgood vdd vss n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood

@@ -1,4 +1,4 @@
-.subckt vanbor_comparator vdd vss nb_ptat inp inm out
+.subckt vanbor_comparator vdd vss nb_ptat inp inm sel_fall out
 
 * input pair
 xinp first inp common vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 80 um2 for offset, lvt and a wide w/l keep the tail saturated at 0.6 v
@@ -28,11 +28,14 @@ xkeepm mirror keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2
 xkeepf first keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; matches xkeepm
 
 * hysteresis
-* While the output is low a diode copy feeds the first-stage node, so VDD must climb a few mV past
-* the tap before the output rises again. The falling crossing, which calibration sets, is left alone.
+* While the output is low or the rising tap is selected, a diode copy feeds the first-stage node, so VDD
+* must climb a few mV past the rising tap before the output rises. The falling crossing, which calibration
+* sets, is left alone. The second switch covers the rising tap forced after calibration, which the output,
+* still high from the first report, would leave without this share of the hysteresis.
 xhystsrc1 hyst keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; two halves of the diode, about 60 na for 4 mv at the 2 ua tail
 xhystsrc2 hyst keep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhystsw first out hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; switch, minimum size
+xhystsel first sel_fall hyst vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; same as xhystsw
 
 * second stage, 0.5 ua
 xcs second first vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; w/l of the load, small gate for speed

@@ -491,3 +491,52 @@ def test_hold_after_the_run_fails(tmp_path):
     wave = extract.load(table(tmp_path, *steps()))
     with pytest.raises(WaveformError):
         extract.hold(wave, 200e-6)
+
+
+def stall_then_trip(release_at=None, fall=1.495, rise=1.532, stall=1.523):
+    # 10 us to the stall, held to 70 us, 2 mV/us to 1.56 V, then 2 mV/us down to 1.47 V
+    time = np.linspace(0, 180e-6, 18001)
+    points = [0, 10e-6, 70e-6, 88.5e-6, 95e-6, 140e-6]
+    vdd = np.interp(time, points, [0, stall, stall, 1.56, 1.56, 1.47])
+    up = time < 95e-6
+    high = np.where(up, vdd > rise, vdd > fall)
+    if release_at is not None:
+        high |= up & (time >= release_at)
+    high[up] = np.cumsum(high[up]) > 0
+    return time, vdd, np.where(high, vdd, 0.0)
+
+
+def test_powerup_release_on_the_ramp(tmp_path):
+    figures = extract.powerup(extract.load(table(tmp_path, *stall_then_trip())))
+    assert figures["release_v"] == pytest.approx(1.532, abs=1e-3)
+    assert figures["vfall_v"] == pytest.approx(1.495, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(37, abs=1)
+
+
+def test_powerup_release_in_the_stall(tmp_path):
+    figures = extract.powerup(extract.load(table(tmp_path, *stall_then_trip(release_at=50e-6))))
+    assert figures["release_v"] == pytest.approx(1.523, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(28, abs=1)
+
+
+def test_powerup_never_released_fails(tmp_path):
+    time, vdd, rst = stall_then_trip()
+    with pytest.raises(WaveformError):
+        extract.powerup(extract.load(table(tmp_path, time, vdd, np.zeros_like(vdd))))
+
+
+def test_powerup_without_a_fall_fails(tmp_path):
+    # released on the way up and never low again: no falling threshold to judge against
+    time, vdd, rst = stall_then_trip(fall=1.40)
+    with pytest.raises(WaveformError):
+        extract.powerup(extract.load(table(tmp_path, time, vdd, rst)))
+
+
+def test_powerup_ignores_a_fall_before_the_release(tmp_path, capsys):
+    # reset_n high during the ramp from 0 V below a logic supply is no release
+    time, vdd, rst = stall_then_trip()
+    rst = np.where(vdd < 0.5, vdd, rst)
+    assert extract.main(["powerup", table(tmp_path, time, vdd, rst)]) == 0
+    out = capsys.readouterr().out
+    assert "release_v = 1.53" in out and "margin_mv = 3" in out
+    assert extract.main(["powerup", CASES + "garbled.txt"]) == 1

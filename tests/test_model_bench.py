@@ -97,7 +97,7 @@ def test_die_netlist_moves_only_nodes():
     top = bench.top_level()
     die = bench.die_netlist()
     assert "xvdddiv divider vss en sel_fall sel_fall_n vd vanbor_vdddiv" in die
-    assert "xcomparator vdd vss nb_ptat vd vr_compare vdd_good vanbor_comparator" in die
+    assert "xcomparator vdd vss nb_ptat vd vr_compare sel_fall vdd_good vanbor_comparator" in die
     assert ".subckt vanbor_reset vdd vss clk en rst_n cal_done code0 code1 code2 code3 code4 nb_ptat vr divider vr_compare" in die
     # the same instances in the same order, so the mismatch draws are those of the trip run
     names = [line.split()[0] for line in top.splitlines() if line[:1] == "x"]

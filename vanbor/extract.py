@@ -172,6 +172,26 @@ def dips(wave, levels, back=1.46):
     return figures
 
 
+def powerup(wave):
+    """VDD at the power-up release, the falling threshold that follows it, and their difference.
+
+    The release is the first rise of reset_n with VDD able to hold a logic level, and the falling
+    threshold the first fall after it.
+    """
+    time, vdd, rst = resample(wave)
+    high = (vdd >= LOGIC_SUPPLY) & reset_high(vdd, rst)
+    changes = edges(time, high)
+    rises = [moment for moment, direction in changes if direction > 0]
+    if not rises:
+        raise WaveformError("reset_n is never released")
+    falls = [moment for moment, direction in changes if direction < 0 and moment > rises[0]]
+    if not falls:
+        raise WaveformError("reset_n does not fall after its release")
+    vrelease = float(np.interp(rises[0], time, vdd))
+    vfall = float(np.interp(falls[0], time, vdd))
+    return {"release_v": vrelease, "vfall_v": vfall, "margin_mv": (vrelease - vfall) * 1e3}
+
+
 def sequence(wave):
     """First rise of cal, how often the search started again, and whether calibration ended."""
     time, vdd = wave["time"], wave["v(vdd)"]
@@ -255,7 +275,7 @@ def settle(wave, level=1.62, tolerance=0.01):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["trip", "ramp", "escape", "dip", "dips", "sequence", "stall", "settle",
-                                           "hold"])
+                                           "hold", "powerup"])
     parser.add_argument("table", nargs="+", help="one table, or several for settle (the worst is printed)")
     parser.add_argument("--start", type=float, default=0.0, help="start of the threshold ramp, or of the steps, s")
     parser.add_argument("--supply", default="v(vdd)", help="column the trip thresholds are read on")
@@ -287,6 +307,8 @@ def main(argv=None):
             figures = escape(load(tables[0]), high=args.high, armed=args.armed)
         elif args.kind == "dips":
             figures = dips(load(tables[0]), args.levels)
+        elif args.kind == "powerup":
+            figures = powerup(load(tables[0]))
         elif args.kind == "hold":
             figures = hold(load(tables[0]), args.start)
         elif args.kind == "sequence":

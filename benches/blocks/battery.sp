@@ -22,7 +22,7 @@ vref vref 0 1.2410 ac 1
 xrefdiv vref 0 vr_tap vanbor_refdiv
 vsense vr_tap vr 0
 xvdddiv vdd 0 vdd vdd 0 vd vanbor_vdddiv
-xvddcomp vdd 0 nb_ptat vd vr vdd_good vanbor_comparator
+xvddcomp vdd 0 nb_ptat vd vr vdd vdd_good vanbor_comparator
 
 * battery through its source resistance
 vvbat vbat_source 0 pwl(0 3.3 1u 3.3)

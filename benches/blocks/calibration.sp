@@ -43,7 +43,7 @@ xbandgap vdd 0 nb_ptat pb_ptat pb_vref nb_vref vref a oa_out oa_out cal cal_n pr
 + miller_on miller_n cal_src calsrc_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 b n1 vref
 + vanbor_bandgap
 xrefdiv vref 0 vr vanbor_refdiv
-xcomparator vdd 0 nb_ptat vtap vr vdd_good vanbor_comparator
+xcomparator vdd 0 nb_ptat vtap vr sel_fall vdd_good vanbor_comparator
 vtap vtap 0 0.6
 xrefgood vdd 0 n1 a b nb_ptat pb_ptat cal_src bg_ready ref_good ready vanbor_refgood
 xglue vdd 0 en por_n bg_ready ref_good vdd_good oa_out n1 nb_ptat

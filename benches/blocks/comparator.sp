@@ -15,7 +15,9 @@ xdiode nb_ptat nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.
 vinm inm 0 0.6
 vinp inp 0 dc 0.59 pulse(0.59 0.61 2u 1n 1n 4u 10u)
 
-xdut vdd 0 nb_ptat inp inm out vanbor_comparator
+* tap select high, the falling tap, so the hysteresis follows the output alone
+vsel sel_fall 0 {vdd}
+xdut vdd 0 nb_ptat inp inm sel_fall out vanbor_comparator
 cload out 0 5f
 
 .control
@@ -32,6 +34,14 @@ let offset_mv = (dc1.vup + vdown)/2*1000 - 600
 let hysteresis_mv = (dc1.vup - vdown)*1000
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
+
+* rising tap selected with the output high, as after calibration: the output falls where it would rise
+alter vsel dc=0
+dc vinp 0.62 0.58 -10u
+meas dc vdown_forced find v(inp) when v(out)=$&halfs fall=1
+let forced_fall_mv = (vdown_forced - dc1.vup)*1000
+echo "forced_fall_mv = $&forced_fall_mv"
+alter vsel dc=$&vs
 
 * current with the output high and low
 alter vinp dc=0.61

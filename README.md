@@ -73,6 +73,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | reset held low from VDD within 10 mV of the bottom, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
 | reset held at a supply stalled at 1.45 V and at 1.52 V (own rows) | 0 ns | 0 ns | stall, stall152, 3 corners |
+| power-up release less the falling threshold, supply stalled at the falling threshold plus 27 mV while the controller arms (own rows) | 30 to 60 mV | 40.8 (tt), 41.4 (ss_cold), 42.7 mV (ff_hot), recorded runs | stallband, 3 corners |
 | loop phase margin, run and hand-over | at least 45° | 65.9° to 71.1° | stability, 3 corners |
 | loop phase margin at ss_cold and VDD 1.46 V, both states (own rows) | at least 45° | 74.1° and 74.4° | stability |
 | VREF within 1% after 1.62 V, 1 µs and 1 ms ramps, reference in its window | at most 10 µs | 3.6 to 5.4 µs | startup, 3 corners |
@@ -94,7 +95,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 
 The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, core drift of 38.70, 37.96 and 39.23 ppm/°C at tt, ss_cold and ff_hot with the code trimmed at 27 °C (core_drift of signoff/bandgap.toml). doc/bandgap_layout.png is drawn from the built GDS.
 
-Five planted faults are caught: an open pnp emitter in the layout (LVS), the falling tap's speed-up capacitor returned to vss (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
+Six planted faults are caught: an open pnp emitter in the layout (LVS), the falling tap's speed-up capacitor returned to vss (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the comparator's tap-select hysteresis switch gated by its output (power-up hysteresis at ss_cold), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
 
 ## Use
 
