@@ -331,15 +331,15 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - Corrected in the netlists and documents. The R2 strings and the calibration source and sink are written from unit subcircuits.
      - bandgap.toml LVS with the unit subcircuits.
    * - V16
-     - The datasheet said rst_n is never high below the falling threshold on the dips, yet it falls at VDD 1.440 to 1.464 V on the dip to 1.4 V.
+     - The datasheet said rst_n is never high below the falling threshold on dips, but it falls at 1.440 to 1.464 V on the dip to 1.4 V.
      - minor
-     - The datasheet states the response and where the dip rows count from.
+     - The datasheet gives the response and the dip rows' start.
      - dip_fall_vdd (CI).
    * - V17
-     - At power-up the forced rising tap saw no comparator hysteresis, so a supply stalled at 1.523 V released rst_n 28.0 mV above the falling threshold at ss_cold.
+     - Without the comparator's hysteresis on the forced rising tap, a 1.523 V stall released rst_n 28.0 mV above the falling threshold at ss_cold.
      - serious
-     - A second hysteresis switch, gated by the tap select.
-     - powerup_hysteresis rows (stallband).
+     - A second hysteresis switch gated by the tap select.
+     - powerup_hysteresis rows, 40.8 to 42.7 mV (CI).
 
 Battery threshold
 -----------------

@@ -178,10 +178,15 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - bash .ci/run with the repaired dip detection, the step, low-supply stability, dip-seed and battery rows, and the battery blocks (commit "Dip repair without the vr filter ..."), 8 cores, clone in a temporary folder, empty HOME, with other simulations on the machine for most of the run
      - 41.4 min
      - 251.7 CPU-min
+   * - the same with the comparator's tap-select hysteresis switch, the stallband rows and their fault (commit "Comparator hysteresis follows the tap select too ..."), nothing else running on the machine
+     - 49.9 min
+     - 286.5 CPU-min
 
-The last three runs ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The per-bench table above comes from the second of them. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
+The three runs on the model, logic and flow benches ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The per-bench table above comes from the second of them. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
 
-The last run is over both the 30-minute and the 200-CPU-minute aims, and on a 2-core machine it would come to about two hours, at the CI limit. Two ngspice runs of other work shared the 8 cores for most of it, so its times are high by perhaps a fifth, but the aims are missed without them too. It ended in SIGNOFF PASS for bandgap and in SIGNOFF FAIL for vanbor only because a pending row (bat_toggles_3) had nothing failing under it; that row is removed. The crossing configuration, added to `make signoff` after that run, took 103 s more (one dip run). Wall time of each bench's runs, from its run folders (runs in parallel, so each is slower than alone):
+The run before last was over both aims with two ngspice runs of other work sharing the machine. It ended in SIGNOFF PASS for bandgap and in SIGNOFF FAIL for vanbor only because a pending row (bat_toggles_3) had nothing failing under it, and that row was removed.
+
+The last run had the machine to itself and is further over both the 30-minute and the 200-CPU-minute aims. On a 2-core machine its 286.5 CPU-minutes would take about 143 minutes, past the 120-minute CI limit. It ended in SIGNOFF PASS for bandgap and crossing and in SIGNOFF OPEN for vanbor, with only bat_stress failing. The planted faults of vanbor.toml took 634 s and the crossing configuration 124 s. Wall time of each bench's runs, from its run folders (runs in parallel, so each is slower than alone):
 
 .. list-table::
    :header-rows: 1
@@ -192,44 +197,47 @@ The last run is over both the 30-minute and the 200-CPU-minute aims, and on a 2-
      - Minutes in all
    * - trip
      - 37
-     - 152
-     - 93.7
+     - 112 to 203
+     - 90.5
    * - model
      - 3
-     - 810
-     - 40.5
+     - 754 to 781
+     - 38.4
    * - dip (3 corners and 10 seeds at ff_hot)
      - 13
-     - 133
-     - 28.8
-   * - lowcal
-     - 3
-     - 280
-     - 14.0
+     - 116 to 165
+     - 30.7
    * - drift
      - 3
-     - 266
-     - 13.3
+     - 253 to 294
+     - 13.5
+   * - lowcal
+     - 3
+     - 190 to 273
+     - 11.6
    * - deepdip
      - 3
-     - 217
-     - 10.8
-   * - brownout
+     - 152 to 183
+     - 8.2
+   * - ramp100
      - 3
-     - 181
-     - 9.1
-   * - stall152, stall, caldip, ramp100, step, ramp10
+     - 136 to 202
+     - 8.2
+   * - stall152, stall, ramp10, step, brownout, caldip
      - 18
-     - 99 to 176
-     - 40.2
+     - 112 to 186
+     - 39.0
+   * - stallband
+     - 3
+     - 81 to 101
+     - 4.6
    * - stability, startup, flow, logic
-     - 10
-     - 4 to 114
-     - 7.7
+     - 9
+     - 7 to 136
+     - 9.6
    * - battery, stress, leakage (battery blocks added, tt and ff_hot)
      - 3
-     - 49 to 187
-     - 6.0
+     - 49 to 211
+     - 6.4
 
-What grew since the run before: the model bench's comparison at a seeded die (about 3.5 minutes a corner alone), the 10 dip seeds, the step and low-supply stability rows, the release fault (three ramp10 runs), and the battery benches. The battery blocks make a whole-circuit run about three times as long (a 30 µs ramp10 profile at tt took 33 s of CPU without them and 84 s with them, with about the same number of iterations), which is why the reset rows run on the reset path alone. Getting back under the aims needs the battery blocks made leaner and the model's die comparison and the dip seeds made cheaper; that is open.
-
+The stallband rows added 4.6 minutes and their fault one more stallband run. The other benches took about the same wall time as in the run before last, whose CPU time was lower because its runs also waited for the cores that the other work held. The battery blocks make a whole-circuit run about three times as long (a 30 µs ramp10 profile at tt took 33 s of CPU without them and 84 s with them, with about the same number of iterations), which is why the reset rows run on the reset path alone. Getting back under the aims needs the battery blocks made leaner and the model's die comparison, the dip seeds and the trip seeds made cheaper; that is open.
