@@ -26,6 +26,11 @@ Other settings that cost or save time:
 - The trip ramps run at 20 mV/µs and slow to 2 mV/µs from 1.54 to 1.46 V falling and from 1.50 to 1.60 V rising, which hold every threshold that meets the limits. Seeded supply noise (2 mV rms in 100 ns steps) starts with the ramps, and the thresholds are read on the noise-free ramp source, v(supply), at the instants where rst_n changes. Reset itself is judged against the pin.
 - stall runs 80 µs, stall152 90 µs and ramp100 140 µs: at least twice a whole calibration after the supply settles, and past the 40 µs release limit of ramp100.
 
+Where a trip run spends its time
+-------------------------------
+
+The tt trip deck was run alone with benches/recorded.py (extracted core, every other block as its schematic, no mismatch, one ngspice thread) in variants that stop early or leave out the supply noise. It took 71 s of CPU in all and 49 s without the noise. Stopped at 70 µs, when the clock stops, it took 51 s, so the calibration with the clock running costs about two thirds of the run and the noise most of the rest. The slow ramps without noise cost about 5 s. To 70 µs ngspice reported 5,388 timepoints (1,243 rejected), 27,390 Newton iterations and 33 s of its 45 s of analysis in device evaluation, and 8 s went into expanding the kit's parameters. Each step of the seeded noise (every 100 ns over the ramps) is a breakpoint, and the whole run had 12,737 timepoints. Passing the noise through a 20 ns RC filter before it reaches the supply made the run slower (118 s and 23,417 timepoints, against 79 s for the unchanged deck run beside it) and was dropped. Eight copies of the run at once took 98 to 112 s each, about 1.5 times the run alone, and in CI the trip runs took 112 to 203 s.
+
 Per bench
 ---------
 
