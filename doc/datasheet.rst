@@ -78,7 +78,7 @@ Calibration
 
 Calibration starts on the first clock edge at which vdd_good and bg_ready have both been seen high through a two-stage synchroniser. The Miller capacitor is switched out, a transmission gate opens the loop, and a switched PMOS source mirrored from the PTAT bias feeds the core top so that the unit-branch Vbe holds its closed-loop level. A matching sink loads the op-amp output with the core and divider current. Both op-amp inputs are tied to the unit-branch node, and the op-amp decides open loop.
 
-After four settling clocks the search tries each of the five bits for eight clocks, most significant first. In the first clock of every bit a preset switch ties the first-stage output to the op-amp output, and the decision is taken on the falling edge of the bit's last clock by comparing the op-amp output with the first-stage output. After forty clocks the loop closes in a fixed order: the Miller capacitor first, then the preset is released, then the loop switch closes, and two clocks later the calibration source and sink turn off. cal_done then rises, the tap select is held on the rising tap for eight clocks while the reference settles, and the controller raises armed after four consecutive good samples of vdd_good. The comparator's own hysteresis current flows while its output is low or the rising tap is selected, so the forced rising tap sets the whole rising threshold although the output is still high from the first report. The controller then gates its own clock, and rst_n follows vdd_good through a static gate.
+After four settling clocks the search tries each of the five bits for eight clocks, most significant first. In the first clock of every bit a preset switch ties the first-stage output to the op-amp output, and the decision is taken on the falling edge of the bit's last clock by comparing the op-amp output with the first-stage output. After forty clocks the loop closes in a fixed order: the Miller capacitor first, then the preset is released, then the loop switch closes, and two clocks later the calibration source and sink turn off. cal_done then rises, the tap select is held on the rising tap for eight clocks while the reference settles, and the controller raises armed after four consecutive good samples of vdd_good. The comparator's own hysteresis current flows while its output is low or the rising tap is selected, so the forced rising tap sets the whole rising threshold although the output is still high from the first report, on the reset path. With the battery blocks on vr at ss_cold the forced clocks end before vr has settled, and a supply that stalls just above the rising tap's own level is released with less than 30 mV of hysteresis. The controller then gates its own clock, and rst_n follows vdd_good through a static gate.
 
 A dip of vdd_good or bg_ready during the search abandons it through the same hand-over order, and the search starts again once both are good. The code found is kept until the controller is cleared.
 
@@ -104,7 +104,7 @@ Electrical characteristics
 
 The table below still carries the figures of the sign-off run before the dip detection was repaired and the battery threshold added (the comparator then had four tail units and a 0.3 pF speed-up capacitor). The figures of the latest clean-clone CI run, which moved by a few millivolts and microseconds and are all within their limits, are in the README's results table; the release after a 100 µs ramp is now 26.3 to 27.9 µs, the supply current 14.2 µA at tt, and rst_n falls at 1.440 to 1.464 V on the dip. The table is to be refreshed from that run.
 
-The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low resistors and capacitors). Minimum and maximum are taken over the runs that the conditions name: the three corners, each corner at −20 and 85 °C together with tt at 27 °C, or 30 mismatch seeds at tt. Typical is tt at 27 °C without mismatch, or the mean where marked. Every figure comes from a transistor-level run of the whole circuit in ngspice, with the bandgap core simulated as its extracted layout netlist (capacitance only, no wire resistance) and every other block as its schematic, in the sign-off run listed in the run-time record, unless its source says model. The bench named is the deck in benches/.
+The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low resistors and capacitors). Minimum and maximum are taken over the runs that the conditions name: the three corners, each corner at −20 and 85 °C together with tt at 27 °C, or 30 mismatch seeds at tt. Typical is tt at 27 °C without mismatch, or the mean where marked. Every figure comes from a transistor-level run of the reset path (vanbor_reset), without the battery blocks, in ngspice, with the bandgap core simulated as its extracted layout netlist (capacitance only, no wire resistance) and every other block as its schematic, in the sign-off run listed in the run-time record, unless its source says model. The bench named is the deck in benches/.
 
 .. list-table::
    :header-rows: 1

@@ -73,7 +73,7 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | reset held low from VDD within 10 mV of the bottom, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
 | reset held at a supply stalled at 1.45 V and at 1.52 V (own rows) | 0 ns | 0 ns | stall, stall152, 3 corners |
-| power-up release less the falling threshold, supply stalled at the falling threshold plus 27 mV while the controller arms (own rows) | 30 to 60 mV | 40.8 (tt), 41.5 (ss_cold), 42.7 mV (ff_hot) | stallband, 3 corners |
+| power-up release less the falling threshold, supply stalled at the falling threshold plus 27 mV while the controller arms (own rows) | 30 to 60 mV | 40.8 (tt), 41.5 (ss_cold), 42.7 mV (ff_hot); not met at ss_cold with the battery blocks (signoff/pending) | stallband, reset path, 3 corners |
 | loop phase margin, run and hand-over | at least 45° | 65.9° to 71.1° | stability, 3 corners |
 | loop phase margin at ss_cold and VDD 1.46 V, both states (own rows) | at least 45° | 74.1° and 74.4° | stability |
 | VREF within 1% after 1.62 V, 1 µs and 1 ms ramps, reference in its window | at most 10 µs | 3.6 to 5.4 µs | startup, 3 corners |
