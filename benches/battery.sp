@@ -48,6 +48,7 @@ vrespond respond 0 pwl(0 0 {s6 + 0.5u} 0 {s6 + 0.5u + 10n} 1 {tstop - 0.5u} 1 {t
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd battery bat_ok bat_sel0 bat_sel1 bat_sel2 sweep respond

@@ -80,6 +80,7 @@ venable enable 0 pwl(0 0 {e0 + 1u} 0 {e0 + 1u + 10n} 1 {e2 - 0.5u} 1 {e2 - 0.5u 
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd battery bat_ok bat_sel0 bat_sel1 bat_sel2 cal_done en bat_en rst_n select enable i(vbattery_ramp)

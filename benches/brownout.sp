@@ -21,6 +21,7 @@ vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} {t1} 0.6 {t2} 0.6 {t3} {vdd})
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.por_n xdut.ref_good xdut.vdd_good

@@ -17,6 +17,7 @@ boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref

@@ -28,6 +28,7 @@ vsupply noisy 0 pwl(0 0 10u {vdd} 60u {vdd} {t1} 1.2 {t2} 1.2 {t3} {vdd} {t4} {v
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.cal xdut.vref xdut.por_n xdut.ref_good xdut.vdd_good xdut.armed xdut.por_raw xdut.n1 xdut.xrefgood.timer xdut.cal_src

@@ -16,7 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done xdut.vd vr xdut.vref
-tran 20n 110u
+* the 20 ns step holds the response to within 0.3 mV of a 5 ns run; the run ends 5 us after VDD is
+* back, past the escape window, which closes with VDD at 1.46 V
+tran 20n 95u
 
 * response: VDD when rst_n falls, and the delay after vd crosses vr on the falling tap
 meas tran tcross when v(xdut.vd)=v(vr) fall=1 from=60u

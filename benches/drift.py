@@ -21,8 +21,10 @@ CONTROL_LINES = (
     "code0", "code1", "code2", "code3", "code4",
 )
 
-# the kit needs hsa compatibility before the netlist is read, so it goes in the run folder
+# the kit needs hsa compatibility before the netlist is read, so it goes in the run folder; xtrtol keeps
+# the default truncation tolerance in the runs with the controller's XSPICE devices (benches/harness.spice)
 SPICEINIT = """set num_threads=1
+set xtrtol=7
 set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa

@@ -5,6 +5,15 @@
 * thresholds within the supply noise (falling 1.4995 against 1.4987 V)
 .options klu
 
+* The controller's XSPICE devices make ngspice lower the truncation tolerance trtol from 7 to 1 for
+* the whole circuit. Most decks set xtrtol=7 in their control section to keep the default: the tt
+* trip deck then took 24,634 Newton iterations instead of 45,109, its thresholds moved by less than
+* 0.1 mV and its residual by 0.02 uV (doc/runtime.rst). The decks whose figure is the response to a
+* fast supply edge within nanoseconds of its limit (dip, step, edge, handover) and the stress deck
+* keep trtol at 1: on the dip at ff_hot rst_n fell at 1.4404 V with it and at 1.4417 V with
+* xtrtol=7, against 1.4402 V with 5 ns steps. The deep-dip rows leave microseconds, so that deck
+* sets xtrtol=7.
+
 rsupply noisy vdd 2
 cdecouple vdd 0 100p
 

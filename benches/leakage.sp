@@ -19,6 +19,7 @@ rsel2_drive 0 bat_sel2 1k
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd vbat bat_en en vbattery_drive#branch

@@ -26,8 +26,9 @@ vanbor lowcal: calibration on a supply that creeps up through the first report, 
 vsupply supply 0 pwl(0 0 {tlow} 1.45 {thigh} 1.62 {ttop} {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40
 + {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
-* seeded supply noise, 2 mv rms in 100 ns steps
-vnoise noisy supply dc 0 trrandom(2 100n 0 2m 0)
+* seeded supply noise, 2 mV rms in 200 ns steps: a comparator that responds in about 0.25 us sees more
+* of it than of shorter steps of the same rms, and every step is a time-step breakpoint
+vnoise noisy supply dc 0 trrandom(2 200n 0 2m 0)
 
 .include harness.spice
 
@@ -41,6 +42,7 @@ boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref

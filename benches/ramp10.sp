@@ -10,6 +10,7 @@ vsupply noisy 0 pwl(0 0 10u {vdd})
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done i(vsupply) xdut.cal

@@ -28,6 +28,7 @@ vsupply noisy 0 pwl(0 0 10u {stall} {t1} {stall} {t2} 1.56 {t3} 1.56 {t4} 1.52 {
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n cal_done

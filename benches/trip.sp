@@ -19,8 +19,10 @@ vanbor trip: offset, calibration from a started clock, then down to 1.40 V and u
 .csparam residual_stop={tdown - 1u}
 vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {t1} 1.54 {t2} 1.46 {t3} 1.40 {t4} 1.50 {t5} 1.60 {t6} 1.70)
 
-* seeded supply noise, 2 mv rms in 100 ns steps, on the threshold ramps
-vnoise noisy supply dc 0 trrandom(2 100n {tdown} 2m 0)
+* seeded supply noise on the threshold ramps, 2 mV rms in 200 ns steps: a comparator that responds in
+* about 0.25 us sees more of it than of shorter steps of the same rms, and every step is a time-step
+* breakpoint
+vnoise noisy supply dc 0 trrandom(2 200n {tdown} 2m 0)
 
 * the clock starts 30 us after the supply, so the offset is read with the loop settled at code 10000
 .param clock_start=30u
@@ -35,6 +37,7 @@ boffset offset 0 v=v(xdut.a)-v(xdut.b)
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save supply vdd rst_n cal_done code0 code1 code2 code3 code4 offset xdut.cal xdut.vref
