@@ -340,6 +340,11 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - serious
      - A second hysteresis switch gated by the tap select.
      - powerup_hysteresis rows, 40.8 to 42.7 mV (CI).
+   * - V18
+     - With the battery blocks on vr at ss_cold, a 1.523 V stall is released 28.7 mV above the falling threshold: vr has not settled when the forced rising tap ends.
+     - serious
+     - Stated in the datasheet, README and pending list; open.
+     - Top-cell run at ss_cold.
 
 Battery threshold
 -----------------
@@ -380,8 +385,3 @@ The plan of the battery threshold was reviewed before it was built. Its findings
      - serious
      - Measured worse than planned: the battery blocks (550 resistor units and about 340 transistors of the select) make every whole-circuit run about three times as long. The reset rows run on the reset path alone, and the battery rows on benches of their own at tt (signoff/pending lists the rest). Leaner battery blocks (fewer, longer string units and a tap tree without decoder gates) are the way to bring the other corners into CI.
      - doc/runtime.rst.
-   * - V18
-     - With the battery blocks on vr at ss_cold, a 1.523 V stall is released 28.7 mV above the falling threshold: vr has not settled when the forced rising tap ends.
-     - serious
-     - Stated in the datasheet, README and pending list; open.
-     - Top-cell run at ss_cold.
