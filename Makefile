@@ -7,7 +7,7 @@ COSIM_LIB = build/cosim/vanbor_ctrl.so
 LAYOUT_GDS = build/layout/vanbor_bandgap.gds
 COSIM_SOURCES = cosim/vanbor_ctrl_cosim.sv rtl/vanbor_ctrl.sv cosim/build.sh
 
-.PHONY: all cosim sim cosim-check logic pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 crossings headroom model-records
+.PHONY: all cosim sim cosim-check logic pytest signoff test clean layout layout-plot recorded-r2 recorded-r3 recorded-r7 ramp100-seeds crossings headroom model-records
 
 all: cosim
 
@@ -59,10 +59,19 @@ flow-plot:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# bandgap and crossing run beside vanbor, the longest, so that the wall time is vanbor's alone; each
+# log is printed whole once all three have ended, and any verdict but exit 0 fails the target
+SIGNOFF_LOGS = build/signoff-logs
+
 signoff: $(COSIM_LIB) $(LAYOUT_GDS)
-	$(SIGNOFF) run signoff/bandgap.toml
-	$(SIGNOFF) run signoff/vanbor.toml
-	$(SIGNOFF) run signoff/crossing.toml
+	mkdir -p $(SIGNOFF_LOGS)
+	$(SIGNOFF) run signoff/vanbor.toml > $(SIGNOFF_LOGS)/vanbor.log 2>&1 & vanbor_pid=$$!; \
+	$(SIGNOFF) run signoff/bandgap.toml > $(SIGNOFF_LOGS)/bandgap.log 2>&1; bandgap=$$?; \
+	$(SIGNOFF) run signoff/crossing.toml > $(SIGNOFF_LOGS)/crossing.log 2>&1; crossing=$$?; \
+	wait $$vanbor_pid; vanbor=$$?; \
+	cat $(SIGNOFF_LOGS)/bandgap.log $(SIGNOFF_LOGS)/vanbor.log $(SIGNOFF_LOGS)/crossing.log; \
+	echo "exit status: bandgap $$bandgap, vanbor $$vanbor, crossing $$crossing"; \
+	test $$bandgap -eq 0 && test $$vanbor -eq 0 && test $$crossing -eq 0
 
 test: cosim cosim-check pytest signoff
 
@@ -109,6 +118,22 @@ recorded-r7: $(COSIM_LIB)
 	  $(RECORDED) benches/handover.sp --core $(CORE) $(FF_HOT) --temp $$temp --out build/recorded/r7_ff_$$temp \
 	    --label "r7 ff $$temp C" >> build/recorded/r7.txt || exit 1; \
 	done; cat build/recorded/r7.txt
+
+# the 100 us ramp from 0 V with the clock running from the start, 30 mismatch seeds at tt: the residual
+# offset after a calibration whose search may start while VDD still rises, beside the corner rows of
+# ramp100 in signoff/vanbor.toml; JOBS runs at once, one ngspice thread each
+SEEDS ?= $(shell seq 1 30)
+JOBS ?= 8
+
+ramp100-seeds: $(COSIM_LIB)
+	$(CORE_READY)
+	mkdir -p build/recorded/ramp100 && rm -f build/recorded/ramp100_seeds.txt build/recorded/ramp100/*.txt
+	echo $(SEEDS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c '$(RECORDED) benches/ramp100.sp --core $(CORE) $(TT) \
+	  --temp 27 --seed {} --out build/recorded/ramp100/seed_{} --post "$(PYTHON) -m vanbor.extract ramp ramp100.txt" \
+	  --label "seed {}" > build/recorded/ramp100/seed_{}.txt 2>&1 || echo "seed {}: run failed" >> build/recorded/ramp100/seed_{}.txt'
+	for seed in $(SEEDS); do grep -E "^seed $$seed: (residual_signed_uv|code|release_us|escape_ns|early_release_ns|residual_window_us) = |run failed" \
+	  build/recorded/ramp100/seed_$$seed.txt; done > build/recorded/ramp100_seeds.txt
+	cat build/recorded/ramp100_seeds.txt
 
 # reset response against the supply's edge rate, a dip to 1.0 V after release, at every corner
 EDGE_RATES = 0.1e6 0.2e6 0.5e6 1e6 2e6

@@ -76,7 +76,7 @@ While VDD rises, the power-on detector keeps por_n low and holds the controller 
 Calibration
 ~~~~~~~~~~~
 
-Calibration starts on the first clock edge at which vdd_good and bg_ready have both been seen high through a two-stage synchroniser. The Miller capacitor is switched out, a transmission gate opens the loop, and a switched PMOS source mirrored from the PTAT bias feeds the core top so that the unit-branch Vbe holds its closed-loop level. A matching sink loads the op-amp output with the core and divider current. Both op-amp inputs are tied to the unit-branch node, and the op-amp decides open loop.
+Calibration starts on the first clock edge at which vdd_good and bg_ready have both been seen high through a two-stage synchroniser. The Miller capacitor on the first-stage output and its slew-balance twin on the mirror's diode node are switched out together, so that a rising supply draws no current from one first-stage node alone, a transmission gate opens the loop, and a switched PMOS source mirrored from the PTAT bias feeds the core top so that the unit-branch Vbe holds its closed-loop level. A matching sink loads the op-amp output with the core and divider current. Both op-amp inputs are tied to the unit-branch node, and the op-amp decides open loop.
 
 After four settling clocks the search tries each of the five bits for eight clocks, most significant first. In the first clock of every bit a preset switch ties the first-stage output to the op-amp output, and the decision is taken on the falling edge of the bit's last clock by comparing the op-amp output with the first-stage output. After forty clocks the loop closes in a fixed order: the Miller capacitor first, then the preset is released, then the loop switch closes, and two clocks later the calibration source and sink turn off. cal_done then rises, the tap select is held on the rising tap for eight clocks while the reference settles, and the controller raises armed after four consecutive good samples of vdd_good. The comparator's own hysteresis current flows while its output is low or the rising tap is selected, so the forced rising tap sets the whole rising threshold although the output is still high from the first report, on the reset path. With the battery blocks on vr at ss_cold the forced clocks end before vr has settled, and a supply that stalls just above the rising tap's own level is released with less than 30 mV of hysteresis. The controller then gates its own clock, and rst_n follows vdd_good through a static gate.
 

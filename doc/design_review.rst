@@ -341,10 +341,15 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - A second hysteresis switch gated by the tap select.
      - powerup_hysteresis rows, 40.8 to 42.7 mV (CI).
    * - V18
-     - With the battery blocks on vr at ss_cold, a 1.523 V stall is released 28.7 mV above the falling threshold: vr has not settled when the forced rising tap ends.
+     - With the battery blocks on vr at ss_cold, a 1.523 V stall is released 28.7 mV above the falling threshold, before vr has settled.
      - serious
-     - Stated in the datasheet, README and pending list; open.
-     - Top-cell run at ss_cold.
+     - Stated in the documents and pending list; open.
+     - Top-cell run, ss_cold.
+   * - V19
+     - The slew-balance capacitor drew current from d1 alone while VDD rose during the search; on the 100 µs ramp 2 of 30 seeds at tt left over 800 µV.
+     - serious
+     - Switched with the Miller capacitor.
+     - residual_ramp100; ramp100-seeds: −314 to +297 µV.
 
 Battery threshold
 -----------------

@@ -436,7 +436,7 @@ lappend reach_n1 $plate_via
 set strap [expr {$cap_x + $cap_side / 2.0 + 0.67}]
 wire m4 $strap [expr {$cap_y - 1.0}] $strap [expr {$cap_y + 1.0}] 0.48
 
-# slew balance capacitor, top plate on d1 and bottom plate on vss, left of the pair
+# slew balance capacitor, top plate on d1 and bottom plate cd, left of the pair
 set balance_x -50.0
 set balance_y -28.0
 place sky130::sky130_fd_pr__cap_mim_m3_1 $balance_x $balance_y w $cap_side l $cap_side
@@ -446,8 +446,33 @@ wire m4 [expr {$balance_plate + 0.5}] $balance_y $balance_via $balance_y 1.0
 wire m4 $balance_via $balance_y $balance_via $track_d1 0.8
 stack $balance_via $track_d1 m3 m4 0.5
 set balance_strap [expr {$balance_x + $cap_side / 2.0 + 0.67}]
-wire m4 $balance_strap $balance_y $balance_strap $vss_rail 0.48
-stack $balance_strap $vss_rail m1 m4 0.5
+
+# balance switch under the capacitor: cd to vss while miller_on is high
+# Source on the left down to the vss rail, drain on the right up the strap to cd, and the gate
+# from the bottom contact to a metal4 riser right of the strap, which meets miller_on on metal5.
+set bsw [mos n 1 0.15]
+set bsw_x [expr {$balance_x + 1.0}]
+set bsw_y [expr {$vss_rail + 2.8}]
+place sky130::sky130_fd_pr__nfet_01v8 $bsw_x $bsw_y w 1 l 0.15 viagb 100
+set bsw_source [expr {$bsw_x - 1.2}]
+set bsw_drain [expr {$bsw_x + 1.2}]
+wire m1 [expr {$bsw_x - 0.22}] $bsw_y $bsw_source $bsw_y 0.23
+stack $bsw_source $bsw_y m1 m2 0.3
+wire m2 $bsw_source $bsw_y $bsw_source $vss_rail 0.3
+stack $bsw_source $vss_rail m1 m2 0.4
+wire m1 [expr {$bsw_x + 0.22}] $bsw_y $bsw_drain $bsw_y 0.23
+stack $bsw_drain $bsw_y m1 m2 0.3
+wire m2 $bsw_drain $bsw_y $balance_strap $bsw_y 0.3
+stack $balance_strap $bsw_y m2 m4 0.5
+wire m4 $balance_strap $balance_y $balance_strap $bsw_y 0.48
+set bsw_ring [expr {$bsw_y - [dict get $bsw ring_y]}]
+wire m1 [expr {$bsw_x - 0.9}] $bsw_ring [expr {$bsw_x - 0.9}] $vss_rail 0.3
+wire m1 [expr {$bsw_x - 0.3}] [expr {$bsw_y + [dict get $bsw gate_y]}] [expr {$bsw_x + 0.3}] [expr {$bsw_y + [dict get $bsw gate_y]}] 0.23
+set bsw_gate [expr {$bsw_y - [dict get $bsw gate_y] - 0.05}]
+stack $bsw_x $bsw_gate m1 m2 0.3
+set bsw_riser [expr {$balance_strap + 1.8}]
+wire m2 $bsw_x $bsw_gate $bsw_riser $bsw_gate 0.3
+stack $bsw_riser $bsw_gate m2 m4 0.5
 
 # channel tracks
 foreach net {d1 n1 inm a} {
@@ -540,6 +565,14 @@ column [expr {$sw_x + 3 * $sw_pitch}] 1 1 b inm cal_n cal pfet_01v8_lvt 0.35
 column [expr {$sw_x + 4 * $sw_pitch}] 1 1 a inm cal cal_n pfet_01v8_lvt 0.35
 column [expr {$sw_x + 5 * $sw_pitch}] 2 0 ck oa_out cal_src {}
 set sw_right [expr {$sw_x + 4 * $sw_pitch + 1.6}]
+
+# miller_on to the balance switch: down from its lane on metal4, across on metal5 below the cal run
+set miller_landing [expr {$sw_x + $sw_pitch + 2.0}]
+set miller_level -5.5
+lappend reach(miller_on.low) $miller_landing
+stack $miller_landing $lane(miller_on.low) m3 m4 0.5
+wire m4 $miller_landing $lane(miller_on.low) $miller_landing $miller_level 0.5
+wire m4 $bsw_riser $bsw_gate $bsw_riser $miller_level 0.5
 rect nwell [expr {$sw_x - 1.6}] [expr {$sw_vdd - 6.0}] $sw_right [expr {$sw_vdd + 0.3}]
 
 # lane entries on metal4: b, top and a from above, the op-amp nets from below
@@ -1025,6 +1058,8 @@ foreach net {cal cal_n} level [list $lane(cal.low) $lane(cal_n.high)] {
     }
     wire m5 $dac_lane($net) $level $landing $level 1.6
 }
+foreach x [list $bsw_riser $miller_landing] {via4 $x $miller_level}
+wire m5 $bsw_riser $miller_level $miller_landing $miller_level 1.6
 
 # switch block lanes
 foreach name [array names reach] {
@@ -1039,6 +1074,7 @@ tag inm m3 $inm_left $track_inm
 pin nb_ptat m1 $tail_x $tail_gate
 pin oa_out m2 $out_x $drain_y
 tag cc m4 $strap $cap_y
+tag cd m4 $balance_strap $balance_y
 tag d1 m3 [expr {[tcl::mathfunc::min {*}$reach_d1] + 0.8}] $track_d1
 pin n1 m3 [expr {[tcl::mathfunc::min {*}$reach_n1] + 0.8}] $track_n1
 pin a m4 [expr {($a_x + $q1_x) / 2}] $a_track

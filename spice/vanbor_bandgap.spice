@@ -52,7 +52,7 @@ xr2b3 r2bm10 r2bm15 vss vanbor_bandgap_r2_five
 xr2b4 r2bm15 b vss vanbor_bandgap_r2_five
 
 * op-amp and trim
-xoa vdd vss nb_ptat a inm d1 n1 oa_out cc vanbor_opamp
+xoa vdd vss nb_ptat a inm d1 n1 oa_out cc cd vanbor_opamp
 xdac vdd vss pb_vref d1 n1 cal cal_n code0 code1 code2 code3 code4 code_n0 code_n1 code_n2 code_n3 code_n4 vanbor_trimdac
 
 * loop switch, open during the search
@@ -71,6 +71,9 @@ xsap a cal_n inm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2
 * miller switch, capacitor from n1 to the core top
 xsmn cc miller_on top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; in series with the miller cap, adds a harmless zero
 xsmp cc miller_n top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* slew-balance switch, the balance capacitor's far plate to vss with the miller capacitor
+xsdn cd miller_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; a few kohm to vss, its zero with 0.2 pf lies above 100 mhz
 
 * preset switch, first-stage output to op-amp output
 xspn n1 preset oa_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; diode-connects the output pfet at the sink current

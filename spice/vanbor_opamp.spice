@@ -1,4 +1,4 @@
-.subckt vanbor_opamp vdd vss nb_ptat inp inm d1 n1 out cc
+.subckt vanbor_opamp vdd vss nb_ptat inp inm d1 n1 out cc cd
 
 * tail, two ptat units
 xmt1 tail nb_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; unit copy of nb_ptat, 0.25 ua
@@ -46,6 +46,9 @@ xcc n1 cc sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pf, kept small becaus
 * slew balance
 * n1 and d1 both follow vdd, so a vdd edge drives cc*dvdd/dt through the miller capacitor into n1.
 * The same capacitor on d1 draws the same current from the diode, and the mirror hands it to n1.
-xcd d1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Its far plate, cd, is switched to vss with the miller capacitor's, so that while the search holds
+* both open a rising supply draws no current from d1 alone, which the open-loop decision would read
+* as input offset (0.2 pf at 18 mv/us is 3.6 na, about 0.4 mv).
+xcd d1 cd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends

@@ -10,7 +10,7 @@ xnb nb_ptat nb_ptat 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 
 * both inputs near the unit-branch vbe, the difference swept
 vcm cm 0 0.699
 vdif inp cm 0
-xoa vdd 0 nb_ptat inp cm d1 n1 out cc vanbor_opamp
+xoa vdd 0 nb_ptat inp cm d1 n1 out cc 0 vanbor_opamp
 
 * calibration sink, 20 units as in the bandgap, split so that 4 units (1 ua) stay on when the sink is off,
 * which is the second stage's own bias of a plan without the sink

@@ -105,11 +105,11 @@ The main job, the whole circuit at the typical corner with its figures printed:
 
     make sim
 
-The tests, which build the Verilator library and the bandgap layout, run the controller check and the Python tests, and then `signoff run` on every configuration in signoff/:
+The tests, which build the Verilator library and the bandgap layout, run the controller check and the Python tests, and then `signoff run` on every configuration in signoff/, bandgap and crossing beside vanbor, printing each log whole when all three have ended:
 
     make test
 
-Runs outside CI, recorded in doc/: `make headroom`, `make edge-records` (the reset response against the supply's edge rate), `make crossings` (each block's bench at the corner crossings), and the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, which run with the extracted core of the last `signoff run signoff/vanbor.toml`. `make model-records` (the model's thresholds over temperature in 1 °C steps and 2000 samples at every corner) and `make figures` (the datasheet curves) read the same run. `make logic` and `make flow` run the controller's bench and flow alone, and `make flow-plot` draws the routed controller.
+Runs outside CI, recorded in doc/: `make headroom`, `make edge-records` (the reset response against the supply's edge rate), `make crossings` (each block's bench at the corner crossings), the design review's `make recorded-r2 SEED=n`, `make recorded-r3 SEED=n` and `make recorded-r7`, and `make ramp100-seeds` (the residual after a calibration on the 100 µs ramp over 30 mismatch seeds at tt), which run with the extracted core of the last `signoff run signoff/vanbor.toml`. `make model-records` (the model's thresholds over temperature in 1 °C steps and 2000 samples at every corner) and `make figures` (the datasheet curves) read the same run. `make logic` and `make flow` run the controller's bench and flow alone, and `make flow-plot` draws the routed controller.
 
 ## Repository
 
