@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +40,10 @@ COMPARE_REF = 1.244
 
 # mismatch seed of the die comparison, which calibrates to code 20 at tt
 DIE_SEED = 12
+
+# ngspice runs in the pool at once, each in a folder of its own with one thread, beside the die's block
+# run in the bench's own thread, which waits for the nominal run's noise; no other run depends on another
+WORKERS = 3
 
 # controller lines of the die runs in the armed state, the code from level sources
 DIE_LEVELS = {"cal": 0, "preset": 0, "miller_on": 1, "cal_src": 0, "hold_fall": 0, "force_rise": 0, "armed": 1,
@@ -350,11 +355,15 @@ xrefdiv_compare compare_ref 0 vr_compare vanbor_refdiv
 """, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
 
 
-def die(folder, header, netlist, vdd, temp, seed, noise_vr):
-    """Model and transistor trip run of one seeded die, every model term from a block run of that die."""
+def die(folder, header, netlist, vdd, temp, seed, noise_vr, pool):
+    """Model and transistor trip run of one seeded die, every model term from a block run of that die.
+
+    The trip run goes to pool and runs beside the block run.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     seeded = seeded_header(header, folder, seed)
+    trip_run = pool.submit(trip, folder / "trip", seeded, netlist)
     codes = range(model.CODES)
     control = (offsets_control("cal", codes, vdd, DIE_NODES) + offsets_control("run", codes, TRIP_SUPPLY, DIE_NODES)
                + sweep_control(DIE_NODES) + ramp_control(RAMP_STOP, DIE_NODES))
@@ -374,7 +383,7 @@ def die(folder, header, netlist, vdd, temp, seed, noise_vr):
     }
     params = model.parameters(blocks)
     vfall, _ = model.thresholds(params, temp)
-    transistors, printed = trip(folder / "trip", seeded, netlist)
+    transistors, printed = trip_run.result()
     return {
         "blocks": blocks, "code": params["code"], "residual": params["residual"], "vfall": vfall,
         "vref": float(model.reference_at(params, temp)), "trip": transistors, "trip_code": int(printed["code"]),
@@ -476,20 +485,24 @@ def main():
     try:
         if not (ROOT / "build/cosim/vanbor_ctrl.so").is_file():
             raise DriftError("build/cosim/vanbor_ctrl.so is missing, run sh cosim/build.sh")
-        blocks = {"corner": corner, "temp": temp, "vdd": vdd, **nominal(folder / "nominal", header, netlist, vdd)}
-        blocks["seeds"] = [mismatch(folder / f"seed_{seed}", header, netlist, vdd, seed)
-                           for seed in range(1, SEEDS + 1)]
-        transistors, _ = trip(folder / "trip", header, netlist)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            nominal_run = pool.submit(nominal, folder / "nominal", header, netlist, vdd)
+            seed_runs = [pool.submit(mismatch, folder / f"seed_{seed}", header, netlist, vdd, seed)
+                         for seed in range(1, SEEDS + 1)]
+            trip_run = pool.submit(trip, folder / "trip", header, netlist)
+            blocks = {"corner": corner, "temp": temp, "vdd": vdd, **nominal_run.result()}
+            seeded = die(folder / f"die_{DIE_SEED}", header, netlist, vdd, temp, DIE_SEED,
+                         model.parameters(blocks)["noise_vr"], pool)
+            blocks["seeds"] = [run.result() for run in seed_runs]
+            transistors, _ = trip_run.result()
         blocks["trip"] = transistors
         (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
+        (folder / "die.json").write_text(json.dumps(seeded, indent=1))
 
         params = model.parameters(blocks)
         vfall, vrise = model.thresholds(params, temp)
         samples = model.sample(params, model.sigmas(blocks))
         spread = model.spread_3sigma(samples)
-
-        seeded = die(folder / f"die_{DIE_SEED}", header, netlist, vdd, temp, DIE_SEED, params["noise_vr"])
-        (folder / "die.json").write_text(json.dumps(seeded, indent=1))
     except (DriftError, model.ModelError, extract.WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -21,15 +21,19 @@ In every bench that stops the clock, the extractor fails unless reset_n was rele
 
 Other settings that cost or save time:
 
-- The time step is limited to 100 ns in every whole-circuit bench except dip (20 ns, for the response it prints) and deepdip (50 ns). The clock edges take 20 ns. In the ramp10 bench at tt on the schematic these took the run from 158 s to 132 s (100 ns step) and 112 s (with 20 ns edges instead of 5 ns); the release moved by 8 ns.
-- The harness sets `.options klu`. The tt trip deck with the extracted core ran in 70 s of one core with KLU and in 108 s without, the falling threshold at 1.4995 V against 1.4987 V and the hysteresis at 41.3 against 42.8 mV, within the 2 mV rms supply noise sampled at other instants.
-- The trip ramps run at 20 mV/µs and slow to 2 mV/µs from 1.54 to 1.46 V falling and from 1.50 to 1.60 V rising, which hold every threshold that meets the limits. Seeded supply noise (2 mV rms in 100 ns steps) starts with the ramps, and the thresholds are read on the noise-free ramp source, v(supply), at the instants where rst_n changes. Reset itself is judged against the pin.
-- stall runs 80 µs, stall152 90 µs and ramp100 140 µs: at least twice a whole calibration after the supply settles, and past the 40 µs release limit of ramp100.
+- The controller's XSPICE devices (the input and output bridges and d_cosim) make ngspice lower its truncation tolerance trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). Most whole-circuit decks set `xtrtol=7` in their control section, which keeps ngspice's default; the model and drift benches set it in their .spiceinit. Runs of one corner each with the extracted core, with and without it: the tt trip deck took 24,634 Newton iterations instead of 45,109, its thresholds moved by less than 0.1 mV and its residual by 0.02 µV; ramp10 (tt) read 31.723 against 31.720 µs and 14.17 against 14.22 µA; ramp100 (ss_cold) 27.277 µs both; stallband (ss_cold) 41.51 against 41.42 mV; caldip (tt) 5.8 against 5.1 µV with two restarts both; deepdip (ff_hot) 0 ns both. The iterations fell by 40 to 55%.
+- The decks whose figure is a response to a fast supply edge within nanoseconds of its limit keep trtol at 1: dip, step, edge, handover, and the stress deck. On the dip at ff_hot rst_n fell at 1.4404 V with trtol 1 and 20 ns steps, at 1.4417 V with xtrtol=7, and at 1.4402 V with 5 ns steps either way; 50 and 100 ns steps read 1.4426 and 1.4505 V. So the dip keeps its 20 ns step, and its run ends at 95 µs, after VDD is back at 1.46 V at every corner.
+- The time step is limited to 100 ns in every other whole-circuit bench except deepdip (50 ns). The clock edges take 20 ns. In the ramp10 bench at tt on the schematic these took the run from 158 s to 132 s (100 ns step) and 112 s (with 20 ns edges instead of 5 ns); the release moved by 8 ns.
+- The harness sets `.options klu`. The tt trip deck with the extracted core ran in 70 s of one core with KLU and in 108 s without, the falling threshold at 1.4995 V against 1.4987 V and the hysteresis at 41.3 against 42.8 mV, within the 2 mV rms supply noise sampled at other instants. ngspice's device bypass (`bypass=1`) halved the device evaluation time of the trip deck but moved the falling threshold by 5.4 mV, and is not used.
+- The trip ramps run at 20 mV/µs and slow to 2 mV/µs from 1.54 to 1.46 V falling and from 1.50 to 1.60 V rising, which hold every threshold that meets the limits. Seeded supply noise, 2 mV rms in 200 ns steps, starts with the ramps (from 0 in lowcal, stall and stall152), and the thresholds are read on the noise-free ramp source, v(supply), at the instants where rst_n changes. Reset itself is judged against the pin. Each noise step is a breakpoint; a comparator that responds in about 0.25 µs sees more of the noise of 200 ns steps than of shorter steps of the same rms.
+- stall runs 80 µs, stall152 90 µs and ramp100 150 µs: at least twice a whole calibration after the supply settles, past the 40 µs release limit of ramp100, and with a residual window of at least 20 µs after its calibration.
+- signoff/bandgap.toml and signoff/crossing.toml run beside signoff/vanbor.toml (`make signoff`), whose benches and planted faults take most of the wall time.
+- The model bench runs three of its block runs at a time, beside the die's block run, each in a folder of its own with one ngspice thread.
 
 Where a trip run spends its time
 -------------------------------
 
-The tt trip deck was run alone with benches/recorded.py (extracted core, every other block as its schematic, no mismatch, one ngspice thread) in variants that stop early or leave out the supply noise. It took 71 s of CPU in all and 49 s without the noise. Stopped at 70 µs, when the clock stops, it took 51 s, so the calibration with the clock running costs about two thirds of the run and the noise most of the rest. The slow ramps without noise cost about 5 s. To 70 µs ngspice reported 5,388 timepoints (1,243 rejected), 27,390 Newton iterations and 33 s of its 45 s of analysis in device evaluation, and 8 s went into expanding the kit's parameters. Each step of the seeded noise (every 100 ns over the ramps) is a breakpoint, and the whole run had 12,737 timepoints. Passing the noise through a 20 ns RC filter before it reaches the supply made the run slower (118 s and 23,417 timepoints, against 79 s for the unchanged deck run beside it) and was dropped. Eight copies of the run at once took 98 to 112 s each, about 1.5 times the run alone, and in CI the trip runs took 112 to 203 s.
+The tt trip deck was run with the extracted core, every other block as its schematic and no mismatch, one ngspice thread, in variants that stop early or leave out the supply noise, with up to seven runs sharing the machine. With xtrtol=7 and noise in 100 ns steps it took 24,634 Newton iterations: 1,949 to 30 µs (the ramp and the settled loop before the clock starts), 10,221 from 30 to 70 µs (the calibration with the clock running), about 3,000 for the threshold ramps and about 9,400 for the breakpoints of the noise. With 200 ns steps the noise took about 4,100 and the run 19,320 iterations, 49 to 51 s of CPU, 8 s of which go into expanding the kit's parameters. Before xtrtol the same deck took 45,109 iterations and 71 s alone, and eight copies of it at once took 98 to 112 s each. Passing the noise through a 20 ns RC filter before it reaches the supply made the run slower and was dropped. A profile of the run put 85% of its time in ngspice itself (device evaluation), 8% in the maths library and 0.04% in the controller library.
 
 Per bench
 ---------
