@@ -38,7 +38,7 @@ SEED_STOP = 106e-6
 # flip point whatever those terms were.
 COMPARE_REF = 1.244
 
-# mismatch seed of the die comparison, which calibrates to code 20 at tt
+# mismatch seed of the die comparison, which calibrates to code 17 at every corner
 DIE_SEED = 12
 
 # ngspice runs in the pool at once, each in a folder of its own with one thread, beside the die's block

@@ -102,7 +102,7 @@ bat_ok is bat_good held and then gated by rst_n, en and bat_en, so it is low whe
 Electrical characteristics
 --------------------------
 
-The table below still carries the figures of the sign-off run before the dip detection was repaired and the battery threshold added (the comparator then had four tail units and a 0.3 pF speed-up capacitor). The figures of the latest clean-clone CI run, which moved by a few millivolts and microseconds and are all within their limits, are in the README's results table; the release after a 100 µs ramp is now 26.3 to 27.9 µs, the supply current 14.2 µA at tt, and rst_n falls at 1.440 to 1.464 V on the dip. The table is to be refreshed from that run.
+The table below still carries the figures of the sign-off run before the dip detection was repaired and the battery threshold added (the comparator then had four tail units and a 0.3 pF speed-up capacitor). The figures of the latest clean-clone CI run, which moved by a few millivolts and microseconds and are all within their limits, are in the README's results table; the release after a 100 µs ramp is now 26.3 to 27.9 µs, the supply current 14.2 µA at tt, and rst_n falls at 1.440 to 1.464 V on the dip. After a calibration on the 100 µs ramp, with the clock running from the start, the residual is 5.6 (tt), 75.0 (ss_cold) and 9.5 µV (ff_hot), and −314 to +297 µV over 30 mismatch seeds at tt (`make ramp100-seeds`, extracted core). The table is to be refreshed from that run.
 
 The limits of the specification apply at the corners tt (1.80 V, 27 °C), ss_cold (1.62 V, −20 °C, high resistors and capacitors) and ff_hot (1.98 V, 85 °C, low resistors and capacitors). Minimum and maximum are taken over the runs that the conditions name: the three corners, each corner at −20 and 85 °C together with tt at 27 °C, or 30 mismatch seeds at tt. Typical is tt at 27 °C without mismatch, or the mean where marked. Every figure comes from a transistor-level run of the reset path (vanbor_reset), without the battery blocks, in ngspice, with the bandgap core simulated as its extracted layout netlist (capacitance only, no wire resistance) and every other block as its schematic, in the sign-off run listed in the run-time record, unless its source says model. The bench named is the deck in benches/.
 
@@ -341,7 +341,7 @@ vanbor/model.py gives the falling and rising thresholds from the parameters of b
 Layout
 ------
 
-The bandgap core (pnp array, core resistors, op-amp, trim DAC, switches and Miller capacitor) is drawn by layout/vanbor_bandgap.tcl from the kit's device generators. It measures 48,440 µm², is free of DRC errors and matches its schematic (295 devices, 31 ports), and its extracted netlist carries 1,937 fF of wiring capacitance. The controller goes through the OpenROAD flow on sky130_fd_sc_hd in a die of about 76 µm by 76 µm (5,726 µm²), with no routing or DRC violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate. The other analog blocks are not drawn.
+The bandgap core (pnp array, core resistors, op-amp, trim DAC, switches and Miller capacitor) is drawn by layout/vanbor_bandgap.tcl from the kit's device generators. It measures 48,440 µm², is free of DRC errors and matches its schematic (296 devices, 31 ports), and its extracted netlist carries 1,953 fF of wiring capacitance. The controller goes through the OpenROAD flow on sky130_fd_sc_hd in a die of about 76 µm by 76 µm (5,726 µm²), with no routing or DRC violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate. The other analog blocks are not drawn.
 
 .. image:: bandgap_layout.png
 

@@ -273,7 +273,7 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
    * - V4
      - model_agreement compared two transistor runs: the comparator term was read on the core's own vr at the trip's conditions, so the model's threshold was that block run's flip point.
      - serious
-     - The comparator offset is read on its own reference divider fed from a source. The model is compared again at a seeded die that calibrates to code 20 (own row model_agreement_die).
+     - The comparator offset is read on its own reference divider fed from a source. The model is compared again at a seeded die that calibrates away from code 16 (own row model_agreement_die).
      - signoff sim: agreement 0.70, 0.29 and 1.07 mV, at the die 2.84, 1.94 and 2.87 mV (tt, ss_cold, ff_hot). The die showed VREF moving about 12.0 times the offset step across codes, not 11.0, and the search stopping one code lower than the model's rule at ff_hot; both are model terms to correct.
    * - V5
      - The command benches failed only on error lines, so ngspice's silent fallback from a failed operating point to a transient one, and an ignored netlist line, passed.
@@ -346,10 +346,10 @@ The signed-off build was read again as a whole (netlists, benches, extractor, mo
      - Stated in the documents and pending list; open.
      - Top-cell run, ss_cold.
    * - V19
-     - The slew-balance capacitor drew current from d1 alone while VDD rose during the search; on the 100 µs ramp 2 of 30 seeds at tt left over 800 µV.
+     - Rising VDD drew slew-balance current from d1 alone during the search; 2 of 30 seeds passed 800 µV on the 100 µs ramp.
      - serious
      - Switched with the Miller capacitor.
-     - residual_ramp100; ramp100-seeds: −314 to +297 µV.
+     - residual_ramp100: 5.6 to 75.0 µV (CI); seeds: −314 to +297 µV.
 
 Battery threshold
 -----------------

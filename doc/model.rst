@@ -47,7 +47,7 @@ The bench also runs the trip bench's own deck at the corner, with the same model
 Results
 -------
 
-From the model bench in the clean-clone CI run recorded in doc/runtime.rst, with the extracted core. `signoff sim signoff/vanbor.toml model` gave the same figures. The thresholds are at the corner's own temperature, with the code from a calibration at that temperature.
+From the model bench in the last clean-clone CI run recorded in doc/runtime.rst (the slew-balance switch in the core), with the extracted core. `signoff sim signoff/vanbor.toml model` at ss_cold gave the same figures. The thresholds are at the corner's own temperature, with the code from a calibration at that temperature.
 
 .. list-table::
    :header-rows: 1
@@ -57,25 +57,25 @@ From the model bench in the clean-clone CI run recorded in doc/runtime.rst, with
      - ss_cold, −20 °C
      - ff_hot, 85 °C
    * - falling threshold, model
-     - 1.4998 V
-     - 1.4954 V
-     - 1.4990 V
+     - 1.4995 V
+     - 1.4955 V
+     - 1.4982 V
    * - falling threshold, transistors
-     - 1.4990 V
-     - 1.4951 V
-     - 1.4979 V
+     - 1.4995 V
+     - 1.4960 V
+     - 1.4970 V
    * - agreement
-     - 0.75 mV
-     - 0.28 mV
-     - 1.09 mV
+     - 0.02 mV
+     - 0.55 mV
+     - 1.21 mV
    * - rising threshold, model
-     - 1.5401 V
-     - 1.5382 V
-     - 1.5379 V
+     - 1.5367 V
+     - 1.5348 V
+     - 1.5341 V
    * - rising threshold, transistors
-     - 1.5423 V
-     - 1.5387 V
-     - 1.5407 V
+     - 1.5376 V
+     - 1.5356 V
+     - 1.5359 V
    * - code, residual offset
      - 16, 78 µV
      - 16, 112 µV
@@ -101,23 +101,23 @@ From the model bench in the clean-clone CI run recorded in doc/runtime.rst, with
      - 0.48387, 0.40013, 0.39425
      - 0.48387, 0.40016, 0.39428
    * - V\ :sub:`cmp,fall`, V\ :sub:`cmp,rise`
-     - −1.34 mV, 5.74 mV
-     - −1.49 mV, 6.59 mV
-     - −1.08 mV, 5.45 mV
+     - −1.44 mV, 4.41 mV
+     - −1.45 mV, 5.26 mV
+     - −1.37 mV, 3.97 mV
    * - reference noise at vr, at VDD
-     - 349 µV, 0.87 mV rms
-     - 553 µV, 1.38 mV rms
-     - 338 µV, 0.84 mV rms
+     - 344 µV, 0.86 mV rms
+     - 314 µV, 0.78 mV rms
+     - 335 µV, 0.84 mV rms
    * - sigma: offset before calibration, core term, comparator, k\ :sub:`fall`
-     - 1.49 mV, 1.53 mV, 0.92 mV, 0.042 %
-     - 1.53 mV, 1.59 mV, 0.95 mV, 0.042 %
-     - 1.47 mV, 1.61 mV, 0.90 mV, 0.042 %
+     - 1.16 mV, 1.64 mV, 0.65 mV, 0.050 %
+     - 1.22 mV, 1.50 mV, 0.65 mV, 0.050 %
+     - 1.13 mV, 2.06 mV, 0.65 mV, 0.050 %
    * - 3σ spread of the falling threshold, 2000 samples
-     - 10.5 mV
-     - 11.3 mV
-     - 10.6 mV
+     - 9.5 mV
+     - 9.2 mV
+     - 10.7 mV
 
-The 30 transistor seeds of the trip bench at tt give a falling threshold with a standard deviation of 3.6 mV (10.8 mV at 3σ), and the op-amp offset before calibration a standard deviation of 1.21 mV, against the model's 10.5 mV and 1.49 mV over 12 block-run seeds.
+The 30 transistor seeds of the trip bench at tt give a falling threshold with a standard deviation of 4.0 mV (12.1 mV at 3σ), and the op-amp offset before calibration a standard deviation of 1.09 mV, against the model's 9.5 mV and 1.16 mV over 12 block-run seeds.
 
 The reference noise is larger than the 1 mV that the threshold budget allows for it, and it is counted in the spread above. It is an estimate over a bandwidth wider than the comparator's, with the divider's thermal noise included.
 
@@ -133,13 +133,13 @@ Records
      - Falling threshold, −20 to 85 °C
      - Rising threshold, −20 to 85 °C
    * - tt, 27 °C
-     - 1.4944 to 1.5005 V
-     - 1.5347 to 1.5408 V
+     - 1.4942 to 1.5003 V
+     - 1.5313 to 1.5375 V
    * - ss_cold, −20 °C
-     - 1.4954 to 1.5014 V
-     - 1.5382 to 1.5443 V
+     - 1.4955 to 1.5015 V
+     - 1.5348 to 1.5409 V
    * - ff_hot, 85 °C
-     - 1.4938 to 1.5000 V
-     - 1.5327 to 1.5389 V
+     - 1.4931 to 1.4992 V
+     - 1.5289 to 1.5351 V
 
-With the code held, the model's VREF at VDD 1.50 V drifts by 39.5, 38.9 and 40.0 ppm/°C by the box method over −20 to 85 °C (tt, ss_cold, ff_hot), against 38.7, 37.9 and 39.2 ppm/°C from the drift bench, which calibrates at 27 °C at every corner. The 2000 samples at each corner span 1.4873 to 1.5111 V at tt, 1.4824 to 1.5082 V at ss_cold and 1.4863 to 1.5098 V at ff_hot. Every value lies inside the specification's limits (1.46 to 1.54 V falling, at most 1.60 V rising), and no record failed.
+With the code held, the model's VREF at VDD 1.50 V drifts by 39.5, 38.9 and 40.0 ppm/°C by the box method over −20 to 85 °C (tt, ss_cold, ff_hot), against 38.7, 37.9 and 39.2 ppm/°C from the drift bench, which calibrates at 27 °C at every corner. The 2000 samples at each corner span 1.4880 to 1.5090 V at tt, 1.4856 to 1.5056 V at ss_cold and 1.4859 to 1.5097 V at ff_hot. Every value lies inside the specification's limits (1.46 to 1.54 V falling, at most 1.60 V rising), and no record failed.

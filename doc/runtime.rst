@@ -1,7 +1,7 @@
 Run times
 =========
 
-CI runs `signoff run` on signoff/bandgap.toml and signoff/vanbor.toml. The whole-circuit benches of vanbor.toml are most of it: 67 ngspice runs, 37 of them the trip bench (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds), each with the extracted bandgap core and the controller in d_cosim, one thread a run. The model bench adds, at each corner, 15 block runs of the analog blocks and a trip run of its own. The controller's bench and reset test in Icarus take seconds, and its OpenROAD flow about two minutes.
+CI runs `signoff run` on signoff/vanbor.toml, with signoff/bandgap.toml and signoff/crossing.toml beside it. The benches of vanbor.toml are most of it: 98 bench runs, 90 of them ngspice decks and 37 of those the trip bench (tt at 27 °C, three corners at −20 and 85 °C, and 30 mismatch seeds), each with the extracted bandgap core and the controller in d_cosim, one thread a run. The model and drift benches run many block runs each, and the model bench a trip run of its own and one of a seeded die at each corner. The controller's bench and reset test in Icarus take seconds, and its OpenROAD flow about five minutes beside the other runs.
 
 What sets the run time
 ----------------------
@@ -38,7 +38,7 @@ The tt trip deck was run with the extracted core, every other block as its schem
 Per bench
 ---------
 
-From the last clean-clone CI run below (8 cores, runs in parallel, extracted core), the time of each run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck took 70 s alone). The model bench runs its block runs, 12 seeded block runs and its own trip run one after another in one run a corner. The flow runs OpenROAD on two threads, the other benches on one.
+From the second of the three clean-clone CI runs on the model, logic and flow benches below (8 cores, runs in parallel, extracted core), before the dip repair and the battery blocks, the time of each run taken from its run folder. Runs that share the machine are slower than a run alone (the tt trip deck then took 70 s alone). The model bench then ran its block runs, 12 seeded block runs and its own trip run one after another in one run a corner. The flow runs OpenROAD on two threads, the other benches on one. The last run's table is at the end of this record.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,17 @@ The whole of CI on a clean clone with an empty HOME, `.ci/run`, as measured by /
    * - the same with the comparator's tap-select hysteresis switch, the stallband rows and their fault (commit "Comparator hysteresis follows the tap select too ..."), nothing else running on the machine
      - 49.9 min
      - 286.5 CPU-min
+   * - the same with xtrtol=7, noise in 200 ns steps, the shorter dip run, the slew-balance switch and the ramp100 residual rows, bandgap and crossing beside vanbor and the model bench's pool of three (commit "Model bench runs three block runs at a time ..."), nothing else running on the machine
+     - 43.4 min
+     - 275.8 CPU-min
 
 The three runs on the model, logic and flow benches ended in SIGNOFF PASS for bandgap and for vanbor, with nothing pending, and gave the same values.csv. The per-bench table above comes from the second of them. The CPU time is within the 200 CPU-minutes that a 2-core machine can spend inside the 120-minute limit, which puts such a machine at about 66 minutes plus the serial steps. The second build's runs ended in SIGNOFF OPEN for vanbor, with only the then pending rows failing.
 
 The run before last was over both aims with two ngspice runs of other work sharing the machine. It ended in SIGNOFF PASS for bandgap and in SIGNOFF FAIL for vanbor only because a pending row (bat_toggles_3) had nothing failing under it, and that row was removed.
 
-The last run had the machine to itself and is further over both the 30-minute and the 200-CPU-minute aims. On a 2-core machine its 286.5 CPU-minutes would take about 143 minutes, past the 120-minute CI limit. It ended in SIGNOFF PASS for bandgap and crossing and in SIGNOFF OPEN for vanbor, with only bat_stress failing. The planted faults of vanbor.toml took 634 s and the crossing configuration 124 s. Wall time of each bench's runs, from its run folders (runs in parallel, so each is slower than alone):
+The run before last had the machine to itself and was over both aims: 49.9 minutes and 286.5 CPU-minutes, with the trip runs at 112 to 203 s, the model at 754 to 781 s a corner, the dip at 116 to 165 s and the planted faults at 634 s.
+
+The last run is still over both the 30-minute and the 200-CPU-minute aims, by 13.4 minutes and 75.8 CPU-minutes. It ended in SIGNOFF PASS for bandgap and crossing and in SIGNOFF OPEN for vanbor, with only bat_stress (7.48 V) failing, and all six planted faults caught. Its spec check took 2,050 s and the planted faults of vanbor.toml 480 s; the faults ran beside one another, each fault's runs one after another, so the speed-up capacitor fault (three dip runs, 8.0 minutes) and the divider-tap fault (six trip runs, 7.4 minutes) set that time. bandgap (63 s of benches) and crossing (187 s) ran beside vanbor's first minutes. Wall time of each bench's runs, from its run folders, with the start and end of the bench's runs counted from the start of vanbor's spec check:
 
 .. list-table::
    :header-rows: 1
@@ -204,49 +209,60 @@ The last run had the machine to itself and is further over both the 30-minute an
      - Runs
      - Seconds a run
      - Minutes in all
+     - Runs from, to (min)
    * - trip
      - 37
-     - 112 to 203
-     - 90.5
-   * - model
-     - 3
-     - 754 to 781
-     - 38.4
+     - 75 to 111
+     - 59.1
+     - 0.0, 8.2
    * - dip (3 corners and 10 seeds at ff_hot)
      - 13
-     - 116 to 165
-     - 30.7
+     - 186 to 404
+     - 61.0
+     - 9.3, 27.6
+   * - model
+     - 3
+     - 699 to 804
+     - 36.7
+     - 12.6, 26.1
    * - drift
      - 3
-     - 253 to 294
-     - 13.5
+     - 246 to 318
+     - 14.4
+     - 6.6, 11.9
    * - lowcal
      - 3
-     - 190 to 273
-     - 11.6
-   * - deepdip
-     - 3
-     - 152 to 183
-     - 8.2
-   * - ramp100
-     - 3
-     - 136 to 202
-     - 8.2
-   * - stall152, stall, ramp10, step, brownout, caldip
-     - 18
-     - 112 to 186
-     - 39.0
+     - 160 to 200
+     - 9.2
+     - 26.9, 30.2
+   * - stability
+     - 4
+     - 103 to 144
+     - 7.9
+     - 10.7, 26.5
+   * - step, ramp100, deepdip, startup, stall, brownout, stall152, caldip, ramp10
+     - 27
+     - 90 to 166
+     - 54.9
+     - 7.6, 31.9
    * - stallband
      - 3
-     - 81 to 101
-     - 4.6
-   * - stability, startup, flow, logic
-     - 9
-     - 7 to 136
-     - 9.6
-   * - battery, stress, leakage (battery blocks added, tt and ff_hot)
+     - 66 to 82
+     - 3.6
+     - 30.2, 31.9
+   * - flow, logic
+     - 2
+     - 10 to 329
+     - 5.7
+     - 13.6, 19.2
+   * - battery, stress, leakage (battery blocks, tt and ff_hot)
      - 3
-     - 49 to 211
-     - 6.4
+     - 33 to 171
+     - 5.8
+     - 30.7, 34.1
 
-The stallband rows added 4.6 minutes and their fault one more stallband run. The other benches took about the same wall time as in the run before last, whose CPU time was lower because its runs also waited for the cores that the other work held. The battery blocks make a whole-circuit run about three times as long (a 30 µs ramp10 profile at tt took 33 s of CPU without them and 84 s with them, with about the same number of iterations), which is why the reset rows run on the reset path alone. Getting back under the aims needs the battery blocks made leaner and the model's die comparison, the dip seeds and the trip seeds made cheaper; that is open.
+In this run the benches started in the order of their rows, the locked rows first, so the trip runs came first and had the machine to themselves: 75 to 111 s a run against 112 to 203 s in the run before, from xtrtol=7 and the 200 ns noise steps. The model bench started at 12.6 minutes; its pool of three block runs beside the die's block run put up to 16 runs on the 8 cores, and every run beside it took longer in wall time (the dip runs 186 to 404 s, stability 103 to 144 s against 32 to 40 s before). So the pool did not shorten the spec check and is of use only where cores are idle. The CPU time fell by 4% only.
+
+A run's CPU time also grows with the runs beside it: the tt trip deck took 49 to 51 s of CPU with three others running, 71 s alone before xtrtol against 98 to 112 s with seven others, and a pure arithmetic job showed no such growth, so the cause is the memory the runs share (about 470 MB resident each, mostly the kit's models) and not the count of cores. The CPU-minutes measured on 8 busy cores therefore overstate what a 2-core machine would spend.
+
+What is left to meet the aims, none of it built: the model bench's block runs take about 64 operating points each, every one started again with gmin stepping, which could follow one another in a sweep; the model bench's pool should run only on idle cores; the divider-tap fault could be caught by a row of one run instead of six trip runs; every run spends about 8 s expanding the kit's parameters; and the leaner battery blocks of review row B5.

@@ -50,25 +50,26 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 
 | Row | Limit | Figure | Bench, where |
 |---|---|---|---|
-| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4983 V | trip, tt |
-| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4915 to 1.4989 V | trip, 6 runs |
-| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4911 to 1.5087 V | trip, tt |
-| rising threshold | at most 1.60 V | 1.531 to 1.538 V | trip, 6 runs |
-| hysteresis | 30 to 60 mV | 38.9 to 40.5 mV | trip, 6 runs |
-| hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 37.1 to 40.7 mV | trip, tt |
+| falling threshold after calibration (function_tt) | 1.46 to 1.54 V | 1.4995 V | trip, tt |
+| falling threshold, every corner and temperature | 1.46 to 1.54 V | 1.4925 to 1.5004 V | trip, 6 runs |
+| falling threshold, 30 mismatch seeds | 1.46 to 1.54 V | 1.4927 to 1.5082 V | trip, tt |
+| rising threshold | at most 1.60 V | 1.531 to 1.540 V | trip, 6 runs |
+| hysteresis | 30 to 60 mV | 37.7 to 39.6 mV | trip, 6 runs |
+| hysteresis, 30 mismatch seeds (own row) | 30 to 60 mV | 37.2 to 40.9 mV | trip, tt |
 | reset_n transitions over the slow ramp with 2 mV rms noise | 2 | 2 in every run, corners and 30 seeds | trip |
-| op-amp offset left after calibration, settled window after cal_done | at most 800 µV | 5 to 115 µV | trip, 6 runs |
-| same, 30 mismatch seeds | at most 800 µV | 2.5 to 462 µV | trip, tt |
-| op-amp offset before calibration (printed) | none | −21 to 120 µV at the corners, σ 1.13 mV over 30 seeds | trip |
+| op-amp offset left after calibration, settled window after cal_done | at most 800 µV | 11 to 115 µV | trip, 6 runs |
+| same, 30 mismatch seeds | at most 800 µV | 0.5 to 274 µV | trip, tt |
+| op-amp offset before calibration (printed) | none | −17 to 124 µV at the corners, σ 1.09 mV over 30 seeds | trip |
 | reference drift, −20 to 85 °C | at most 80 ppm/°C | 37.96 to 39.23 ppm/°C | drift, 3 corners |
 | reset held low, 10 µs and 100 µs ramps | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
 | no release before cal_done, both ramps (own rows) | 0 ns | 0 ns | ramp10, ramp100, 3 corners |
 | release after 1.62 V, 10 µs ramp | at most 40 µs | 31.5 to 33.7 µs | ramp10, 3 corners |
 | release after 1.62 V, 100 µs ramp | at most 40 µs | 26.3 to 27.9 µs | ramp100, 3 corners |
+| residual after a calibration on the 100 µs ramp from 0 V, clock from the start (own rows) | at most 800 µV | 5.6 (tt), 75.0 (ss_cold), 9.5 µV (ff_hot), window 21.8 to 39.2 µs; 30 mismatch seeds at tt −314 to +297 µV (`make ramp100-seeds`) | ramp100, 3 corners |
 | supply current after calibration, reset path | at most 16 µA | 14.2 µA | ramp10, tt |
 | reset held low from VDD at 1.41 V, 20 µs dip to 1.4 V | 0 ns | 0 ns | dip, 3 corners |
 | VDD when rst_n falls on that dip (own row) | at least 1.43 V | 1.440 (ff_hot) to 1.464 V (ss_cold) | dip, 3 corners |
-| same dip, 10 mismatch seeds at ff_hot, and at ff, 85 °C, 1.98 V with high R and C (own rows) | 0 ns | 0 ns; rst_n at 1.445 V at the crossing | dip, signoff/crossing.toml |
+| same dip, 10 mismatch seeds at ff_hot, and at ff, 85 °C, 1.98 V with high R and C (own rows) | 0 ns | 0 ns; rst_n at 1.444 V at the crossing | dip, signoff/crossing.toml |
 | reset held high through 0.36 V steps in 0.5 µs between 1.62 and 1.98 V (own row) | 0 ns low | 0 ns | step, 3 corners |
 | reset held low from VDD within 10 mV of the bottom, dips to 1.2 V and 1.0 V after release (own rows) | 0 ns | 0 ns | deepdip, 3 corners |
 | reset held low, brown-out to 0.6 V and back at 5 mV/µs (own row) | 0 ns | 0 ns | brownout, 3 corners |
@@ -77,23 +78,23 @@ The figures below come from `signoff run signoff/vanbor.toml` in the clean-clone
 | loop phase margin, run and hand-over | at least 45° | 65.9° to 71.1° | stability, 3 corners |
 | loop phase margin at ss_cold and VDD 1.46 V, both states (own rows) | at least 45° | 74.1° and 74.4° | stability |
 | VREF within 1% after 1.62 V, 1 µs and 1 ms ramps, reference in its window | at most 10 µs | 3.6 to 5.4 µs | startup, 3 corners |
-| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 5 to 419 µV, 1 to 6 restarts, search ended | caldip, 3 corners |
-| residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 9 to 72 µV | lowcal, 3 corners |
-| falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.4909 to 1.4982 V | lowcal, 3 corners |
-| falling threshold, model against its own transistor trip run (model_agreement) | at most 5 mV | 0.23 to 1.23 mV | model, 3 corners |
-| same at a seeded die that calibrates to code 20 (own row) | at most 5 mV | 1.98 to 3.21 mV | model, 3 corners |
-| 3σ spread of the falling threshold, 2000 samples (trip_spread, stretch) | at most 20 mV | 11.0 to 11.6 mV (model) | model, 3 corners |
+| residual after a dip to 1.25 V in the search (own row) | at most 800 µV | 6 to 74 µV, 2 to 6 restarts, search ended | caldip, 3 corners |
+| residual after a calibration on a supply rising at 2 mV/µs from 1.45 V (own row) | at most 800 µV | 10 to 74 µV | lowcal, 3 corners |
+| falling threshold after that calibration (own row) | 1.46 to 1.54 V | 1.4927 to 1.4981 V | lowcal, 3 corners |
+| falling threshold, model against its own transistor trip run (model_agreement) | at most 5 mV | 0.02 to 1.21 mV | model, 3 corners |
+| same at a seeded die that calibrates to code 17 (own row) | at most 5 mV | 0.89 to 2.40 mV | model, 3 corners |
+| 3σ spread of the falling threshold, 2000 samples (trip_spread, stretch) | at most 20 mV | 9.2 to 10.7 mV (model) | model, 3 corners |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | logic, Icarus |
 | routing and DRC violations (flow_violations) | 0 | 0 | flow, OpenROAD |
 | setup and hold slack, slow corner (ss, −40 °C, 1.40 V), 5% derate | at least 0 ns | 2.037 ns (241.7 ns register to register), 1.562 ns | flow |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 4.657 ns (248.6 ns register to register), 0.198 ns | flow |
-| battery falling threshold, code 3 (own row) | 2.9 V ± 1.5% | 2.9073 V (+0.25%) | battery, tt |
-| battery hysteresis and transitions, code 3 (own rows) | 60 to 140 mV, 2 | 98.4 mV, 2 | battery, tt |
-| bat_ok response at 10 mV/µs (own row) | at most 10 µs | 4.88 µs | battery, tt |
+| battery falling threshold, code 3 (own row) | 2.9 V ± 1.5% | 2.9095 V (+0.33%) | battery, tt |
+| battery hysteresis and transitions, code 3 (own rows) | 60 to 140 mV, 2 | 93.9 mV, 2 | battery, tt |
+| bat_ok response at 10 mV/µs (own row) | at most 10 µs | 5.12 µs | battery, tt |
 | current into vbat at 4.2 V, disabled or VDD at 0 V (own row) | at most 20 nA | 1.40 nA | leakage, ff_hot |
-| largest voltage across a 1.8 V device of the battery blocks (own row) | at most 1.98 V | 7.47 V, not met (signoff/pending) | stress, tt |
+| largest voltage across a 1.8 V device of the battery blocks (own row) | at most 1.98 V | 7.48 V, not met (signoff/pending) | stress, tt |
 
-The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (295 devices, 31 ports), 48,440 µm² of area and 1,937 fF of extracted wiring capacitance, core drift of 38.70, 37.96 and 39.23 ppm/°C at tt, ss_cold and ff_hot with the code trimmed at 27 °C (core_drift of signoff/bandgap.toml). doc/bandgap_layout.png is drawn from the built GDS.
+The bandgap core alone, `signoff run signoff/bandgap.toml` on the extracted netlist: zero DRC errors, LVS match (296 devices, 31 ports), 48,440 µm² of area and 1,953 fF of extracted wiring capacitance, core drift of 38.70, 37.96 and 39.23 ppm/°C at tt, ss_cold and ff_hot with the code trimmed at 27 °C (core_drift of signoff/bandgap.toml). doc/bandgap_layout.png is drawn from the built GDS.
 
 Six planted faults are caught: an open pnp emitter in the layout (LVS), the falling tap's speed-up capacitor returned to vss (dip rows), the half-unit step of the VDD divider wired in series (hysteresis row), the comparator's tap-select hysteresis switch gated by its output (power-up hysteresis at ss_cold), the reset gate taking vdd_good instead of armed (release before cal_done) and the search decision caught on the wrong clock edge (logic bench). The datasheet is doc/datasheet.rst, and the model with its parameters and records is in doc/model.rst. Run times are in doc/runtime.rst, the design review with each finding and its covering run in doc/design_review.rst, and the saturation margins at ss and 1.46 V in doc/headroom.rst.
 
