@@ -265,4 +265,4 @@ In this run the benches started in the order of their rows, the locked rows firs
 
 A run's CPU time also grows with the runs beside it: the tt trip deck took 49 to 51 s of CPU with three others running, 71 s alone before xtrtol against 98 to 112 s with seven others, and a pure arithmetic job showed no such growth, so the cause is the memory the runs share (about 470 MB resident each, mostly the kit's models) and not the count of cores. The CPU-minutes measured on 8 busy cores therefore overstate what a 2-core machine would spend.
 
-What is left to meet the aims, none of it built: the model bench's block runs take about 64 operating points each, every one started again with gmin stepping, which could follow one another in a sweep; the model bench's pool should run only on idle cores; the divider-tap fault could be caught by a row of one run instead of six trip runs; every run spends about 8 s expanding the kit's parameters; and the leaner battery blocks of review row B5.
+What is left to meet the aims, none of it built: the model bench's block runs take about 64 operating points each, every one with gmin stepping, about 1.8 s apiece (the nominal block deck at tt: 120 s for its 65 operating points); a DC sweep over the 32 codes through behavioural code lines gave the same voltages but still fell back to gmin stepping at every code and saved only about 15%, so a cheaper start point is needed; the model bench's pool should run only on idle cores; the divider-tap fault could be caught by a row of one run instead of six trip runs; every run spends about 8 s expanding the kit's parameters; and the leaner battery blocks of review row B5.
